@@ -1,0 +1,21 @@
+namespace eval ::aegra {
+    variable home [file dirname [file normalize [info script]]]
+    namespace export mirror
+}
+
+# Magic's save with a path renames the cell, so the file is written from its folder.
+proc ::aegra::save_cell {name dir} {
+    set here [pwd]
+    cd $dir
+    try {
+        save $name
+    } finally {
+        cd $here
+    }
+}
+
+foreach part {leaf/rules.tcl leaf/mos.tcl options.tcl place.tcl route.tcl spice.tcl array.tcl mirror.tcl} {
+    source [file join $::aegra::home $part]
+}
+
+package provide aegra 0.1

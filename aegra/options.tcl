@@ -1,0 +1,109 @@
+namespace eval ::aegra::options {
+    variable counters
+    array set counters {}
+}
+
+proc ::aegra::options::technology {} {
+    return [tech name]
+}
+
+# PARSING
+proc ::aegra::options::parse {command defaults flags arguments} {
+    set call $defaults
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments option]
+        set key [string range $option 1 end]
+        if {[string index $option 0] ne "-" || ![dict exists $defaults $key]} {
+            error "aegra::$command: unknown option $option (options: [join [lmap k [dict keys $defaults] {string cat - $k}]])"
+        }
+        if {$key in $flags} {
+            dict set call $key 1
+            continue
+        }
+        if {![llength $arguments]} {
+            error "aegra::$command: option $option needs a value"
+        }
+        set arguments [lassign $arguments value]
+        dict set call $key $value
+    }
+    return $call
+}
+
+# CHECKS
+proc ::aegra::options::check_technology {command} {
+    set name [technology]
+    if {$name ne "sky130A"} {
+        error "aegra::$command: technology $name is not sky130A"
+    }
+}
+
+proc ::aegra::options::check_device {command dev} {
+    if {$dev eq ""} {
+        error "aegra::$command: -dev is required"
+    }
+    if {[catch {::aegra::leaf::device $dev}]} {
+        error "aegra::$command: -dev $dev is not a known device (nfet_01v8 or pfet_01v8)"
+    }
+}
+
+proc ::aegra::options::check_size {command option value minimum step} {
+    if {![string is double -strict $value]} {
+        error "aegra::$command: -$option $value is not a number"
+    }
+    if {$value < $minimum - 1e-9} {
+        error "aegra::$command: -$option $value is below the kit's minimum of $minimum um"
+    }
+    set steps [expr {$value / $step}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "aegra::$command: -$option $value is not a multiple of $step um"
+    }
+}
+
+proc ::aegra::options::check_count {command option value minimum} {
+    if {![string is integer -strict $value] || $value < $minimum} {
+        error "aegra::$command: -$option $value must be an integer of at least $minimum"
+    }
+}
+
+proc ::aegra::options::check_name {command name} {
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        error "aegra::$command: -name $name must start with a letter and hold only letters, digits and _"
+    }
+}
+
+proc ::aegra::options::default_name {command} {
+    variable counters
+    if {![info exists counters($command)]} {
+        set counters($command) 0
+    }
+    return ${command}_[incr counters($command)]
+}
+
+# MIRROR
+proc ::aegra::options::mirror {arguments} {
+    set call [parse mirror {dev "" w "" l "" ratio "" dummies 1 name "" dir .} {} $arguments]
+    check_technology mirror
+    dict with call {}
+    check_device mirror $dev
+    set limits [::aegra::leaf::device $dev]
+    check_size mirror w $w [dict get $limits min_w] 0.005
+    check_size mirror l $l [dict get $limits min_l] 0.01
+    if {[catch {llength $ratio} groups] || $groups < 2} {
+        error "aegra::mirror: -ratio {$ratio} must list at least two unit counts"
+    }
+    foreach count $ratio {
+        if {![string is integer -strict $count] || $count < 1} {
+            error "aegra::mirror: -ratio {$ratio} must hold positive integers"
+        }
+    }
+    check_count mirror dummies $dummies 0
+    if {$name eq ""} {
+        dict set call name [default_name mirror]
+    } else {
+        check_name mirror $name
+    }
+    if {[catch {::aegra::place::ratio $ratio $dummies} message]} {
+        error "aegra::mirror: $message"
+    }
+    return $call
+}

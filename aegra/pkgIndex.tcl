@@ -1,0 +1,1 @@
+package ifneeded aegra 0.1 [list source [file join $dir aegra.tcl]]

@@ -1,0 +1,69 @@
+namespace eval ::aegra::place {}
+
+# Units of each group spread evenly over one half row, nearest the centre first.
+proc ::aegra::place::half_row {halves} {
+    set order {}
+    foreach half $halves letter [letters [llength $halves]] {
+        for {set unit 0} {$unit < $half} {incr unit} {
+            lappend order [list [expr {($unit + 0.5) / $half}] $letter]
+        }
+    }
+    set slots {}
+    foreach entry [lsort -real -index 0 [lsort -index 1 $order]] {
+        lappend slots [lindex $entry 1]
+    }
+    return $slots
+}
+
+proc ::aegra::place::letters {count} {
+    set all {A B C E F G H J K M N P Q R S U V W X Y Z}
+    if {$count > [llength $all]} {
+        error "at most [llength $all] groups can be placed"
+    }
+    return [lrange $all 0 [expr {$count - 1}]]
+}
+
+# RATIO ROW
+# Dummy slots are D and tap columns T. One odd group may take the centre slot.
+proc ::aegra::place::ratio {counts dummies} {
+    set odd {}
+    set halves {}
+    foreach count $counts letter [letters [llength $counts]] {
+        if {$count % 2} {
+            lappend odd $letter
+        }
+        lappend halves [expr {$count / 2}]
+    }
+    if {[llength $odd] > 1} {
+        set names "[join [lrange $odd 0 end-1] {, }] and [lindex $odd end]"
+        error "-ratio {$counts} does not tile: groups $names have odd counts, and only one can take the centre of a row"
+    }
+    set right [half_row $halves]
+    set row [concat T [lrepeat $dummies D] [lreverse $right] $odd $right [lrepeat $dummies D] T]
+    return [list $row]
+}
+
+# CENTROID
+# Mean slot position of one letter, x along the row and y down the rows, in slots.
+proc ::aegra::place::centroid {rows letter} {
+    set sum_x 0.0
+    set sum_y 0.0
+    set count 0
+    set y 0
+    foreach row $rows {
+        set x 0
+        foreach slot $row {
+            if {$slot eq $letter} {
+                set sum_x [expr {$sum_x + $x}]
+                set sum_y [expr {$sum_y + $y}]
+                incr count
+            }
+            incr x
+        }
+        incr y
+    }
+    if {$count == 0} {
+        error "no slot holds $letter"
+    }
+    return [list [expr {$sum_x / $count}] [expr {$sum_y / $count}]]
+}

@@ -1,0 +1,13 @@
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+lappend auto_path $root
+package require aegra
+
+set dir [file join $root build prims]
+if {[catch {
+    aegra::mirror -dev nfet_01v8 -w 4 -l 2 -ratio {1 4} -dummies 1 -name bias_n -dir $dir
+    aegra::mirror -dev pfet_01v8 -w 2 -l 4 -ratio {1 2 2} -dummies 1 -name bias_p -dir $dir
+} message]} {
+    puts stderr "prims: $message"
+    exit 1
+}
+exit 0

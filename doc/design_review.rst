@@ -1,0 +1,127 @@
+Design review
+=============
+
+Before design work started, the architecture of Aegra and of its two blocks went to reviewers who had no part in it and were given only the requirements and the architecture. Their task was to break it. They worked concrete cases through it at the worst corner (headroom, range, stability and start-up, with real loads and parasitics), recomputed its budgets, and reported only faults that they could show with a failing case. The architecture was then changed for each of their findings. No requirement was eased and no limit of the specification was changed.
+
+A second review of the architecture and the specification gave four more cases, found by reading alone. We worked each one through with the numbers of the architecture, and all four hold. None of them can be simulated yet because neither the reference nor the converter is built, so each of their rows gives the rule that the part must follow and the step that adds its bench. The rows that they touch (``vref:spec:idd_off``, ``vref:spec:startup``, ``vref:spec:duty_settle`` and ``stretch:adc``) are on the pending list. Steps refer to the order of work in the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 33 25
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - Headroom of ``m5`` at -40 C. ``V(x) = (1 + R1/R2) VGS,N`` rises when cold, and the first sizing point left 0.22 V at fs and 0.27 V at tt against a 0.3 V budget. A triode ``m5`` gives 6 to 16 dB of rejection, so the specification's 40 dB at 100 Hz fails cold.
+     - serious
+     - ``vdd - V(x)`` of at least ``VSD,sat(m5) + 50 mV`` at every corner at -40 C is a constraint of the sizing. ``m5`` is wide and long with no cascode, ``mn`` sits deeper in weak inversion and ``mp`` runs at lower current density.
+     - Step 4: sizing output per corner, ``op`` prints ``headroom_v``, ``psrr`` at -40 C. Step 5: the same after extraction.
+   * - Rejection at 100 Hz with ``m5`` saturated. The impedance at ``x`` (about 57 kOhm), ``m5`` at L = 4 um and the supply sensitivity of the bias loop, which adds in phase, give about 36 dB at 27 C and 33 dB at 125 C.
+     - serious
+     - The bias is cascoded on its NMOS side with K of at least 8, ``m5`` has L of at least 16 um, and ``mn`` takes most of the current of ``m5``. The schematic must reach 46 dB at ss, -40 C and ff, 125 C before layout.
+     - Step 4: ``psrr`` on the schematic. Step 5: ``psrr_100hz`` after extraction.
+   * - The spread budget counted only ``mn`` and ``mp``. ``m5`` enters about 5 times through the current split at ``x``, ``m6`` about 2.6 times and each bias pair about 1.6 times. Mirror units of 4/2 give about 10 mV from ``m5`` alone against 3 mV allowed at the 0.30 V corner.
+     - serious
+     - The budget is kept per device, with a sigma of VREF of at most 2.4 mV at the lowest-VREF corner because a sigma from 40 samples is uncertain by about 11%. ``m5`` and its reference get several hundred um2 of gate, and ``m6`` and the bias mirrors run in strong inversion at long L.
+     - Step 4: 40 mismatch samples on the schematic at the lowest-VREF corner. Step 5: ``spread`` after extraction.
+   * - A bias current held within 15% over corners and temperature cannot come from a self-biased source (x0.78 to x1.33 over temperature). The zero-slope point still stands, because the scan behind it already used a PTAT law.
+     - serious
+     - The sizing takes the simulated ``ib(T)`` of the chosen bias at every corner and holds the current within 15% of that law. TC, headroom and spread are solved together.
+     - Step 4: tcltest of the sizing fits, and one comparison of the predicted VREF and TC with a full simulation.
+   * - ``aegra::check cmp_in`` ran ``signoff`` on the primitives configuration, which judges the build copies. A cell of another name got no items, and with ``prims:drc`` pending the run still exited 0.
+     - serious
+     - ``aegra::check`` writes a one-cell configuration for the named cell, runs it with ``--only drc,lvs``, and fails when ``report.json`` lacks either item.
+     - Step 3: tcltest of ``aegra::check`` on a clean cell and on a cell with a planted DRC error.
+   * - A ptap ring around the pfet pair ``cmp_in`` was to replace the row-end taps. The n-well was left floating, so LVS failed on ``cmp_in`` and on all seven comparators.
+     - serious
+     - Row-end taps for the bulk of the units always stay. The ring is extra, rewrites the cell in place and adds its port, and ``aegra::check`` gains a well-tie check.
+     - Step 3: ``prims`` LVS of the ringed ``cmp_in`` and the well-tie test.
+   * - The planted AABB pair was still common-centroid, because ``AABB`` over ``BBAA`` puts both centroids at the array centre.
+     - serious
+     - The fault is a one-row AABB pair. AABB over BBAA must pass the centroid check and AABB over AABB must fail it.
+     - Step 2: ``prims`` fault ``pair_centroid`` and the centroid tcltest cases.
+   * - The start-up row passed a reference that never starts. Measured against its own final value, a VREF stuck at 0 V settles at once or voids the run, and ``.ic`` with ``uic`` misses the ``NET__*`` pieces of extracted nets.
+     - serious
+     - ``startup`` measures against the continuous VREF from the operating point of ``op``, uses ``.ic`` without ``uic`` on nets labelled in the top cell, and prints the window's end when VREF never enters the band.
+     - Step 4: removal of ``ms3`` tried on the schematic. Step 5: ``vref`` fault ``startup_removed``.
+   * - CI ran ``signoff`` on each configuration that existed, so a missing or renamed converter configuration passed and rows of unbuilt blocks never ran.
+     - serious
+     - ``.ci/run`` names ``prims``, ``vref`` and ``adc`` and fails when one is absent. All three exist from the first landing.
+     - Step 1: ``.ci/run``.
+   * - Locked pending rows hid regressions. ``vref:spec:idd*`` also covered ``idd_off``, one ``vref:faults`` row covered every fault, and a dropped row could be listed again.
+     - serious
+     - Rows name their items (``ROW`` and ``ROW/*``), every planted fault has its own row, and a met row is dropped from the lock so that it cannot return.
+     - Step 1: ``signoff run`` compares ``signoff/pending`` with its lock on every CI run.
+   * - About 300 ngspice runs for the reference and 90 converter runs (a 128-decision ramp takes near 3 minutes) exceed 60 minutes on 2 cores. A mismatch row of 40 ramps alone would take two CPU-hours.
+     - serious
+     - Every bench has a short form (``.op`` with ``.nodeset``, a ramp of at most 64 conversions, three duty windows). Run counts and measured seconds are tabled in ``doc/``, and CI must stay under 50 minutes on 2 cores. The ramp mismatch row became the one-comparator ``cmp_offset`` row.
+     - Step 1 onward: the run-time table and the CI duration.
+   * - Two odd counts cannot share one centre in one row (``{R1 3 R2 5}``, 1:1 and 1:3 mirrors, eight single ladder segments).
+     - minor
+     - At most one odd group per row, otherwise mirrored rows or a "does not tile" error. The example call became ``{R1 7 R2 4}``.
+     - Steps 1 and 3: pattern-expansion tcltest cases.
+   * - ``aegra::resarray`` is called without ``-name`` in the example.
+     - minor
+     - A default name (``resarray_1``) is returned with the pins.
+     - Step 3: tcltest of ``aegra::resarray``.
+   * - The output resistance at ``vref`` is about 90 kOhm, not 30 to 50 kOhm.
+     - minor
+     - A ladder hung directly on ``vref`` is at least 10 MOhm, and the reference is characterised alone and inside the converter.
+     - Step 7: ``op`` of the reference inside the converter.
+   * - An nfet capacitor at 0.05 to 0.5 V is depleted and gives about a quarter of its oxide capacitance.
+     - minor
+     - MIM capacitors (``cap_mim_m3_1``) on ``vref`` and on the taps.
+     - Step 5: LVS of ``vref`` and ``psrr_10meg_db`` after extraction. Step 7: LVS of the converter.
+   * - The enable list pulled every PMOS gate to ``vdd``, including the gate of ``mp``, which is ``vref`` and is pulled low at the same time. ``ms2`` gated by ``en`` could stay on.
+     - minor
+     - Every switch is named with its gate signal. The gate of ``mp`` is held low by the ``vref`` switch, and the series switch of ``ms2`` is gated by ``en_b``.
+     - Step 4: ``off`` at every corner.
+   * - The loop from ``x`` through ``r1``, ``g`` and ``mn`` has little phase margin with the ``vref`` capacitor.
+     - minor
+     - A capacitor near ``C_g R2/R1`` across ``r1`` keeps the margin above 60 degrees at every corner.
+     - Step 4: ac loop-gain run on the schematic at every corner. Ringing also fails ``startup`` under the settling rule below.
+   * - An ``ms1`` weaker than ``ms2`` leaves ``ms3`` injecting after start-up.
+     - minor
+     - ``ms1`` sinks at least three times the largest ``ms2`` current, which is at ff, -40 C.
+     - Step 4: ``op`` and ``startup`` at ff, -40 C.
+   * - Magic's R extraction can fail on a cell that holds no transistor.
+     - minor
+     - ``rdiv`` and the ladder are extracted with ``parasitics = "c"``.
+     - Step 3: ``prims`` run on ``rdiv``. Step 7: the converter run.
+   * - A mirror-ratio or R2 patch that changes one view only fails LVS before its spec row runs.
+     - minor
+     - Both patches change schematic and layout together.
+     - Step 5: faults ``mirror_ratio`` and ``r2_missized`` must fail ``spec:idd`` and ``spec:tc``.
+   * - At 10% duty, a short period gives an on-window shorter than the start-up limit.
+     - minor
+     - The period is at least 300 us, so every on-window lasts at least 30 us.
+     - Step 4: ``duty`` over three windows.
+   * - Encoder rows of ``sky130_fd_sc_hd`` cells need the kit's tap cells.
+     - minor
+     - Tap cells are placed within 15 um in every row.
+     - Step 7: encoder placement, with a tcltest of the tap spacing.
+   * - ``en`` gating ``clk`` directly can make a runt pulse, and ``d[2:0]`` can keep a code from an earlier window.
+     - minor
+     - ``en`` is resynchronised to ``clk`` before it gates it. While disabled, the comparators stay in reset and ``d[2:0]`` is held at zero.
+     - Step 7: ``wake``.
+   * - Kickback of about 80 fC on a 10 MOhm ladder needs several pF per tap, which puts the clock well below 1 MHz.
+     - minor
+     - Superseded by the wake-up row below, which shows that such capacitors also miss the first valid code.
+     - Step 7: ``kick``.
+   * - A short enable pulse leaves ``su`` high. From the disabled state, ``en`` rises, ``ms2`` lifts ``su`` and ``ms3`` turns on. If ``en`` falls about 1 us later, before ``ms1`` pulls ``su`` low, the ``ms2`` switch opens and the gate of ``ms1`` is grounded, so nothing drives ``su``. ``ms3`` then conducts against the clamp on the bias gate that it drives, a static path of microamps from ``vdd`` to ground against the specification's 100 nA. With about 1 pA of leakage on 10 fF, ``su`` falls by only 0.1 V per millisecond. Power-up with ``en`` low leaves ``su`` undefined in the same way. The ``off`` and ``duty`` benches disable only from a settled state, where ``su`` is already low.
+     - serious
+     - An NMOS from ``su`` to ground gated by ``en_b``. The reference must follow the rule that with ``en`` low every node that drives a gate is tied to a rail, whatever the history of ``en``.
+     - Not simulated; the part is not built yet. Step 4: ``off`` gains a run from the zero state with ``en`` high for less than the fastest start-up that ``startup`` measures, and ``idd_off_na`` is the larger of its two runs. That run is tried once without the pull-down to show the failure. Step 5: the same after extraction.
+   * - Tap capacitors that meet the kickback row make the 20 us first valid code impossible. At tt VREF is 0.371 V, so 0.25 LSB is 11.6 mV and 80 fC needs 6.9 pF per tap. With 1.25 MOhm segments the slowest ladder mode has ``tau = R C / (4 sin^2(pi/16)) = 57 us``. For an instant VREF step from zero, the middle tap is at 0.069 VREF after 20 us and needs 131 us to come within half an LSB. At sf (0.265 V) the figures are 9.7 pF, 79 us and 183 us. Every wake starts from zero because ``vref`` is grounded while disabled.
+     - serious
+     - Tap capacitors are sized against kickback and settling from zero together. Each must be at least 4 q/LSB at the lowest-VREF corner, and the time for every tap to come within half an LSB (about ``15 R_seg C_tap``) plus the start-up of the reference at the same corner must fit in the specification's 20 us. A 10 MOhm ladder on ``vref`` cannot do both, so the converter gets preamplifiers ahead of the latches or a buffer from ``vref`` into a ladder of at most about 0.8 MOhm. Either is a change of architecture and goes through the same review before step 7.
+     - Not simulated; the part is not built yet. Step 7: ``kick`` and ``wake`` on the chosen front end, with the step response of the ladder from zero compared once with this calculation.
+   * - A settling figure taken at the first entry into the 1% band misses an overshoot. A VREF that enters the band at 3 us, overshoots by 5% and returns at 25 us would print 3 us and pass the specification's 20 us. The architecture defines the ``startup`` figure only by entry into the band.
+     - serious
+     - ``settle_us`` is the time from the enable edge to the last instant at which VREF is outside 1% of its continuous value, or the window's end when VREF is outside the band there. ``startup`` runs for at least 40 us, ``duty`` applies the rule to every on-window, and both limit the time step to 0.1 us so that a short excursion is not stepped over. ``wake`` takes the last wrong code in the same way.
+     - Not simulated; the part is not built yet. Step 4: ``startup`` and ``duty``, with tcltest cases of the settling measure on waveforms in ``tests/cases/`` (the overshoot above must give 25 us, a VREF outside the band at the end gives the window's end, a garbled file fails). Step 7: ``wake``.
+   * - A 64-conversion ramp that reads DNL from code counts can pass a code of 0.37 LSB. The steps are 1/8 LSB, so a code seen on n steps is between n - 1 and n + 1 steps wide. A code of 10.9 steps (+0.36 LSB) can be seen on 10 and read as +0.25 LSB, which meets the specification's 0.25 LSB. The count understates DNL by up to 0.125 LSB.
+     - minor
+     - The ramp stays monotonic at 64 conversions from 0 to VREF, with most of them in fine steps around the seven expected transitions. Each transition is bracketed by the conversions on either side, and ``dnl_lsb`` is the largest DNL that the brackets allow. The figure can then only overstate DNL, by at most two fine steps.
+     - Not simulated; the part is not built yet. Step 7: ``ramp``, with tcltest cases of the DNL measure (the 10.9-step code seen on 10 steps must read at least 0.36 LSB, a result just past 0.25 LSB fails, a missing transition fails).

@@ -1,0 +1,32 @@
+# Magic's interpreter has the clock subcommands but no clock command, which tcltest calls.
+if {[info commands ::clock] eq ""} {
+    namespace eval ::tcl::clock {
+        namespace ensemble create -command ::clock \
+            -subcommands {add clicks format microseconds milliseconds scan seconds}
+    }
+}
+package require tcltest
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path $root
+package require aegra
+
+# TOTALS
+# The last call of the hook comes from runAllTests itself, with the totals of every file.
+proc tcltest::cleanupTestsHook {} {
+    variable numTests
+    set ::totals [array get numTests]
+}
+
+set scratch [file join $root build tests]
+file delete -force $scratch
+file mkdir $scratch
+tcltest::configure -testdir [file join $root tests] -tmpdir $scratch -file *.test -singleproc 1
+tcltest::runAllTests
+
+array set count $::totals
+puts "$count(Passed) passed, [expr {$count(Failed) + $count(Skipped)}] failed"
+# A test skipped for want of Magic is a test that did not run.
+if {$count(Failed) > 0 || $count(Skipped) > 0 || $count(Total) == 0} {
+    exit 1
+}
+exit 0

@@ -3,9 +3,12 @@ proc ::aegra::mirror {args} {
     dict with call {}
     file mkdir $dir
 
-    set rows [::aegra::place::ratio $ratio $dummies]
+    set row [lindex [::aegra::place::ratio $ratio $dummies] 0]
     set groups [::aegra::place::letters [llength $ratio]]
-    set outputs [lmap letter [lrange $groups 1 end] {string cat out [incr output]}]
+    set outputs {}
+    for {set index 1} {$index < [llength $groups]} {incr index} {
+        lappend outputs out$index
+    }
     set pins [concat in $outputs s b]
 
     # LEAVES
@@ -20,11 +23,11 @@ proc ::aegra::mirror {args} {
     }
 
     # LAYOUT
-    ::aegra::array::build $name $dir $frame $rows $slot_map $pins $pins
+    ::aegra::array::build $name $dir $frame $row $slot_map $pins
 
     # SUBCIRCUIT
     set devices {}
-    foreach slot [concat {*}$rows] {
+    foreach slot $row {
         switch -- $slot {
             T {}
             D {lappend devices [list $dev b b b b $w $l]}

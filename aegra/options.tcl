@@ -87,6 +87,9 @@ proc ::aegra::options::mirror {arguments} {
     check_device mirror $dev
     set limits [::aegra::leaf::device $dev]
     check_size mirror w $w [dict get $limits min_w] 0.005
+    if {$w > [dict get $limits max_w] + 1e-9} {
+        error "aegra::mirror: -w $w is above [dict get $limits max_w] um, beyond which a unit is out of the kit's tap reach (LU.3); use more units"
+    }
     check_size mirror l $l [dict get $limits min_l] 0.01
     if {[catch {llength $ratio} groups] || $groups < 2} {
         error "aegra::mirror: -ratio {$ratio} must list at least two unit counts"

@@ -45,6 +45,14 @@ test mirror-at-minimum {w and l at the kit's minimum are accepted} -constraints 
     file delete -force $dir
 } -result {small in out1 s b}
 
+test mirror-at-maximum {w at the tap-reach limit is accepted} -constraints magic -body {
+    set dir [file join [temporaryDirectory] mirror_maximum]
+    file delete -force $dir
+    aegra::mirror -dev nfet_01v8 -w 14 -l 2 -ratio {1 4} -name wide -dir $dir
+} -cleanup {
+    file delete -force $dir
+} -result {wide in out1 s b}
+
 # REFUSED ARGUMENTS
 test mirror-unknown-device {} -constraints magic -body {
     refused {-dev nfet_03v3 -w 4 -l 2 -ratio {1 4}}
@@ -57,6 +65,10 @@ test mirror-device-missing {} -constraints magic -body {
 test mirror-width-below-minimum {just past the limit} -constraints magic -body {
     refused {-dev nfet_01v8 -w 0.415 -l 2 -ratio {1 4}}
 } -result {1 {aegra::mirror: -w 0.415 is below the kit's minimum of 0.42 um}}
+
+test mirror-width-above-maximum {just past the tap-reach limit} -constraints magic -body {
+    refused {-dev pfet_01v8 -w 14.005 -l 2 -ratio {1 4}}
+} -result {1 {aegra::mirror: -w 14.005 is above 14 um, beyond which a unit is out of the kit's tap reach (LU.3); use more units}}
 
 test mirror-length-below-minimum {just past the limit} -constraints magic -body {
     refused {-dev pfet_01v8 -w 4 -l 0.14 -ratio {1 4}}

@@ -4,7 +4,7 @@ lappend auto_path [file normalize [file join [file dirname [info script]] ..]]
 package require aegra
 
 # RATIO ROWS
-test place-ratio-one-four {the request's 1:4 mirror with one dummy a side} -body {
+test place-ratio-one-four {the 1:4 example mirror with one dummy a side} -body {
     ::aegra::place::ratio {1 4} 1
 } -result {{T D B B A B B D T}}
 

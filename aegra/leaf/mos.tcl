@@ -1,8 +1,10 @@
 namespace eval ::aegra::leaf {
     variable grid 0.005
+    # Above 14 um of width the top of a unit lies beyond the kit's 15 um tap
+    # reach (LU.2, LU.3) from its strip, so wider devices take more units.
     variable devices {
-        nfet_01v8 {diff ndiff contact ndc tap psd tapcontact psc well {}     min_w 0.42 min_l 0.15}
-        pfet_01v8 {diff pdiff contact pdc tap nsd tapcontact nsc well nwell min_w 0.42 min_l 0.15}
+        nfet_01v8 {diff ndiff contact ndc tap psd tapcontact psc well {}     min_w 0.42 max_w 14 min_l 0.15}
+        pfet_01v8 {diff pdiff contact pdc tap nsd tapcontact nsc well nwell min_w 0.42 max_w 14 min_l 0.15}
     }
 }
 

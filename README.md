@@ -30,10 +30,10 @@ CI runs `bash .ci/run`, which installs what is missing, runs `make test` and `ma
 
 ## Use in Magic
 
-Start Magic with the sky130A rcfile, add this checkout to the package path and load the package.
+Start Magic with the sky130A rcfile, add this checkout to the package path (here it is in `~/aegra`) and load the package.
 
 ```tcl
-lappend auto_path /path/to/aegra
+lappend auto_path [file normalize ~/aegra]
 package require aegra
 aegra::mirror -dev nfet_01v8 -w 4 -l 2 -ratio {1 4} -dummies 1 -name bias_n
 ```
@@ -45,7 +45,7 @@ Each generator writes `NAME.mag`, the leaf cells that it uses and `NAME.spice` i
 | Option | Meaning |
 |---|---|
 | `-dev` | `nfet_01v8` or `pfet_01v8` |
-| `-w`, `-l` | unit width and length in um, at least 0.42 and 0.15; `w` on the 0.005 um grid, `l` a multiple of 0.01 um |
+| `-w`, `-l` | unit width and length in um; `w` from 0.42 to 14 on the 0.005 um grid, `l` at least 0.15 and a multiple of 0.01 |
 | `-ratio` | unit counts of each group, the first being the diode-connected input (`{1 4}`) |
 | `-dummies` | dummy units at each end of the row (default 1) |
 | `-name`, `-dir` | cell name and output folder |
@@ -61,7 +61,7 @@ The units are placed in one row, symmetric about its centre, so every group shar
 
 ## Layout
 
-Every leaf of one device and size has the same frame, so the tiler only places and never trims. Each unit has its own diffusion with the source and drain contacts at its sides and the gate contact above it. Along the bottom of every leaf runs a strip of substrate or well tap, whose local interconnect joins the tap columns at both ends of the row. The strip keeps every unit within the kit's 15 um tap reach (LU.3) however long the row is, and gives each unit the same surroundings. A pfet leaf draws its n-well to its edges, so a row shares one well.
+Every leaf of one device and size has the same frame, so the tiler only places and never trims. Each unit has its own diffusion with the source and drain contacts at its sides and the gate contact above it. Along the bottom of every leaf runs a strip of substrate or well tap, whose local interconnect joins the tap columns at both ends of the row. The strip keeps every unit within the kit's 15 um tap reach (LU.3) however long the row is, and gives each unit the same surroundings. It covers a unit up to 14 um wide, so a wider device is built from more units. A pfet leaf draws its n-well to its edges, so a row shares one well.
 
 Above each row is a routing channel with one metal-2 track per net. Each terminal rises on a metal-1 stub to its own track. The pins are labelled on metal 2 at the left end of their tracks.
 

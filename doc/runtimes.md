@@ -5,7 +5,7 @@ Times were measured on the development machine (8 cores, one ngspice thread a ru
 | Step | Command | ngspice runs | Seconds |
 |---|---|---|---|
 | Build the primitives | `make` | 0 | 0.35 |
-| Test suite (44 cases) | `make test` | 0 | 0.40 |
+| Test suite (46 cases) | `make test` | 0 | 0.45 |
 | Primitives sign-off | `signoff run signoff/prims.toml` | 3 (`mirror` at tt, ss, ff) | 4.65 |
 | Reference sign-off | `signoff run signoff/vref.toml` | 0 (not built) | 0.67 |
 | Converter sign-off | `signoff run signoff/adc.toml` | 0 (not built) | 0.59 |

@@ -59,6 +59,14 @@ proc ::aegra::options::check_size {command option value minimum step} {
     }
 }
 
+proc ::aegra::options::check_width {command dev w} {
+    set limits [::aegra::leaf::device $dev]
+    check_size $command w $w [dict get $limits min_w] 0.005
+    if {$w > [dict get $limits max_w] + 1e-9} {
+        error "aegra::$command: -w $w is above [dict get $limits max_w] um, beyond which a unit is out of the kit's tap reach (LU.3); use more units"
+    }
+}
+
 proc ::aegra::options::check_count {command option value minimum} {
     if {![string is integer -strict $value] || $value < $minimum} {
         error "aegra::$command: -$option $value must be an integer of at least $minimum"
@@ -86,10 +94,7 @@ proc ::aegra::options::mirror {arguments} {
     dict with call {}
     check_device mirror $dev
     set limits [::aegra::leaf::device $dev]
-    check_size mirror w $w [dict get $limits min_w] 0.005
-    if {$w > [dict get $limits max_w] + 1e-9} {
-        error "aegra::mirror: -w $w is above [dict get $limits max_w] um, beyond which a unit is out of the kit's tap reach (LU.3); use more units"
-    }
+    check_width mirror $dev $w
     check_size mirror l $l [dict get $limits min_l] 0.01
     if {[catch {llength $ratio} groups] || $groups < 2} {
         error "aegra::mirror: -ratio {$ratio} must list at least two unit counts"

@@ -2,7 +2,7 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 PACKAGE = $(wildcard aegra/*.tcl aegra/leaf/*.tcl)
 
-.PHONY: all prims checks sizing netlists schematic studies test clean
+.PHONY: all prims checks sizing netlists schematic studies models test clean
 
 all: prims netlists
 
@@ -54,6 +54,17 @@ build/vref/vref.spice: designs/vref/vref.sch
 studies: build/vref/vref.spice
 	tclsh designs/vref/stability.tcl
 	tclsh designs/vref/kick.tcl
+
+# BINNED MODELS
+# The binding rows of the op, tc and start-up benches again in the kit's
+# binned models, where res_xhigh_po keeps its temperature coefficient. The
+# netlist is not built here, so that an extracted one can be named instead;
+# JOBS defaults to nproc.
+NETLIST ?= build/vref/vref.spice
+JOBS ?=
+
+models:
+	tclsh designs/vref/models.tcl $(NETLIST) $(if $(JOBS),-jobs $(JOBS)) $(if $(wildcard signoff/pending),-pending signoff/pending)
 
 # TESTS
 # The bench and study tests run on the schematic netlist.

@@ -150,3 +150,43 @@ A later review read the architecture and the specification alone and gave four m
      - The ramp stays monotonic at 64 conversions from 0 to VREF, with most of them in fine steps around the seven expected transitions. Each transition is bracketed by the conversions on either side, and ``dnl_lsb`` is the largest DNL that the brackets allow. The figure can then only overstate DNL, by at most two fine steps.
      - Not simulated; the part is not built yet. Step 7: ``ramp``, with tcltest cases of the DNL measure (the 10.9-step code seen on 10 steps must read at least 0.36 LSB, a result just past 0.25 LSB fails, a missing transition fails).
      - ``review:dnl_brackets``
+
+Third review
+------------
+
+The layout step went to one more reader, who worked from the requirements and the architecture alone with the measured schematic beside them. A run of the reference in the kit's binned model set, made at the same time, gave case 16. Each case was checked against the kit's files or the package's code, and the architecture now follows each of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 20 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - Pending row
+   * - 16
+     - The TC row was met on a simulator artefact. In the continuous model set, which ``signoff`` and the sizing use, ngspice applies no temperature coefficient to ``res_xhigh_po``, and ``rb`` of that kind set the bias law. In the binned set, which keeps the coefficient, the box TC of the first schematic was 334, 278, 415 and 514 ppm/C at tt, ss, ff and fs.
+     - serious
+     - ``rb`` and ``rc`` are ``res_high_po``, +0.54e-3/C in both sets, and the sizing was solved again (K = 16, R1/R2 = 61/40, ``m5`` twelve units). ``make models`` runs ``op``, ``tc`` and ``startup`` in the binned set and fails on a miss that the pending list does not hold. At sf and fs the binned pfet moves about 16 mV differently over the range, and three recorded attempts did not close it.
+     - Step 5: ``make models`` in CI on the schematic (tt, ss and ff met; sf 536 and fs 186 ppm/C), ``tclsh designs/vref/sizing/sets.tcl`` for the gate-source voltages and the attempts, ``doc/vref_models.md``. Later on the extracted netlist.
+     - ``models:vref_binned:tc/sf``, ``models:vref_binned:tc/fs``
+   * - 17
+     - ``aegra::resarray`` gives each of the 97 links of ``{R1 59 R2 40}`` its own metal-2 track across the row, which adds about 1.4 pF of coupling and 0.8 pF to ground and moves 1% settling from 16.4 to 23.4 us.
+     - serious
+     - Left-edge channel routing: a track spans only its net's stubs, and nets with disjoint spans share a height.
+     - Not built yet. Step 5: a tcltest of the track count, ``startup`` after extraction at sf, 125 C.
+     - ``aegra:devices``, ``vref:spec:startup``
+   * - 18
+     - The area cannot be met as tiled: the divider with one track per net is 116.7 um high, and the cells alone exceed the 20,000 um2 stretch row.
+     - minor
+     - Packed channels, the L = 16 pfet cells folded within the divider's width, and a 15,000 um2 target.
+     - Not built yet. Step 5: ``area_stretch`` after layout.
+     - ``stretch:vref``
+   * - 19
+     - A draft study added half of each resistor segment's body capacitance to the extracted netlist, which the kit's subcircuit already carries, so ``cr1`` would have been chosen on a capacitance counted twice.
+     - minor
+     - The study was dropped. ``cr1`` is swept on the extracted netlist that ``signoff`` judges.
+     - Not built yet. Step 5: the ``cr1`` sweep in ``doc/vref.md``.
+     - ``vref:spec:startup``

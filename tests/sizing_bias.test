@@ -4,6 +4,15 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root designs vref sizing bias.tcl]
 set cases [file join $root tests cases]
 
+# The canned runs are of an earlier bias with eight m1 units named m1a to m1h
+# and one unit each of m3 and m4; the deck tests use bias.sp itself.
+set canned_devices {
+    m1a nfet m1b nfet m1c nfet m1d nfet m1e nfet m1f nfet m1g nfet m1h nfet
+    m2 nfet mc1 nfet mc2 nfet m3 pfet m4 pfet
+}
+set netlist_devices $::sizing::bias::devices
+set ::sizing::bias::devices $canned_devices
+
 proc bias_case {name} {
     return [file join $::cases sizing_bias_$name.txt]
 }
@@ -117,6 +126,8 @@ test bias-tightest-first {the least margin wins when it comes first as well} -bo
 } -result {{tt 0.030} {tt 0.030}}
 
 # DECK
+set ::sizing::bias::devices $netlist_devices
+
 test bias-deck-threads {every control block starts with one thread} -body {
     set decks [list [::sizing::bias::deck tt] [::sizing::bias::point_deck]]
     lmap deck $decks {
@@ -136,9 +147,48 @@ test bias-deck-nodeset {the deck starts the loop at its working point} -body {
 test bias-deck-headroom {every bias transistor has a headroom and a vds line} -body {
     set deck [::sizing::bias::deck tt]
     list [llength [regexp -all -line -inline {^print headroom_} $deck]] [llength [regexp -all -line -inline {^print vds_} $deck]]
-} -result {13 13}
+} -result {23 23}
+
+test bias-deck-branch {ib is the sum of both m3 units' drain currents} -body {
+    regexp -line -inline {^let ib = .*$} [::sizing::bias::deck tt]
+} -result {{let ib = abs(@m.xbias.xm3_1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbias.xm3_2.msky130_fd_pr__pfet_01v8[id])}}
+
+test bias-deck-branch-missing {a device with no units is an error} -body {
+    ::sizing::bias::branch m7
+} -returnCodes error -result {bias: the netlist has no unit of m7}
+
+test bias-deck-binned {the binned deck loads the kit's binned library} -body {
+    regexp -line -inline {^\.lib .*$} [::sizing::bias::deck sf binned]
+} -match glob -result {{.lib "*/libs.tech/ngspice/sky130.lib.spice" sf}}
+
+test bias-deck-set-unknown {a model set that does not exist is an error} -body {
+    ::sizing::bias::deck tt nokit
+} -returnCodes error -result {sizing: no model set nokit; use continuous or binned}
+
+# TRANSISTORS
+test bias-transistors {bias.sp holds sixteen m1 units beside m2, the cascodes and the mirror} -body {
+    set found [::sizing::bias::transistors $::sizing::bias::netlist]
+    list [llength [lsearch -all -glob [dict keys $found] m1_*]] [lsort [lsearch -all -inline -not -glob [dict keys $found] m1_*]]
+} -result {16 {m2 m3_1 m3_2 m4_1 m4_2 mc1 mc2}}
+
+test bias-transistors-missing {a missing netlist is an error} -body {
+    ::sizing::bias::transistors [file join $cases nothing.sp]
+} -returnCodes error -match glob -result {bias: no netlist at *nothing.sp}
+
+test bias-transistors-none {a netlist without a transistor is an error} -setup {
+    set path [file join [temporaryDirectory] resistor_only.sp]
+    set channel [open $path w]
+    puts $channel "xrb s1 vss vss sky130_fd_pr__res_high_po_0p69 l=55"
+    close $channel
+} -body {
+    ::sizing::bias::transistors $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {bias: * holds no transistor}
 
 # DICT
+set ::sizing::bias::devices $canned_devices
+
 test bias-write {bias.dict reads back as the laws} -body {
     set laws [dict create tt [::sizing::bias::load [bias_case law]]]
     set path [file join [temporaryDirectory] sizing_bias.dict]

@@ -111,15 +111,26 @@ test solve-judge-sigma {a spread just over the budget is refused} -body {
 # SPREAD
 # mp: 5.856 mV um / sqrt(10 x 2 x 10) = 0.414 mV. Ratio: 4.64 % / sqrt(0.69 x 50)
 # = 0.790 % a segment, times sqrt(1/16 + 1/8) = 0.342 % on R1/R2, times
-# V(g) x R1/R2 = 0.5 x 2 = 1.0 V gives 3.42 mV.
-test solve-spread-hand {the mp and ratio terms against the hand figures} -body {
-    set design [dict create mn {w 8 l 4 units 16} mp {w 10 l 2 units 10} m5 {units 6} m6 {units 1} \
+# V(g) x R1/R2 = 0.5 x 2 = 1.0 V gives 3.42 mV. m5: one 2/8 unit is
+# 5.856 / 4 = 1.464 mV, against a reference of two units sqrt(1/2 + 1/6) of
+# that, 1.195 mV, times 3.0 x 6 x 5 uS / 100 uS gives 1.076 mV.
+test solve-spread-hand {the mp, ratio and m5 terms against the hand figures} -body {
+    set design [dict create mn {w 8 l 4 units 16} mp {w 10 l 2 units 10} m3 {units 2} m5 {units 6} m6 {units 1} \
         pmos_unit {w 2 l 8} nmos_unit {w 2 l 4} segment {l 50 r2_segments 8}]
-    dict set design bias {k 8 rb_length 50}
+    dict set design bias {k 8 rb_segments 6 rb_length 55}
     set point {g 0.5 gm_n 1e-4 gm_p 2e-5 gm_5 5e-6 gm_6 5e-6 ib 5e-7 copy 5e-7}
     set terms [dict get [::sizing::solve::spread $point $design 3.0 16 8 0.05] terms]
-    list [format %.3f [expr {[dict get $terms mp] * 1e3}]] [format %.2f [expr {[dict get $terms ratio] * 1e3}]]
-} -result {0.414 3.42}
+    list [format %.3f [expr {[dict get $terms mp] * 1e3}]] [format %.2f [expr {[dict get $terms ratio] * 1e3}]] \
+        [format %.3f [expr {[dict get $terms m5] * 1e3}]]
+} -result {0.414 3.42 1.076}
+
+# Hand: 325 ohm/sq x (55 + 0.247) um / 0.689 um = 26059.9 ohm of body, and
+# 345.8312 ohm/sq / 0.8448 = 409.4 ohm of head, 26469.3 ohm in all. The kit
+# reads 26429 ohm at 27 C in the continuous set, which is 30 C less 3 C of
+# the body's coefficient.
+test solve-high-po-hand {one res_high_po_0p69 segment of 55 um against the hand figure} -body {
+    format %.1f [::sizing::solve::high_po_resistance 55]
+} -result 26469.3
 
 # FILES
 test solve-read-missing {a missing law is an error that names its script} -body {

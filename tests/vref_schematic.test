@@ -65,7 +65,7 @@ test schematic-sizing-garbled {a result that does not run is an error} -setup {
 # BIAS
 test schematic-bias-rows {bias.sp gives one row for each comment} -body {
     lmap row [::schematic::bias $bias_path] {llength $row}
-} -result {2 2 4 1 9}
+} -result {4 2 16 1 22}
 
 test schematic-bias-ports {a bias with other ports is an error} -setup {
     set path [file join [temporaryDirectory] bias_ports.sp]
@@ -88,6 +88,24 @@ test schematic-bias-open {a bias without .ends is an error} -setup {
 test schematic-bias-device {a device the generator cannot draw is an error} -body {
     ::schematic::bias_device "xq c b e sky130_fd_pr__npn_05v5_W1p00L1p00"
 } -returnCodes error -result {schematic: bias line "xq c b e sky130_fd_pr__npn_05v5_W1p00L1p00" uses sky130_fd_pr__npn_05v5_W1p00L1p00}
+
+test schematic-bias-high-po {a res_high_po segment of the bias keeps its model} -body {
+    dict get [::schematic::bias_device "xrb_1 s1 rb1 vss sky130_fd_pr__res_high_po_0p69 l=55"] attributes
+} -result {name=rb_1 L=55 mult=1 model=res_high_po_0p69 spiceprefix=X}
+
+test schematic-bias-wrapped {the long bias rows wrap before they reach the core, drawn from x = 2800} -body {
+    set path [file join [temporaryDirectory] wrapped.sch]
+    ::schematic::write $result_path $bias_path $path
+    set widest 0
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^C \{sky130_fd_pr/\S+\} (-?\d+) -?\d+ .*\{name=(m1_|rb_|rc_)} $line - x]} {
+            set widest [expr {max($widest, $x)}]
+        }
+    }
+    expr {$widest > 0 && $widest < 2800 - 260}
+} -cleanup {
+    file delete $path
+} -result 1
 
 # DEVICES
 test schematic-chain {a chain of three runs from one end to the other through numbered nodes} -body {

@@ -29,7 +29,7 @@ proc ::kick::deck {corner temp netlist} {
     return [join [list "reference start-up ratio at $corner, $temp C" [::sizing::library $corner] \
         $netlist "vdd vdd 0 1.8" "ven en 0 1.8" "xdut vdd 0 en vref vref" \
         ".options temp=$temp" \
-        ".nodeset v(xdut.pbias)=0.53 v(xdut.nbias)=0.61 v(xdut.ncas)=0.94 v(xdut.x)=1.26 v(xdut.g)=0.49 v(xdut.su)=0 v(vref)=0.36" \
+        ".nodeset v(xdut.pbias)=0.57 v(xdut.nbias)=0.63 v(xdut.ncas)=0.92 v(xdut.x)=1.32 v(xdut.g)=0.52 v(xdut.su)=0 v(vref)=0.40" \
         .control "set num_threads=1" op \
         "let ms2_na = abs(@m.xdut.xms2_cut.[format $device pfet]) * 1e9" \
         "let m2_na = abs(@m.xdut.xm2.[format $device nfet]) * 1e9" \

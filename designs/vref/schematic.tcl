@@ -31,9 +31,10 @@ namespace eval ::schematic {
         nfet {path sky130_fd_pr/nfet_01v8.sym pins {D {20 -30} G {-20 0} S {20 30} B {20 0}}}
         pfet {path sky130_fd_pr/pfet_01v8.sym pins {S {20 -30} G {-20 0} D {20 30} B {20 0}}}
         res {path sky130_fd_pr/res_xhigh_po_0p69.sym pins {P {0 -30} M {0 30} B {-20 0}}}
+        res_high {path sky130_fd_pr/res_high_po_0p69.sym pins {P {0 -30} M {0 30} B {-20 0}}}
         cap {path sky130_fd_pr/cap_mim_m3_1.sym pins {c0 {0 -30} c1 {0 30}}}
     }
-    variable pitch {nfet 260 pfet 260 res 240 cap 260}
+    variable pitch {nfet 260 pfet 260 res 240 res_high 240 cap 260}
     variable row_height 200
 }
 
@@ -145,11 +146,12 @@ proc ::schematic::bias_device {line} {
             set kind [expr {[string match *nfet* [lindex $words $index]] ? "nfet" : "pfet"}]
             return [mos $kind $name {*}$nodes [dict get $parameters w] [dict get $parameters l]]
         }
-        sky130_fd_pr__res_xhigh_po_0p69 {
+        sky130_fd_pr__res_xhigh_po_0p69 - sky130_fd_pr__res_high_po_0p69 {
             if {[llength $nodes] != 3 || ![dict exists $parameters l]} {
                 error "schematic: bias line \"$line\" needs three nodes and l"
             }
-            return [segment $name {*}$nodes [dict get $parameters l]]
+            set model [string range [lindex $words $index] [string length sky130_fd_pr__] end]
+            return [segment $name {*}$nodes [dict get $parameters l] $model]
         }
         default {
             error "schematic: bias line \"$line\" uses [lindex $words $index]"
@@ -164,9 +166,10 @@ proc ::schematic::mos {kind name drain gate source bulk w l} {
         pins [list D $drain G $gate S $source B $bulk]]
 }
 
-proc ::schematic::segment {name from to body length} {
-    return [list kind res \
-        attributes "name=$name L=$length mult=1 model=res_xhigh_po_0p69 spiceprefix=X" \
+proc ::schematic::segment {name from to body length {model res_xhigh_po_0p69}} {
+    set kind [dict get {res_xhigh_po_0p69 res res_high_po_0p69 res_high} $model]
+    return [list kind $kind \
+        attributes "name=$name L=$length mult=1 model=$model spiceprefix=X" \
         pins [list P $from M $to B $body]]
 }
 
@@ -336,7 +339,10 @@ proc ::schematic::ports {x y} {
 proc ::schematic::write {result_path bias_path output} {
     variable label_count 0
     set sizing [sizing $result_path]
-    set bias_rows [bias $bias_path]
+    set bias_rows {}
+    foreach row [bias $bias_path] {
+        lappend bias_rows {*}[rows $row 8]
+    }
 
     set lines [list "v {xschem version=3.4.7 file_version=1.2}" "G {}" "K {}" "V {}" "S {}" "E {}"]
     lappend lines "T {Written by designs/vref/schematic.tcl from designs/vref/sizing/result.tcl and bias.sp. Run it again rather than editing.} -60 -760 0 0 0.5 0.5 {}"

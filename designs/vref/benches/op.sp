@@ -3,17 +3,18 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 xdut vdd 0 en vref vref
 
-.nodeset v(xdut.pbias)=0.53 v(xdut.nbias)=0.61 v(xdut.ncas)=0.94 v(xdut.x)=1.37
-.nodeset v(xdut.g)=0.53 v(xdut.su)=0 v(vref)=0.37
+.nodeset v(xdut.pbias)=0.57 v(xdut.nbias)=0.63 v(xdut.ncas)=0.92 v(xdut.x)=1.32
+.nodeset v(xdut.g)=0.52 v(xdut.su)=0 v(vref)=0.40
 
 * REPLICA UNITS
-* One m3 unit and one m5 unit copy the bias from their own supply through
+* Two m3 units and one m5 unit copy the bias from their own supply through
 * buffers, so that they neither load the cell nor add to its supply current.
 vreplica replica 0 {vdd}
 egate_replica gate_replica 0 xdut.pbias 0 1
 ediode_replica diode_replica 0 xdut.pbias 0 1
 edrain_replica drain_replica 0 xdut.x 0 1
-xbias_replica diode_replica gate_replica replica replica sky130_fd_pr__pfet_01v8 w=4 l=16
+xbias_replica_1 diode_replica gate_replica replica replica sky130_fd_pr__pfet_01v8 w=4 l=16
+xbias_replica_2 diode_replica gate_replica replica replica sky130_fd_pr__pfet_01v8 w=4 l=16
 xm5_replica drain_replica gate_replica replica replica sky130_fd_pr__pfet_01v8 w=4 l=16
 
 .control
@@ -21,7 +22,7 @@ op
 
 let idd_ua = -i(vdd) * 1e6
 let headroom_v = v(vdd) - v(xdut.x)
-let ib_ua = @m.xbias_replica.msky130_fd_pr__pfet_01v8[id] * 1e6
+let ib_ua = (@m.xbias_replica_1.msky130_fd_pr__pfet_01v8[id] + @m.xbias_replica_2.msky130_fd_pr__pfet_01v8[id]) * 1e6
 let m5_margin_v = headroom_v - abs(@m.xm5_replica.msky130_fd_pr__pfet_01v8[vdsat])
 echo "vref = $&v(vref)"
 echo "idd_ua = $&idd_ua"

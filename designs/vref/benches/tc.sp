@@ -3,8 +3,8 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 xdut vdd 0 en vref vref
 
-.nodeset v(xdut.pbias)=0.53 v(xdut.nbias)=0.61 v(xdut.ncas)=0.94 v(xdut.x)=1.37
-.nodeset v(xdut.g)=0.53 v(xdut.su)=0 v(vref)=0.37
+.nodeset v(xdut.pbias)=0.57 v(xdut.nbias)=0.63 v(xdut.ncas)=0.92 v(xdut.x)=1.32
+.nodeset v(xdut.g)=0.52 v(xdut.su)=0 v(vref)=0.40
 
 * Each op opens a plot of its own, so the extremes are carried in variables.
 * The deck sets its own temperatures and overrides the corner's.

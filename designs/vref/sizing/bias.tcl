@@ -10,11 +10,9 @@ namespace eval ::sizing::bias {
     # One pfet unit of the mirror, the unit that m5 and its copies repeat.
     variable pmos_unit {w 4 l 16}
 
-    # Every transistor of the bias and its model, for the headroom check.
-    variable devices {
-        m1a nfet m1b nfet m1c nfet m1d nfet m1e nfet m1f nfet m1g nfet m1h nfet
-        m2 nfet mc1 nfet mc2 nfet m3 pfet m4 pfet
-    }
+    # Every transistor of the bias and its model, for the headroom check; set
+    # from the netlist below.
+    variable devices {}
 
     # The loop's working point at tt, 27 C. The zero-current state is a second
     # solution, so every op starts from here and every result is checked for it.
@@ -26,18 +24,40 @@ namespace eval ::sizing::bias {
 }
 source [file join $::sizing::bias::here ngspice.tcl]
 
+# TRANSISTORS
+# {name type ...} of every fet in a netlist, type nfet or pfet.
+proc ::sizing::bias::transistors {path} {
+    if {![file exists $path]} {
+        error "bias: no netlist at $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^x(\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__([np]fet)_01v8\s} $line - name type]} {
+            lappend result $name [string tolower $type]
+        }
+    }
+    if {![llength $result]} {
+        error "bias: $path holds no transistor"
+    }
+    return $result
+}
+set ::sizing::bias::devices [::sizing::bias::transistors $::sizing::bias::netlist]
+
 # DECKS
 proc ::sizing::bias::device {name type} {
     return "@m.xbias.x$name.msky130_fd_pr__${type}_01v8"
 }
 
-proc ::sizing::bias::circuit {corner supply} {
+proc ::sizing::bias::circuit {corner supply {set continuous}} {
     variable netlist
     variable held
     variable nodeset
     variable options
     variable pmos_unit
-    set lines [list "vref bias at $corner" [::sizing::library $corner] ".include \"$netlist\"" $options]
+    set lines [list "vref bias at $corner, $set models" [::sizing::library $corner $set] ".include \"$netlist\"" $options]
     lappend lines "vdd vdd 0 $supply"
     lappend lines "xbias vdd 0 pbias nbias ncas vref_bias"
     lappend lines "xcopy out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=[dict get $pmos_unit w] l=[dict get $pmos_unit l]"
@@ -46,11 +66,27 @@ proc ::sizing::bias::circuit {corner supply} {
     return $lines
 }
 
+# A branch current is the sum of the drain currents of a pfet's units
+# (m3_1, m3_2, ...), as bias.sp names them.
+proc ::sizing::bias::branch {name} {
+    variable devices
+    set terms {}
+    foreach {device type} $devices {
+        if {[string match ${name}_* $device]} {
+            lappend terms "abs([device $device $type]\[id\])"
+        }
+    }
+    if {![llength $terms]} {
+        error "bias: the netlist has no unit of $name"
+    }
+    return [join $terms " + "]
+}
+
 # The ib of a run is m3's drain current, the branch through rb. Plots are
 # destroyed after each op, so an op that fails leaves no vector to print.
 proc ::sizing::bias::measures {} {
     variable devices
-    set lines [list "let ib = abs([device m3 pfet]\[id\])" "print ib" "let copy = i(vout)" "print copy"]
+    set lines [list "let ib = [branch m3]" "print ib" "let copy = i(vout)" "print copy"]
     foreach {name type} $devices {
         set path [device $name $type]
         lappend lines "let vds_$name = $path\[vds\]" "print vds_$name"
@@ -59,10 +95,10 @@ proc ::sizing::bias::measures {} {
     return $lines
 }
 
-proc ::sizing::bias::deck {corner} {
+proc ::sizing::bias::deck {corner {set continuous}} {
     variable temps
     variable vdd
-    set lines [circuit $corner $vdd]
+    set lines [circuit $corner $vdd $set]
     lappend lines ".control" "set num_threads=1" "set numdgt=10"
     lappend lines "foreach celsius $temps" "set temp = \$celsius" "op" "echo \"temp = \$celsius\""
     lappend lines {*}[measures]
@@ -76,15 +112,15 @@ proc ::sizing::bias::point_deck {} {
     variable vdd_low
     set lines [circuit tt $vdd]
     lappend lines ".control" "set num_threads=1" "set numdgt=10" "set temp = 27" "op"
-    lappend lines "let ib = abs([device m3 pfet]\[id\])" "print ib"
-    lappend lines "let ib_m2 = abs([device m4 pfet]\[id\])" "print ib_m2"
+    lappend lines "let ib = [branch m3]" "print ib"
+    lappend lines "let ib_m2 = [branch m4]" "print ib_m2"
     lappend lines "let copy = i(vout)" "print copy"
     foreach node {pbias nbias ncas xbias.d1 xbias.d2 xbias.s1} {
         set name [lindex [split $node .] end]
         lappend lines "let node_$name = v($node)" "print node_$name"
     }
     lappend lines "destroy all" "alter vdd $vdd_low" "op"
-    lappend lines "let ib_low = abs([device m3 pfet]\[id\])" "print ib_low"
+    lappend lines "let ib_low = [branch m3]" "print ib_low"
     lappend lines "let copy_low = i(vout)" "print copy_low"
     lappend lines ".endc" ".end"
     return "[join $lines \n]\n"
@@ -241,44 +277,60 @@ proc ::sizing::bias::main {root} {
     set runs [file join $work bias]
 
     set laws {}
+    set binned {}
     set limits {}
     foreach corner $::sizing::corners {
         set text [::sizing::run $runs bias_$corner [deck $corner]]
         dict set laws $corner [parse $text]
         dict set limits $corner [limiting $text]
+        set text [::sizing::run $runs bias_binned_$corner [deck $corner binned]]
+        dict set binned $corner [parse $text]
+        dict set limits binned_$corner [limiting $text]
     }
     write [file join $work bias.dict] $laws
+    write [file join $work bias_binned.dict] $binned
 
-    # LAW TABLE
-    puts "ib (nA) at $temps C"
-    dict for {corner law} $laws {
-        puts [format "%-3s %s" $corner [join [lmap value [dict get $law ib] {format %7.2f [expr {$value * 1e9}]}]]]
+    # LAW TABLES
+    foreach {title set} [list continuous $laws binned $binned] {
+        puts "ib (nA) at $temps C, $title models"
+        dict for {corner law} $set {
+            puts [format "%-3s %s" $corner [join [lmap value [dict get $law ib] {format %7.2f [expr {$value * 1e9}]}]]]
+        }
     }
-    puts "copy of one pfet unit into 1.2 V (nA)"
+    puts "ib binned over continuous"
+    dict for {corner law} $laws {
+        puts [format "%-3s %s" $corner [join [lmap value [dict get $law ib] other [dict get $binned $corner ib] {
+            format %7.4f [expr {$other / $value}]}]]]
+    }
+    puts "copy of one pfet unit into 1.2 V (nA), continuous models"
     dict for {corner law} $laws {
         puts [format "%-3s %s" $corner [join [lmap value [dict get $law copy] {format %7.2f [expr {$value * 1e9}]}]]]
     }
-    puts "headroom margin, least VDS - VDSAT (mV)"
-    dict for {corner law} $laws {
-        lassign [dict get $limits $corner] device least vds temp
-        puts [format "%-3s %s   least %.1f in %s at %s C, VDS %.1f" $corner \
-            [join [lmap value [dict get $law margin] {format %7.1f [expr {$value * 1e3}]}]] \
-            [expr {$least * 1e3}] $device $temp [expr {$vds * 1e3}]]
+    foreach {title set prefix} [list continuous $laws "" binned $binned binned_] {
+        puts "headroom margin, least VDS - VDSAT (mV), $title models"
+        dict for {corner law} $set {
+            lassign [dict get $limits $prefix$corner] device least vds temp
+            puts [format "%-3s %s   least %.1f in %s at %s C, VDS %.1f" $corner \
+                [join [lmap value [dict get $law margin] {format %7.1f [expr {$value * 1e3}]}]] \
+                [expr {$least * 1e3}] $device $temp [expr {$vds * 1e3}]]
+        }
     }
 
     # RATIOS AND SPREAD
-    set at_27 {}
-    dict for {corner law} $laws {
-        puts [format "%-3s ib(125)/ib(-40) %.3f" $corner [ratio $law]]
-        lappend at_27 [value_at $law ib 27]
+    foreach {title set} [list continuous $laws binned $binned] {
+        set at_27 {}
+        dict for {corner law} $set {
+            puts [format "%-3s ib(125)/ib(-40) %.3f, %s models" $corner [ratio $law] $title]
+            lappend at_27 [value_at $law ib 27]
+        }
+        set low [tcl::mathfunc::min {*}$at_27]
+        set high [tcl::mathfunc::max {*}$at_27]
+        set typical [value_at [dict get $set tt] ib 27]
+        puts [format "ib at 27 C: %.2f to %.2f nA over the corners, %.2f%% of tt, %s models" \
+            [expr {$low * 1e9}] [expr {$high * 1e9}] [expr {($high - $low) / $typical * 100.0}] $title]
+        lassign [tightest $set] corner least
+        puts [format "tightest margin %.1f mV at %s, %s models" [expr {$least * 1e3}] $corner $title]
     }
-    set low [tcl::mathfunc::min {*}$at_27]
-    set high [tcl::mathfunc::max {*}$at_27]
-    set typical [value_at [dict get $laws tt] ib 27]
-    puts [format "ib at 27 C: %.2f to %.2f nA over the corners, %.2f%% of tt" \
-        [expr {$low * 1e9}] [expr {$high * 1e9}] [expr {($high - $low) / $typical * 100.0}]]
-    lassign [tightest $laws] corner least
-    puts [format "tightest margin %.1f mV at %s" [expr {$least * 1e3}] $corner]
 
     # OPERATING POINT
     set point [point $runs]

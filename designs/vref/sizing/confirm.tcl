@@ -4,45 +4,8 @@ source [file join $here solve.tcl]
 
 namespace eval ::sizing::confirm {}
 
-# DECK
-# The solved core on the real bias: m5 and m6 copy the bias units through
-# pbias and nbias, so the currents follow the loop and not a law.
-proc ::sizing::confirm::deck {corner sizing bias temps} {
-    set lines [list "reference core on its bias at $corner" [::sizing::library $corner] ".include \"$bias\""]
-    lappend lines "vdd vdd 0 1.8" "xbias vdd 0 pbias nbias ncas vref_bias"
-    dict with sizing {}
-    for {set unit 1} {$unit <= [dict get $m5 units]} {incr unit} {
-        lappend lines "xm5_$unit x pbias vdd vdd sky130_fd_pr__pfet_01v8 w=[dict get $pmos_unit w] l=[dict get $pmos_unit l]"
-    }
-    for {set unit 1} {$unit <= [dict get $mn units]} {incr unit} {
-        lappend lines "xmn_$unit x g 0 0 sky130_fd_pr__nfet_01v8 w=[dict get $mn w] l=[dict get $mn l]"
-    }
-    set length [dict get $segment l]
-    lappend lines {*}[::sizing::solve::chain r1 x g $r1_segments $length]
-    lappend lines {*}[::sizing::solve::chain r2 g 0 $r2_segments $length]
-    for {set unit 1} {$unit <= [dict get $mp units]} {incr unit} {
-        lappend lines "xmp_$unit x vref vref x sky130_fd_pr__pfet_01v8 w=[dict get $mp w] l=[dict get $mp l]"
-    }
-    for {set unit 1} {$unit <= [dict get $m6 units]} {incr unit} {
-        lappend lines "xm6_$unit vref nbias 0 0 sky130_fd_pr__nfet_01v8 w=[dict get $nmos_unit w] l=[dict get $nmos_unit l]"
-    }
-    lappend lines ".nodeset v(pbias)=0.53 v(nbias)=0.61 v(ncas)=0.94 v(x)=1.35 v(g)=0.52 v(vref)=0.37"
-    lappend lines ".options reltol=1e-6" .control "set num_threads=1"
-    foreach temp $temps {
-        lappend lines "option temp=$temp" op
-        foreach {name expression} {
-            vref "v(vref)" x "v(x)" idd "-i(vdd)"
-            vdsat_5 "@m.xm5_1.msky130_fd_pr__pfet_01v8\[vdsat\]"
-        } {
-            lappend lines "let value = $expression" "echo \"$name = \$&value\""
-        }
-    }
-    lappend lines .endc .end
-    return "[join $lines \n]\n"
-}
-
 proc ::sizing::confirm::run {dir corner sizing bias temps} {
-    set log [::sizing::run $dir confirm_$corner [deck $corner $sizing $bias $temps]]
+    set log [::sizing::run $dir confirm_$corner [::sizing::solve::biased $corner $sizing $bias $temps]]
     set found [::sizing::values $log {vref x idd vdsat_5}]
     set points {}
     foreach temp $temps index [::sizing::confirm::range [llength $temps]] {
@@ -109,7 +72,7 @@ proc ::sizing::confirm::mismatch {root corner count} {
     source [file join $root designs vref sizing result.tcl]
     set work [file join $root build vref sizing mismatch]
     set bias [file join $root designs vref sizing bias.sp]
-    set base [deck $corner $vref_sizing $bias 27]
+    set base [::sizing::solve::biased $corner $vref_sizing $bias 27]
     set base [string map [list [::sizing::library $corner] [::sizing::library ${corner}_mm]] $base]
     set values {}
     for {set seed 1} {$seed <= $count} {incr seed} {

@@ -3,12 +3,19 @@ namespace eval ::sizing {
 }
 
 # DECKS
-proc ::sizing::library {corner} {
+# The continuous set is the sign-off's; the binned set keeps the poly
+# resistors' temperature coefficients, which ngspice drops in the continuous one.
+proc ::sizing::library {corner {set continuous}} {
     global env
     if {![info exists env(PDK_ROOT)]} {
         error "sizing: PDK_ROOT is not set"
     }
-    set path [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    switch -- $set {
+        continuous {set folder combined}
+        binned {set folder ngspice}
+        default {error "sizing: no model set $set; use continuous or binned"}
+    }
+    set path [file join $env(PDK_ROOT) sky130A libs.tech $folder sky130.lib.spice]
     if {![file exists $path]} {
         error "sizing: no model library at $path"
     }

@@ -11,19 +11,21 @@ namespace eval ::sizing::solve {
         vdd 1.8
         mn {w 4 l 2 units 16}
         mp {w 10 l 2 units 10}
-        m5 {units 6}
+        m3 {units 2}
+        m5 {units 12}
         m6 {units 1}
         pmos_unit {w 4 l 16}
         nmos_unit {w 4 l 8}
-        bias {k 8 rb_length 50}
+        bias {k 16 rb_segments 6 rb_length 55}
         segment {l 60 r2_segments 40}
         headroom_extra 0.05
         sigma_limit 2.4e-3
     }
 
-    # Kit mismatch: threshold per unit in V um, resistor body in um, heads in um^0.5.
+    # Kit mismatch: threshold per unit in V um, resistor bodies (xhigh_po for
+    # the divider, high_po for rb) in um, heads in um^0.5.
     variable mismatch {
-        nfet 3.356e-3 pfet 5.856e-3 body 4.64e-2 head 6.3e-2
+        nfet 3.356e-3 pfet 5.856e-3 body 4.64e-2 high_po_body 2.06e-2 head 6.3e-2
     }
 }
 
@@ -47,8 +49,8 @@ proc ::sizing::solve::currents {law design} {
 # The core fed by current sources that follow the bias law. The divider is
 # either ideal (a voltage-controlled source holding g at V(x)/weight, with no
 # current) or the resistor segments themselves.
-proc ::sizing::solve::deck {corner design currents divider} {
-    set lines [list "reference core at $corner" [::sizing::library $corner]]
+proc ::sizing::solve::deck {corner design currents divider {set continuous}} {
+    set lines [list "reference core at $corner, $set models" [::sizing::library $corner $set]]
     dict with design {}
     lappend lines "vdd vdd 0 $vdd" "i5 vdd x 1u" "i6 vref 0 1u"
     for {set unit 1} {$unit <= [dict get $mn units]} {incr unit} {
@@ -91,6 +93,46 @@ proc ::sizing::solve::deck {corner design currents divider} {
     return "[join $lines \n]\n"
 }
 
+# BIASED CORE
+# The solved core on the real bias: m5 and m6 copy the bias units through
+# pbias and nbias, so the currents follow the loop and not a law.
+proc ::sizing::solve::biased {corner sizing bias temps {set continuous}} {
+    set lines [list "reference core on its bias at $corner, $set models" [::sizing::library $corner $set] ".include \"$bias\""]
+    lappend lines "vdd vdd 0 1.8" "xbias vdd 0 pbias nbias ncas vref_bias"
+    foreach key {m5 mn mp m6 pmos_unit nmos_unit segment r1_segments r2_segments} {
+        set $key [dict get $sizing $key]
+    }
+    for {set unit 1} {$unit <= [dict get $m5 units]} {incr unit} {
+        lappend lines "xm5_$unit x pbias vdd vdd sky130_fd_pr__pfet_01v8 w=[dict get $pmos_unit w] l=[dict get $pmos_unit l]"
+    }
+    for {set unit 1} {$unit <= [dict get $mn units]} {incr unit} {
+        lappend lines "xmn_$unit x g 0 0 sky130_fd_pr__nfet_01v8 w=[dict get $mn w] l=[dict get $mn l]"
+    }
+    set length [dict get $segment l]
+    lappend lines {*}[::sizing::solve::chain r1 x g $r1_segments $length]
+    lappend lines {*}[::sizing::solve::chain r2 g 0 $r2_segments $length]
+    for {set unit 1} {$unit <= [dict get $mp units]} {incr unit} {
+        set well [expr {[dict exists $mp well] ? [dict get $mp well] : "x"}]
+        lappend lines "xmp_$unit x vref vref $well sky130_fd_pr__pfet_01v8 w=[dict get $mp w] l=[dict get $mp l]"
+    }
+    for {set unit 1} {$unit <= [dict get $m6 units]} {incr unit} {
+        lappend lines "xm6_$unit vref nbias 0 0 sky130_fd_pr__nfet_01v8 w=[dict get $nmos_unit w] l=[dict get $nmos_unit l]"
+    }
+    lappend lines ".nodeset v(pbias)=0.57 v(nbias)=0.63 v(ncas)=0.92 v(x)=1.32 v(g)=0.52 v(vref)=0.40"
+    lappend lines ".options reltol=1e-6" .control "set num_threads=1"
+    foreach temp $temps {
+        lappend lines "option temp=$temp" op
+        foreach {name expression} {
+            vref "v(vref)" x "v(x)" g "v(g)" idd "-i(vdd)"
+            vdsat_5 "@m.xm5_1.msky130_fd_pr__pfet_01v8\[vdsat\]"
+        } {
+            lappend lines "let value = $expression" "echo \"$name = \$&value\""
+        }
+    }
+    lappend lines .endc .end
+    return "[join $lines \n]\n"
+}
+
 proc ::sizing::solve::chain {name from to count length} {
     set lines {}
     set node $from
@@ -104,9 +146,9 @@ proc ::sizing::solve::chain {name from to count length} {
 
 # Runs the core at every temperature of the law and returns, per temperature,
 # the printed figures with the unit gm scaled to whole devices.
-proc ::sizing::solve::simulate {dir name corner design law divider} {
+proc ::sizing::solve::simulate {dir name corner design law divider {set continuous}} {
     set currents [currents $law $design]
-    set log [::sizing::run $dir $name [deck $corner $design $currents $divider]]
+    set log [::sizing::run $dir $name [deck $corner $design $currents $divider $set]]
     set names {vref x g gm_n gm_p gm_5 vdsat_5 gm_6}
     set found [::sizing::values $log $names]
     set result {}
@@ -215,7 +257,7 @@ proc ::sizing::solve::spread {point design weight r1 r2 sensitivity} {
 
     # m5 against the bias unit it copies: more current into x lifts V(x)
     set unit_p [expr {[dict get $mismatch pfet] / sqrt([dict get $pmos_unit w] * [dict get $pmos_unit l])}]
-    set pair_5 [expr {$unit_p * sqrt(1.0 + 1.0 / [dict get $m5 units])}]
+    set pair_5 [expr {$unit_p * sqrt(1.0 / [dict get $m3 units] + 1.0 / [dict get $m5 units])}]
     set gm_5 [expr {[dict get $point gm_5] * [dict get $m5 units]}]
     dict set terms m5 [expr {$weight * $gm_5 / [dict get $point gm_n] * $pair_5}]
 
@@ -236,10 +278,10 @@ proc ::sizing::solve::spread {point design weight r1 r2 sensitivity} {
     # over the drop on rb, rb's own body, and the m3/m4 ratio over ln K
     set k [dict get $bias k]
     set pair_12 [expr {$unit_n * sqrt(1.0 + 1.0 / $k)}]
-    set rb [resistance [dict get $bias rb_length]]
+    set rb [expr {[dict get $bias rb_segments] * [high_po_resistance [dict get $bias rb_length]]}]
     set drop [expr {[dict get $point ib] * $rb}]
-    set body_rb [expr {[dict get $mismatch body] / sqrt(0.69 * [dict get $bias rb_length])}]
-    set pair_34 [expr {$unit_p * sqrt(2.0)}]
+    set body_rb [expr {[dict get $mismatch high_po_body] / sqrt(0.69 * [dict get $bias rb_length] * [dict get $bias rb_segments])}]
+    set pair_34 [expr {$unit_p * sqrt(2.0 / [dict get $m3 units])}]
     set gm_over_i [expr {[dict get $point gm_5] / [dict get $point copy]}]
     set log_ib [expr {sqrt(($pair_12 / $drop) ** 2 + $body_rb ** 2 + ($pair_34 * $gm_over_i / log($k)) ** 2)}]
     dict set terms bias [expr {abs($sensitivity) * $log_ib}]
@@ -251,11 +293,11 @@ proc ::sizing::solve::spread {point design weight r1 r2 sensitivity} {
     return [dict create sigma [expr {sqrt($total)}] terms $terms]
 }
 
-# Nominal resistance of one res_xhigh_po_0p69 segment at 2000 ohm a square: the
-# body over its effective width, and two heads.
-proc ::sizing::solve::resistance {length} {
-    set width [expr {0.69 - 0.056}]
-    return [expr {2000.0 * ($length - 0.0592) / $width + 2 * 188.2 / ($width + 1.41)}]
+# Nominal resistance of one res_high_po_0p69 segment at 325 ohm a square: the
+# body over its effective width, and the one head resistor of 345.8 ohm a square.
+proc ::sizing::solve::high_po_resistance {length} {
+    set width [expr {0.69 - 0.001}]
+    return [expr {325.0 * ($length + 0.247) / $width + 345.8312 / ($width + 0.1558)}]
 }
 
 # The kit scales the nfet threshold mismatch by a small geometry factor.
@@ -349,8 +391,11 @@ proc ::sizing::solve::main {root} {
         set weight $next
     }
     # SEGMENTS AT TT
-    # The divider draws current of its own, with the resistor's TC, so the count
-    # of R1 segments is chosen on the resistor divider by the slope it leaves.
+    # The divider draws current of its own, with the resistor's TC, and m5 and
+    # m6 see their own drain voltages on the real bias, which moves the slope by
+    # about half a segment's step. So the count of R1 segments is chosen on the
+    # core with its bias and resistor divider, by the slope it leaves.
+    variable temps
     set r2 [dict get $design segment r2_segments]
     set nearest [segments $weight $r2]
     set slopes {}
@@ -359,7 +404,12 @@ proc ::sizing::solve::main {root} {
         if {$r1 < 1} {
             continue
         }
-        set points [simulate $work segments_$r1 tt $design [dict get $laws tt] [list kind segments r1 $r1 r2 $r2]]
+        set sizing [dict merge $design [list r1_segments $r1 r2_segments $r2]]
+        set log [::sizing::run $work segments_$r1 [biased tt $sizing [file join $root designs vref sizing bias.sp] $temps]]
+        set points {}
+        foreach temp $temps value [dict get [::sizing::values $log vref] vref] {
+            dict set points $temp [dict create vref $value]
+        }
         set slope [slope $points]
         puts [format "R1/R2 = %d/%d: VREF slope %+.4f mV/K at tt" $r1 $r2 [expr {$slope * 1e3}]]
         lappend slopes $r1 [expr {abs($slope)}]
@@ -376,6 +426,16 @@ proc ::sizing::solve::main {root} {
         set points [simulate $work core_$corner $corner $design [dict get $laws $corner] $divider]
         dict set all $corner $points
         dict set corners $corner [figures $points $design]
+    }
+
+    # BINNED MODELS
+    # The same divider on the binned set's own bias law, where res_xhigh_po
+    # keeps its temperature coefficient; reported beside the continuous set.
+    set binned_laws [read_dict [file join $work bias_binned.dict] "binned bias law"]
+    set binned {}
+    foreach corner $::sizing::corners {
+        set points [simulate $work binned_$corner $corner $design [dict get $binned_laws $corner] $divider binned]
+        dict set binned $corner [figures $points $design]
     }
 
     # SPREAD AT THE LOWEST CORNER
@@ -396,6 +456,11 @@ proc ::sizing::solve::main {root} {
         dict with figures {}
         puts [format "%-6s  %.4f   %7.1f    %.4f     %.3f     %.3f" $corner $vref $tc_ppm $x_cold $headroom $headroom_needed]
     }
+    puts "corner  binned models: VREF(V)  TC(ppm/C)  headroom"
+    dict for {corner figures} $binned {
+        dict with figures {}
+        puts [format "%-6s  %.4f   %7.1f    %.3f" $corner $vref $tc_ppm $headroom]
+    }
     puts [format "spread at %s: sigma %.3f mV" $low [expr {[dict get $spread sigma] * 1e3}]]
     dict for {name term} [dict get $spread terms] {
         puts [format "  %-6s %.3f mV" $name [expr {$term * 1e3}]]
@@ -405,7 +470,7 @@ proc ::sizing::solve::main {root} {
     }
 
     set channel [open [file join $work solve.dict] w]
-    puts $channel [dict create weight $quantized r1 $r1 r2 $r2 corners $corners points $all spread $spread problems $problems]
+    puts $channel [dict create weight $quantized r1 $r1 r2 $r2 corners $corners binned $binned points $all spread $spread problems $problems]
     close $channel
     write_result [file join $root designs vref sizing result.tcl] $design $quantized $r1 $r2 $corners $spread
     return [llength $problems]

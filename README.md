@@ -2,7 +2,7 @@
 
 Aegra is a Tcl package for Magic 8.3 on sky130A. It tiles a small set of hand-drawn leaf cells (unit transistor, dummy, tap, unit poly-resistor segment, and the corner and edge pieces of a ring) into matched layout primitives and writes, for each primitive, a `.mag` layout and the SPICE subcircuit that the call describes. The package will carry two blocks built with it: a CMOS-only voltage reference (the weighted gate-source voltage difference of an NMOS and a PMOS) and a 3-bit flash ADC that uses it.
 
-The package is complete: the current mirror (`aegra::mirror`), the differential pair (`aegra::pair`), the resistor array (`aegra::resarray`), the guard ring (`aegra::guardring`) and the layout checks (`aegra::centroid`, `aegra::check`). Its six example cells pass DRC, LVS and extraction in `signoff`. The reference is sized (`doc/vref_sizing.md`) and drawn as a schematic that meets every binding row on its own (`doc/vref.md`); its layout is not drawn yet, and the converter is not built. `signoff/pending` lists every item that is still open.
+The package is complete: the current mirror (`aegra::mirror`), the differential pair (`aegra::pair`), the resistor array (`aegra::resarray`), the guard ring (`aegra::guardring`) and the layout checks (`aegra::centroid`, `aegra::check`). Its six example cells pass DRC, LVS and extraction in `signoff`. The reference is sized (`doc/vref_sizing.md`) and drawn as a schematic that meets every binding row on its own (`doc/vref.md`). In the kit's binned model set it meets its rows at tt, ss and ff, and misses the TC row at sf and fs (`doc/vref_models.md`). Its layout is not drawn yet, and the converter is not built. `signoff/pending` lists every item that is still open.
 
 ## Tools
 
@@ -26,12 +26,14 @@ make test     # runs the tcltest suite inside Magic; the last line is "N passed,
 make checks   # runs the centroid, ring-closure and well-tie checks on every built primitive
 make sizing   # measures the coefficients and the bias law, sizes the reference and confirms it (a few minutes)
 make schematic  # writes designs/vref/vref.sch from the sizing result
-make studies  # loop gain and start-up ratio of the reference at every corner (about 2 minutes)
+make studies  # loop gain and start-up ratio of the reference at every corner (about 3 minutes)
+make models   # the reference's op, tc and start-up rows in the kit's binned models (NETLIST=..., JOBS=...)
+tclsh designs/vref/sizing/sets.tcl   # gate-source voltages in both model sets, and the attempts at sf and fs (11 minutes)
 signoff sim signoff/vref.toml startup --schematic   # one bench on the schematic netlist
 signoff run signoff/prims.toml
 ```
 
-CI runs `bash .ci/run`, which installs what is missing, runs `make test` and `make`, then `signoff run` on `prims`, `vref` and `adc`, and prints `signoff/pending`.
+CI runs `bash .ci/run`, which installs what is missing, runs `make test`, `make` and `make models`, then `signoff run` on `prims`, `vref` and `adc`, and prints `signoff/pending`.
 
 ## Use in Magic
 
@@ -148,8 +150,8 @@ Design rules live once in `aegra/leaf/rules.tcl`, each named after what it space
 |---|---|
 | `aegra/` | the package: `leaf/` (rules and leaf drawing), `place.tcl`, `route.tcl`, `spice.tcl`, `options.tcl`, `array.tcl`, `mirror.tcl`, `pair.tcl`, `resarray.tcl`, `guardring.tcl`, `check.tcl` |
 | `designs/prims/` | the script of example calls, the layout checks run and the primitive benches |
-| `designs/vref/` | the schematic generator `schematic.tcl` and its `vref.sch`, the loop-gain and start-up studies, `benches/` |
-| `designs/vref/sizing/` | the reference's sizing study: coefficients, bias (`bias.sp`), solve, confirmation and `result.tcl` |
+| `designs/vref/` | the schematic generator `schematic.tcl` and its `vref.sch`, the loop-gain and start-up studies, the binned-model check `models.tcl`, `benches/` |
+| `designs/vref/sizing/` | the reference's sizing study: coefficients, bias (`bias.sp`), solve, confirmation, the two model sets (`sets.tcl`) and `result.tcl` |
 | `signoff/` | configurations, the locked limits, `pending` |
 | `tests/` | tcltest suite; `cases/` holds inputs that the project writes, `faults/` the planted faults |
-| `doc/` | design review, pair offset, reference sizing, the reference on its schematic, run times |
+| `doc/` | design review, pair offset, reference sizing, the reference on its schematic and in both model sets, run times |

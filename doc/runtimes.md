@@ -9,11 +9,13 @@ Times were measured on the development machine (8 cores, one ngspice thread a ru
 | Layout checks of the primitives | `make checks` | 0 | 3.10 |
 | Primitives sign-off | `signoff run signoff/prims.toml` | 46 (`mirror` and `resarray` at tt, ss, ff; `pair` for 40 mismatch samples at tt) | 43.8 |
 | Reference coefficients | `tclsh designs/vref/sizing/coefficients.tcl` | 10 | 38 |
-| Bias law | `tclsh designs/vref/sizing/bias.tcl` | 6 | 24 |
-| Reference solve | `tclsh designs/vref/sizing/solve.tcl` | 11 | 51 |
-| Solve confirmed on the bias | `tclsh designs/vref/sizing/confirm.tcl` | 5 | 31 |
+| Bias law, both model sets | `tclsh designs/vref/sizing/bias.tcl` | 11 | 120 |
+| Reference solve | `tclsh designs/vref/sizing/solve.tcl` | 16 | 150 |
+| Solve confirmed on the bias | `tclsh designs/vref/sizing/confirm.tcl` | 5 | 28 |
+| Both model sets and the attempts at sf and fs | `tclsh designs/vref/sizing/sets.tcl` | 70 | 665 |
 | Spread on the bias, 40 samples at sf | `tclsh designs/vref/sizing/confirm.tcl mismatch sf 40` | 40 | 202 |
-| Loop gain and start-up ratio | `make studies` | 30 | 166 |
+| Loop gain and start-up ratio | `make studies` | 30 | 197 |
+| Binned models, on 3 workers | `make models JOBS=3` | 36 | 282 |
 | Reference sign-off, schematic | `signoff run signoff/vref.toml` | 304 | 106 |
 | Reference sign-off on 2 cores | `taskset -c 0,1 signoff run signoff/vref.toml` | 304 | 311 |
 | Converter sign-off | `signoff run signoff/adc.toml` | 0 (not built) | 0.58 |

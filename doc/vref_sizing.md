@@ -52,85 +52,97 @@ The extraction, the fits, the limits on sweeps and temperatures and the reading 
 
 ### Circuit
 
-The bias is a beta multiplier with an NMOS cascode, `vref_bias` in `designs/vref/sizing/bias.sp`, with pins `vdd`, `vss`, `pbias` (the PMOS gate line of `m5` and every PMOS copy), `nbias` (the NMOS gate line of `m6` and `ms1`) and `ncas` (the cascode gate). `m2` is the diode of one unit and `m1` the eight units over `rb`, with their gates joined at `nbias`. The PMOS diode `m3` sits on `m1`'s side and `m4` feeds `m2`'s side, so each branch holds one diode and the two close the loop.
+The bias is a beta multiplier with an NMOS cascode, `vref_bias` in `designs/vref/sizing/bias.sp`, with pins `vdd`, `vss`, `pbias` (the PMOS gate line of `m5` and every PMOS copy), `nbias` (the NMOS gate line of `m6` and `ms1`) and `ncas` (the cascode gate). `m2` is the diode of one unit and `m1` the sixteen units over `rb`, with their gates joined at `nbias`. The PMOS diode `m3` sits on `m1`'s side and `m4` feeds `m2`'s side, so each branch holds one diode and the two close the loop.
 
-`mc1` and `mc2` hold the drains of `m1` and `m2` together, near 0.27 V, at a level that the loop sets and not the supply. `m2` takes its gate from the drain of `mc2`, and `rc`, four `rb` segments in series from `ncas` down to `nbias`, sets the cascode gate at `nbias + ib rc`. Since `ib rb` is the loop's own gate-voltage difference, `ib rc` is four times the drop across `rb` at every corner and temperature, and it rises with temperature as the saturation voltages do. A stacked diode at `ncas` would hold `m1`'s drain near `nbias`, and `pbias`, the drain of `mc1`, already lies below `nbias` at tt, 27 C (table below), so `mc1` would have no room at all.
+`mc1` and `mc2` hold the drains of `m1` and `m2` together, near 0.24 V, at a level that the loop sets and not the supply. `m2` takes its gate from the drain of `mc2`, and `rc` sets the cascode gate at `nbias + ib rc`. Since `ib rb` is the loop's own gate-voltage difference, `ib rc` is a fixed multiple of the drop across `rb` (16/6) at every corner and temperature, and it rises with temperature as the saturation voltages do.
+
+`rb` and `rc` are `res_high_po_0p69`, 300 ohm a square. The first bias used one `res_xhigh_po_0p69` segment for `rb`, whose temperature coefficient ngspice drops in the continuous model set, so the bias law and with it the TC row rested on a coefficient that the sign-off's models do not hold (`doc/vref_models.md`). `res_high_po` is +0.54e-3/C in both sets, so both sets give the same law within the 4% by which their sheet values differ.
 
 | Device | Kind | Unit W/L (um) | Units | Drain, gate, source |
 |---|---|---|---|---|
-| `m1` | `nfet_01v8` | 4/8 | 8 | `d1`, `nbias`, `s1` |
+| `m1` | `nfet_01v8` | 4/8 | 16 | `d1`, `nbias`, `s1` |
 | `m2` | `nfet_01v8` | 4/8 | 1 | `d2`, `nbias`, `vss` |
 | `mc1` | `nfet_01v8` | 4/8 | 1 | `pbias`, `ncas`, `d1` |
 | `mc2` | `nfet_01v8` | 4/8 | 1 | `nbias`, `ncas`, `d2` |
-| `m3` | `pfet_01v8` | 4/16 | 1 | `pbias`, `pbias`, `vdd` |
-| `m4` | `pfet_01v8` | 4/16 | 1 | `ncas`, `pbias`, `vdd` |
-| `rb` | `res_xhigh_po_0p69` | l = 50 | 1 | `s1` to `vss` |
-| `rc` | `res_xhigh_po_0p69` | l = 50 | 4 in series | `ncas` to `nbias` |
+| `m3` | `pfet_01v8` | 4/16 | 2 | `pbias`, `pbias`, `vdd` |
+| `m4` | `pfet_01v8` | 4/16 | 2 | `ncas`, `pbias`, `vdd` |
+| `rb` | `res_high_po_0p69` | l = 55 | 6 in series | `s1` to `vss` |
+| `rc` | `res_high_po_0p69` | l = 55 | 16 in series | `ncas` to `nbias` |
 
-Every NMOS is the same 4/8 unit and every PMOS the same 4/16 unit, repeated as instances, and every resistor the same 50 um segment, so the array generator tiles each kind from one leaf. The PMOS unit is the one that `m5` repeats (L = 16 um), and the copy below is one such unit. Bulks are at the rails and the resistors' substrate terminal is `vss`. The NMOS unit has the W/L of the 2/4 unit of the first scan at four times its gate area, so the law is kept and the pair matches better.
+Every NMOS is the same 4/8 unit, every PMOS the same 4/16 unit and every bias resistor the same 55 um segment, so the array generator tiles each kind from one leaf. Bulks are at the rails and the resistors' substrate terminal is `vss`.
+
+K went from 8 to 16. The larger current lifts VREF to about 0.4 V at tt, where the bow of VREF over temperature costs fewer ppm. The choices in this paragraph were made with exploratory decks that are not kept in the project, so their figures are indications only. A scan of K = 4, 8, 12, 16 and 24, with R1 retuned at each, gave the least box TC at 16 and 24 in both sets, and K = 24 left `m5` under 0.25 V of headroom at fs, -40 C. Each of `m3` and `m4` is two units so that `m5` can be twelve units at the same current, which halves its current density and lowers its saturation voltage. A single 8/16 unit in place of the two gave the same headroom, but with it `bias.tcl` read a supply sensitivity of `ib` of 1.5 %/V, and the rejection at 100 Hz on the schematic fell by 8 to 10 dB at most corners. The 16 `rc` segments balance `m1` when cold against `mc1` when hot: with 12 segments `m1` kept about 17 mV of margin at -40 C, and with 20 `mc1` left saturation at sf, 125 C.
 
 ### Law
 
-`tclsh designs/vref/sizing/bias.tcl` runs one deck a corner, an op at each of the eight temperatures at vdd = 1.8 V, and writes `build/vref/sizing/bias.dict`. For each corner it holds the temperatures, `ib` (the drain current of `m3`, the branch through `rb`), `copy` (one PMOS unit on `pbias` into a node held at 1.2 V) and `margin` (the least VDS - VDSAT of the 13 bias transistors, as BSIM4 reports them). The whole script takes about 25 s. Its `ib` in nA:
+`tclsh designs/vref/sizing/bias.tcl` runs one deck a corner in each model set, an op at each of the eight temperatures at vdd = 1.8 V, and writes `build/vref/sizing/bias.dict` (continuous set) and `bias_binned.dict`. For each corner they hold the temperatures, `ib` (the drain current of both `m3` units, the branch through `rb`), `copy` (one PMOS unit on `pbias` into a node held at 1.2 V) and `margin` (the least VDS - VDSAT of the 23 bias transistors, as BSIM4 reports them). The whole script takes about 2 minutes, most of it loading the binned set. Its `ib` in nA:
 
-| Corner | -40 C | -15 C | 10 C | 27 C | 50 C | 75 C | 100 C | 125 C | ib(125)/ib(-40) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 423.49 | 457.80 | 493.95 | 519.45 | 554.96 | 594.71 | 635.51 | 677.30 | 1.599 |
-| ss | 424.67 | 459.07 | 495.31 | 520.86 | 556.46 | 596.30 | 637.20 | 679.10 | 1.599 |
-| ff | 422.36 | 456.58 | 492.65 | 518.09 | 553.52 | 593.18 | 633.88 | 675.57 | 1.600 |
-| sf | 423.24 | 457.55 | 493.71 | 519.22 | 554.74 | 594.50 | 635.31 | 677.12 | 1.600 |
-| fs | 423.79 | 458.10 | 494.24 | 519.74 | 555.24 | 594.97 | 635.76 | 677.53 | 1.599 |
+| Corner | Set | -40 C | -15 C | 10 C | 27 C | 50 C | 75 C | 100 C | 125 C | ib(125)/ib(-40) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | continuous | 583.43 | 624.41 | 665.63 | 693.50 | 730.69 | 770.05 | 807.95 | 844.19 | 1.447 |
+| ss | continuous | 596.21 | 638.11 | 680.20 | 708.67 | 746.62 | 786.79 | 825.47 | 862.46 | 1.447 |
+| ff | continuous | 570.88 | 610.97 | 651.32 | 678.62 | 715.05 | 753.61 | 790.74 | 826.25 | 1.447 |
+| sf | continuous | 583.04 | 624.03 | 665.27 | 693.16 | 730.37 | 769.75 | 807.68 | 843.96 | 1.448 |
+| fs | continuous | 583.89 | 624.86 | 666.06 | 693.93 | 731.09 | 770.42 | 808.30 | 844.51 | 1.446 |
+| tt | binned | 558.94 | 598.03 | 637.36 | 663.97 | 699.46 | 737.01 | 773.17 | 807.72 | 1.445 |
+| ss | binned | 562.37 | 601.48 | 640.72 | 667.24 | 702.61 | 740.03 | 776.07 | 810.53 | 1.441 |
+| ff | binned | 556.52 | 595.76 | 635.33 | 662.12 | 697.84 | 735.63 | 772.00 | 806.74 | 1.450 |
+| sf | binned | 558.20 | 597.86 | 637.87 | 664.95 | 701.06 | 739.24 | 775.99 | 811.08 | 1.453 |
+| fs | binned | 560.92 | 599.68 | 638.52 | 664.77 | 699.77 | 736.80 | 772.48 | 806.60 | 1.438 |
 
-At 27 C `ib` spans 518.09 to 520.86 nA over the five corners, 0.53% of tt. The law hardly moves between corners because the gate-voltage difference of `m1` and `m2` depends little on the threshold, and because the kit's tt, ss, ff, sf and fs corners all hold the `xhigh_po` sheet at its nominal 2000 Ohm/sq. Its `ll` and `hh` corners move the sheet by 15%, and `ib` moves inversely with it, so this corner spread is not the process spread of `ib`.
+The law is the same in both sets to within 0.1% of its ratio at tt: the binned set's current is 4.3% lower at every temperature, because its `res_high_po` segment reads 27.43 kOhm at 27 C against 26.43 kOhm. The law is less steep than with the `xhigh_po` resistor of the first bias (1.447 against 1.599), since the resistor now grows by 9% over the range. In the continuous set `ib` spans 4.3% of tt at 27 C over the five corners, because the kit moves the `high_po` poly width with the transistor corner (ss wide, ff narrow).
 
-The copy lies 0.18% to 0.21% below `ib` at every corner and temperature, since it has 0.6 V across it against the 1.27 V of the diode `m3`.
+Each PMOS unit carries half of `ib`; the copy lies 0.2% below that at every corner and temperature, with 0.6 V across it against the 1.22 V of the diode `m3`.
 
-The largest `ib` of the five corners is 679.10 nA (ss, 125 C), and 675.57 nA at ff, 125 C. With about nine times `ib` in the reference (two bias branches, six in `m5`, one in `m6`) that is near 6.1 uA at ff, 125 C, before start-up and enable.
+The largest `ib` is 862.46 nA (ss, 125 C). With about nine times `ib` in the reference (two bias branches, six in `m5`, one in `m6`) that is 7.8 uA, before start-up and enable.
 
 ### Headroom
 
 The least margin, in mV, at each corner from -40 to 125 C (same command):
 
-| Corner | -40 C | -15 C | 10 C | 27 C | 50 C | 75 C | 100 C | 125 C | Least, in |
+| Corner | Set | -40 C | -15 C | 10 C | 27 C | 50 C | 75 C | 100 C | 125 C |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 110.9 | 118.5 | 126.5 | 132.3 | 140.3 | 140.8 | 127.2 | 89.5 | `mc2`, 125 C |
-| ss | 111.1 | 118.7 | 126.8 | 132.5 | 139.9 | 126.9 | 112.9 | 98.2 | `mc1`, 125 C |
-| ff | 110.7 | 118.3 | 126.3 | 132.0 | 140.0 | 149.0 | 115.4 | 74.6 | `mc2`, 125 C |
-| sf | 110.8 | 118.3 | 126.3 | 126.1 | 115.2 | 102.2 | 88.3 | 61.9 | `mc2`, 125 C |
-| fs | 111.1 | 118.6 | 126.7 | 132.4 | 140.4 | 149.4 | 158.0 | 117.2 | `m1`, -40 C |
+| tt | continuous | 68.1 | 72.4 | 76.9 | 80.1 | 84.6 | 89.7 | 94.9 | 100.2 |
+| ss | continuous | 68.5 | 72.7 | 77.3 | 80.5 | 85.0 | 90.1 | 95.3 | 100.6 |
+| ff | continuous | 67.8 | 72.0 | 76.5 | 79.8 | 84.3 | 89.3 | 94.5 | 99.8 |
+| sf | continuous | 68.0 | 72.2 | 76.8 | 80.0 | 84.5 | 89.6 | 94.7 | 100.0 |
+| fs | continuous | 68.3 | 72.5 | 77.0 | 80.3 | 84.8 | 89.8 | 95.0 | 100.3 |
+| tt | binned | 67.7 | 71.9 | 76.4 | 79.6 | 84.1 | 89.1 | 94.3 | 99.6 |
+| ss | binned | 67.1 | 71.2 | 75.6 | 78.7 | 83.1 | 87.9 | 92.9 | 98.1 |
+| ff | binned | 68.5 | 72.9 | 77.6 | 80.9 | 85.5 | 90.7 | 96.1 | 101.5 |
+| sf | binned | 69.2 | 73.7 | 78.5 | 81.9 | 86.7 | 92.0 | 97.5 | 103.0 |
+| fs | binned | 66.5 | 70.5 | 74.8 | 77.8 | 82.0 | 86.8 | 91.7 | 96.7 |
 
-Cold, the limit is `m1`, which runs below threshold; its VDS there is 150 mV, about 7.5 kT/q, so it is saturated in the weak-inversion sense too and not only against the BSIM4 VDSAT. Hot, `ib rc` has grown while the gate-source voltage of `mc2` has fallen, and `mc2` keeps 61.9 mV at sf, 125 C (VDS 206 mV). The segment count trades the two ends. Trials of the same script with other counts gave 56 mV in `m1` at -40 C with three segments, and with five `mc2` 27 mV below its VDSAT at sf, 125 C.
+The limit is `m1` at -40 C everywhere, VDS about 104 mV against a VDSAT of 37 mV; it runs below threshold, and 104 mV is about 5.2 kT/q there, so it is saturated in the weak-inversion sense as well.
 
 ### Operating point and supply
 
-The same command runs an op at tt, 27 C, at 1.8 V and again at 1.7 V:
+The same command runs an op at tt, 27 C, at 1.8 V and again at 1.7 V, in the continuous set:
 
 | Quantity | Value |
 |---|---|
-| `ib` in `m3`, in `m4` | 519.45 nA, 518.98 nA |
-| `pbias`, `nbias`, `ncas` | 0.5290, 0.6138, 0.9411 V |
-| `d1`, `d2`, `s1` | 0.2661, 0.2665, 0.0819 V |
-| d ib / d vdd | 0.268 %/V |
-| d copy / d vdd, copy into 1.2 V | 1.013 %/V |
+| `ib` in `m3`, in `m4` | 693.50 nA, 692.93 nA |
+| `pbias`, `nbias`, `ncas` | 0.5776, 0.6317, 0.9247 V |
+| `d1`, `d2`, `s1` | 0.2385, 0.2387, 0.1100 V |
+| d ib / d vdd | 0.222 %/V |
+| d copy / d vdd, copy into 1.2 V | 0.858 %/V |
 
-The cascode leaves `ib` itself almost free of the supply; what remains in the copy is the copy's own output conductance, since its source-drain voltage falls with the supply.
+The decks set `.nodeset` at the working point and tighten the tolerances (`reltol` 1e-6): at ngspice's default tolerances an op can stop 0.05% off in `ib`, which misreads the supply sensitivity. A result with `ib` or the copy below 1 nA is the zero-current state, and the script stops with an error rather than writing it. `vref_bias` has no start-up, so a working point found here does not show that the loop leaves the zero-current state by itself.
 
-The decks set `.nodeset` at the working point and tighten the tolerances (`reltol` 1e-6): the same point deck at ngspice's default tolerances stopped 0.05% off in `ib` and read the supply sensitivity as 0.73 %/V. A result with `ib` or the copy below 1 nA is the zero-current state, and the script stops with an error rather than writing it. `vref_bias` has no start-up, so a working point found here does not show that the loop leaves the zero-current state by itself.
-
-The parsing of the runs, the refusal of a missing, garbled, truncated or zero-current output and the choice of the tightest corner are tested in `tests/sizing_bias.test` (`make test`) on canned ngspice output.
+The parsing of the runs, the refusal of a missing, garbled, truncated or zero-current output and the choice of the tightest corner are tested in `tests/sizing_bias.test` (`make test`) on canned ngspice output of the first bias, and the decks on `bias.sp` itself.
 
 ## Weight and sizes
 
 ### Method
 
-`tclsh designs/vref/sizing/solve.tcl` runs the core on current sources that follow the bias law of each corner: `I5` is six copies of one PMOS bias unit into `x`, `I6` is one NMOS unit's `ib` out of `vref`, both taken from `bias.dict` at every temperature. `mn` and `mp` are the real devices, with `mp`'s well at `x`. The threshold and mobility coefficients above say where the weight must lie, but neither is the slope of a gate-source voltage at the core's own current, so the weight is taken from simulated voltages.
+`tclsh designs/vref/sizing/solve.tcl` runs the core on current sources that follow the bias law of each corner: `I5` is twelve copies of one PMOS bias unit into `x`, `I6` is one NMOS unit's `ib` out of `vref`, both taken from `bias.dict` at every temperature. `mn` and `mp` are the real devices, with `mp`'s well at `x`. The threshold and mobility coefficients above say where the weight must lie, but neither is the slope of a gate-source voltage at the core's own current, so the weight is taken from simulated voltages.
 
 - **Weight.** At tt the divider is first ideal (a controlled source holds `g` at `V(x)/weight` and draws nothing). A line through the eight temperatures gives the slope of `VGS,N` and of `VSG,P`, and the weight that cancels the slope of VREF is their ratio. Two passes agree within 1e-3.
-- **Segments.** R1 and R2 are chains of equal `res_xhigh_po_0p69` segments, so the weight is `1 + n1/n2`. With `n2` fixed, the three counts `n1` nearest the ideal weight are run at tt with the real chains, which draw their own current with the resistor's TC, and the count that leaves the least slope is kept. At most one of `n1` and `n2` may be odd, since the interleaved array has one centre.
-- **Corners.** The chosen divider is run at all five corners. Each gives VREF at 27 C, the box TC over -40 to 125 C, `V(x)` at -40 C and the headroom of `m5`, `vdd - V(x)` against `|VDSAT|` of one `m5` unit plus 50 mV.
-- **Spread.** At the corner of lowest VREF, the sigma of VREF is summed from each device's threshold mismatch (the kit's 3.356 mV um for `nfet_01v8` with its geometry factor, 5.856 mV um for `pfet_01v8`) and the resistor ratio (4.64 % um for the `xhigh_po` body), each times the change of VREF per volt of that threshold or per unit of ratio. `m5` is taken against the bias unit it copies and enters through `weight gm5 / gm,N`, and `m6` through `gm6 (1/gm,P + weight/gm,N)`. The bias term is the log sensitivity of VREF to all currents, from a run with every current 1% higher, times the spread of `ib` (the `m1`/`m2` threshold step over the drop on `rb`, `rb`'s body, and the `m3`/`m4` ratio over ln K).
+- **Segments.** R1 and R2 are chains of equal `res_xhigh_po_0p69` segments, so the weight is `1 + n1/n2`. With `n2` fixed, the three counts `n1` nearest the ideal weight are run at tt on the real bias (`vref_bias` with `m5` and `m6` on its gate lines) with the real chains, and the count that leaves the least slope is kept. On the law the slope came out about 0.01 mV/K more negative than on the bias, half a segment's step, which picked the wrong count of two. At most one of `n1` and `n2` may be odd, since the interleaved array has one centre.
+- **Corners.** The chosen divider is run on the law at all five corners. Each gives VREF at 27 C, the box TC over -40 to 125 C, `V(x)` at -40 C and the headroom of `m5`, `vdd - V(x)` against `|VDSAT|` of one `m5` unit plus 50 mV. The same divider is then run in the binned set on that set's law, for the table in `doc/vref_models.md`.
+- **Spread.** At the corner of lowest VREF, the sigma of VREF is summed from each device's threshold mismatch (the kit's 3.356 mV um for `nfet_01v8` with its geometry factor, 5.856 mV um for `pfet_01v8`) and the resistor ratio (4.64 % um for the `xhigh_po` body), each times the change of VREF per volt of that threshold or per unit of ratio. `m5` is taken against the two `m3` units it copies and enters through `weight gm5 / gm,N`, and `m6` through `gm6 (1/gm,P + weight/gm,N)`. The bias term is the log sensitivity of VREF to all currents, from a run with every current 1% higher, times the spread of `ib` (the `m1`/`m2` threshold step over the drop on `rb`, `rb`'s body at 2.06 % um for `high_po`, and the `m3`/`m4` ratio over ln K).
 
-A point is accepted when every corner keeps a box TC of at most 150 ppm/C and a non-negative headroom margin, and the sigma at the lowest corner is at most 2.4 mV. The script writes `designs/vref/sizing/result.tcl`, which the schematic step reads, and `build/vref/sizing/solve.dict`. It takes about 50 s.
+A point is accepted when every corner keeps a box TC of at most 150 ppm/C and a non-negative headroom margin, and the sigma at the lowest corner is at most 2.4 mV. The script writes `designs/vref/sizing/result.tcl`, which the schematic step reads, and `build/vref/sizing/solve.dict`. It takes about 2.5 minutes.
 
 ### Result
 
@@ -138,42 +150,40 @@ The sizes, as units of one W/L repeated:
 
 | Device | Kind | Unit W/L (um) | Units | Current at tt, 27 C |
 |---|---|---|---|---|
-| `mn` | `nfet_01v8` | 4/2 | 16 | `I5 - I6 - VGS,N/R2`, about 2.5 uA |
-| `mp` | `pfet_01v8` | 10/2 | 10 | `I6`, 0.52 uA |
-| `m5` | `pfet_01v8` | 4/16 | 6 | `I5`, six copies of `ib`, 3.1 uA |
+| `mn` | `nfet_01v8` | 4/2 | 16 | `I5 - I6 - VGS,N/R2`, about 3.3 uA |
+| `mp` | `pfet_01v8` | 10/2 | 10 | `I6`, 0.69 uA |
+| `m5` | `pfet_01v8` | 4/16 | 12 | `I5`, six times `ib`, 4.2 uA |
 | `m6` | `nfet_01v8` | 4/8 | 1 | `I6`, one copy of `ib` |
-| `r1` | `res_xhigh_po_0p69` | l = 60 | 59 in series | |
+| `r1` | `res_xhigh_po_0p69` | l = 60 | 61 in series | |
 | `r2` | `res_xhigh_po_0p69` | l = 60 | 40 in series | |
 
-From `make sizing` (bias 24 s, solve 51 s, confirm 31 s). The ideal divider gives slopes of -0.7656 mV/K for `VGS,N` and -1.8888 mV/K for `VSG,P` at tt, so the weight is 2.467. Both fall faster or slower than the thresholds alone would suggest: `mn` runs near weak inversion on a current that rises 60% over the range, which lifts its overdrive as it warms, while `mp` at a fifth of that density is deeper in weak inversion, where the source-gate voltage falls with the thermal term added to the threshold's. The textbook weight, `bvth,P / bvth,N`, would be 1.43 from the model thresholds and 2.17 from the extrapolated ones (from the table above). At 1.43, `1.43 VTH,N - VTH,P` is about -0.26 V, which is why the architecture chose a larger weight.
+From `make sizing` (bias 2 min, solve 2.5 min, confirm 0.5 min). The ideal divider gives slopes of -0.7573 mV/K for `VGS,N` and -1.8966 mV/K for `VSG,P` at tt, so the weight is 2.504. `mn` runs near weak inversion on a current that rises 45% over the range, which lifts its overdrive as it warms, while `mp` at a fifth of that density is deeper in weak inversion, where the source-gate voltage falls with the thermal term added to the threshold's. The textbook weight, `bvth,P / bvth,N`, would be 1.43 from the model thresholds and 2.17 from the extrapolated ones (from the table above). At 1.43, `1.43 VTH,N - VTH,P` is about -0.26 V, which is why the architecture chose a larger weight.
 
-With real chains of `n2` = 40 segments the slopes at tt were +0.0176, -0.0013 and -0.0202 mV/K for `n1` = 58, 59 and 60, so R1/R2 = 59/40 and the weight is 2.475. One 60 um segment is 189 kOhm by the kit's nominal sheet and heads, so R2 is 7.57 MOhm and R1 11.2 MOhm, and the divider draws about 70 nA.
+On the real bias with `n2` = 40 segments the slopes at tt were +0.0299, +0.0114 and -0.0070 mV/K for `n1` = 59, 60 and 61, so R1/R2 = 61/40 and the weight is 2.525. One 60 um segment is 189 kOhm, so R2 is 7.57 MOhm and R1 11.5 MOhm, and the divider draws about 70 nA.
 
-| Corner | VREF at 27 C (V) | Box TC (ppm/C) | `V(x)` at -40 C (V) | Headroom (V) | Needed (V) |
+| Corner | VREF at 27 C (V) | Box TC on the law (ppm/C) | `V(x)` at -40 C (V) | Headroom (V) | Needed (V) |
 |---|---|---|---|---|---|
-| tt | 0.3656 | 30.2 | 1.3954 | 0.405 | 0.225 |
-| ss | 0.3949 | 23.4 | 1.4358 | 0.364 | 0.226 |
-| ff | 0.3365 | 38.0 | 1.3551 | 0.445 | 0.224 |
-| sf | 0.2567 | 43.9 | 1.3258 | 0.474 | 0.226 |
-| fs | 0.4747 | 22.5 | 1.4651 | 0.335 | 0.225 |
+| tt | 0.4066 | 46.8 | 1.4521 | 0.348 | 0.198 |
+| ss | 0.4378 | 34.2 | 1.4951 | 0.305 | 0.200 |
+| ff | 0.3755 | 67.4 | 1.4091 | 0.391 | 0.196 |
+| sf | 0.2962 | 65.0 | 1.3810 | 0.419 | 0.198 |
+| fs | 0.5171 | 36.2 | 1.5232 | 0.277 | 0.198 |
 
 Spread at sf, the lowest corner, 27 C, by device:
 
 | Term | Sigma (mV) |
 |---|---|
-| `mn` | 0.776 |
+| `mn` | 0.792 |
 | `mp` | 0.414 |
-| `m5` against its bias unit | 0.795 |
-| `m6` against `m2` | 1.152 |
-| R1/R2 | 1.050 |
-| bias (`ib`) | 0.616 |
-| total | 2.053 |
+| `m5` against `m3` | 0.690 |
+| `m6` against `m2` | 1.078 |
+| R1/R2 | 1.106 |
+| bias (`ib`) | 0.348 |
+| total | 1.945 |
 
-All three constraints hold. The spread came in last. The first trial kept the resistor segments at 50 um with R1/R2 = 13/8 and gave 3.23 mV at sf, of which the ratio alone was 2.66 mV. The second took 20 segments of 120 um for R2, which met the spread at 1.99 mV, but the nearest counts, 31 and 32, left slopes of +0.023 and -0.013 mV/K and a TC of 44 ppm/C at tt. Forty segments of 60 um keep the same resistor area and the same spread, with four times finer steps of the weight. The weight's step is still visible: one segment of R1 moves the slope at tt by 0.019 mV/K.
+All three constraints hold. The first sizing, on the `xhigh_po` bias with K = 8 and six 4/16 units in `m5`, gave R1/R2 = 59/40 and a sigma of 2.053 mV; its history (segment length, the `mn` size that start-up forced) is unchanged and kept here in short. Segments of 50 um with R1/R2 = 13/8 gave 3.23 mV at sf, of which the ratio alone was 2.66 mV; 40 segments of 60 um keep the same area and spread with four times finer steps of the weight. `mn` was first 16 units of 8/4; on the schematic that point never started within the start-up row, because the divider holds a slow mode of time constant R2 C_g, and a quarter of the gate area at the same W/L cut it by four (`doc/vref.md`).
 
-`mn` was first 16 units of 8/4 (R1/R2 = 63/40, sigma 1.976 mV). On the schematic that point never started within the start-up row: the divider holds a slow mode of time constant R2 C_g, 7.6 MOhm times the 2.2 pF gate of `mn`, and VREF crept into its band only after 40 us. A quarter of the gate area at the same W/L cuts that time constant by four, for 0.4 mV more of `mn`'s term and 0.08 mV more in the total; `doc/vref.md` gives the start-up runs. Shorter resistor segments would have cut it as well, but at three times the ratio mismatch, the second largest term.
-
-`m6` is the largest term. It copies `m2`, which runs only about 86 mV above threshold, so its gm per unit current is high. A separate strong-inversion reference for `m6` would cut this term, at the price of another PMOS copy whose own mismatch enters the same way.
+`m6` and the ratio are the largest terms. `m6` copies `m2`, which runs only about 90 mV above threshold, so its gm per unit current is high.
 
 ## Confirmation
 
@@ -181,12 +191,12 @@ All three constraints hold. The spread came in last. The first trial kept the re
 
 | Corner | VREF -40 C (V) | VREF 27 C (V) | VREF 125 C (V) | Slope (mV/K) | Box TC (ppm/C) | Solve's TC (ppm/C) | VREF - solve (mV) | `V(x)` at -40 C (V) | Headroom margin (V) | Supply at 125 C (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.3640 | 0.3652 | 0.3642 | +0.0047 | 26.6 | 30.2 | -0.47 | 1.3950 | 0.180 | 5.41 |
-| ss | 0.3928 | 0.3942 | 0.3937 | +0.0084 | 30.4 | 23.4 | -0.63 | 1.4353 | 0.138 | 5.43 |
-| ff | 0.3352 | 0.3362 | 0.3348 | +0.0014 | 30.0 | 38.0 | -0.32 | 1.3548 | 0.221 | 5.40 |
-| sf | 0.2557 | 0.2568 | 0.2559 | +0.0049 | 36.8 | 43.9 | +0.14 | 1.3257 | 0.249 | 5.41 |
-| fs | 0.4723 | 0.4737 | 0.4728 | +0.0065 | 23.3 | 22.5 | -1.00 | 1.4644 | 0.111 | 5.41 |
+| tt | 0.4053 | 0.4057 | 0.4033 | -0.0070 | 40.8 | 46.8 | -0.89 | 1.4515 | 0.150 | 6.75 |
+| ss | 0.4359 | 0.4367 | 0.4351 | +0.0010 | 28.4 | 34.2 | -1.04 | 1.4943 | 0.105 | 6.89 |
+| ff | 0.3748 | 0.3748 | 0.3715 | -0.0147 | 55.0 | 67.4 | -0.73 | 1.4087 | 0.196 | 6.60 |
+| sf | 0.2955 | 0.2958 | 0.2934 | -0.0074 | 55.3 | 65.0 | -0.34 | 1.3807 | 0.221 | 6.75 |
+| fs | 0.5151 | 0.5157 | 0.5134 | -0.0049 | 30.9 | 36.2 | -1.39 | 1.5223 | 0.080 | 6.75 |
 
-VREF lands within 1.00 mV of the solve at every corner. The slope is 0.003 to 0.010 mV/K more positive than at the chosen point of the solve, at most half of one R1 segment's step: `m5` now sits at `V(x)` rather than at the 1.2 V of the law's copy, and `m6` follows `nbias` rather than a source. With `mn` at L = 2 um VREF bows more over temperature, so the box TC, which sees the bow, moved by -8 to +7 ppm/C against the solve's and stays within the row's 150 ppm/C and the stretch row's 50 ppm/C. The supply current is 5.4 uA at 125 C without the start-up branch and enable switches.
+VREF lands within 1.4 mV of the solve at every corner, and the box TC within 13 ppm/C of it. The box TC is now mostly the bow of VREF over temperature (2 to 3 mV), which is larger than with the first bias because the law is less steep. The supply current is 6.9 uA at 125 C without the start-up branch and enable switches.
 
-The spread budget was checked against mismatch runs of the same core: `tclsh designs/vref/sizing/confirm.tcl mismatch sf 40` runs 40 samples at 27 C on the kit's `sf_mm` library, seeds 1 to 40, one run each (3 min 22 s). It gave a mean of 0.2563 V and a sigma of 1.703 mV (0.66 %), against the 2.053 mV of the budget. The budget adds its terms as if independent and takes each pair's gm per unit current at the law's current, so it overstates the spread by about a fifth here. The sigma of 40 samples is itself uncertain by about 11 %, so the two agree well within a factor of 2, and the row's 1 % at sf (2.56 mV) keeps a margin of about 1.5 in the simulation.
+The spread budget was checked against mismatch runs of the first sizing's core: `tclsh designs/vref/sizing/confirm.tcl mismatch sf 40`, 40 samples at 27 C on the kit's `sf_mm` library, seeds 1 to 40, gave a sigma of 1.703 mV against the 2.053 mV of its budget. The budget adds its terms as if independent and takes each pair's gm per unit current at the law's current, so it overstated the spread by about a fifth. That run was not repeated for this sizing; `signoff`'s 40 samples on the schematic (`doc/vref.md`) give 1.84 mV at sf against the 1.945 mV of the budget.

@@ -170,7 +170,7 @@ The layout step went to one more reader, who worked from the requirements and th
      - The TC row was met on a simulator artefact. In the continuous model set, which ``signoff`` and the sizing use, ngspice applies no temperature coefficient to ``res_xhigh_po``, and ``rb`` of that kind set the bias law. In the binned set, which keeps the coefficient, the box TC of the first schematic was 334, 278, 415 and 514 ppm/C at tt, ss, ff and fs.
      - serious
      - ``rb`` and ``rc`` are ``res_high_po``, +0.54e-3/C in both sets, and the sizing was solved again (K = 16, R1/R2 = 61/40, ``m5`` twelve units). ``make models`` runs ``op``, ``tc`` and ``startup`` in the binned set and fails on a miss that the pending list does not hold. At sf and fs the binned pfet moves about 16 mV differently over the range, and three recorded attempts did not close it.
-     - Step 5: ``make models`` in CI on the schematic (tt, ss and ff met; sf 536 and fs 186 ppm/C), ``tclsh designs/vref/sizing/sets.tcl`` for the gate-source voltages and the attempts, ``doc/vref_models.md``. Later on the extracted netlist.
+     - Step 5: ``make models`` in CI on the schematic (tt, ss and ff met; sf 536 and fs 186 ppm/C), ``tclsh designs/vref/sizing/sets.tcl`` for the gate-source voltages and the attempts; ``doc/vref.md`` and ``doc/vref_sizing.md``, Model sets. Later on the extracted netlist.
      - ``models:vref_binned:tc/sf``, ``models:vref_binned:tc/fs``
    * - 17
      - ``aegra::resarray`` gives each of the 97 links of ``{R1 59 R2 40}`` its own metal-2 track across the row, which adds about 1.4 pF of coupling and 0.8 pF to ground and moves 1% settling from 16.4 to 23.4 us.

@@ -29,7 +29,7 @@ proc run_check {args} {
     return [list $status [string trimright $text]]
 }
 
-# Result of an ngspice run as collect keeps it, from a log written by hand.
+# Result of an ngspice run as collect keeps it, from a canned log in tests/cases.
 proc logged {name log status} {
     set dir [file join [temporaryDirectory] $name]
     file delete -force $dir
@@ -251,7 +251,7 @@ test models-netlist-fake {a netlist that does not define vref fails the check} -
         [lindex $lines end]
 } -result {1 1 {MODELS FAIL}}
 
-# RESISTOR BY HAND
+# RESISTOR AGAINST THE CARD
 # The binned set's card, sky130_fd_pr__res_xhigh_po__base in libs.ref: rsheet
 # 2000 ohm/sq at w 0.69 um, tc1 -1.47e-3 and tc2 2.7e-6 on the body. The card's
 # tnom line is commented out, so ngspice's 27 C holds. The heads, one element

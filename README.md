@@ -2,7 +2,7 @@
 
 Aegra is a Tcl package for Magic 8.3 on sky130A. It tiles a small set of hand-drawn leaf cells (unit transistor, dummy, tap, unit poly-resistor segment, and the corner and edge pieces of a ring) into matched layout primitives and writes, for each primitive, a `.mag` layout and the SPICE subcircuit that the call describes. The package will carry two blocks built with it: a CMOS-only voltage reference (the weighted gate-source voltage difference of an NMOS and a PMOS) and a 3-bit flash ADC that uses it.
 
-The package is complete: the current mirror (`aegra::mirror`), the differential pair (`aegra::pair`), the resistor array (`aegra::resarray`), the guard ring (`aegra::guardring`) and the layout checks (`aegra::centroid`, `aegra::check`). Its six example cells pass DRC, LVS and extraction in `signoff`. The reference is sized (`doc/vref_sizing.md`) and drawn as a schematic that meets every binding row on its own (`doc/vref.md`). In the kit's binned model set it meets its rows at tt, ss and ff, and misses the TC row at sf and fs (`doc/vref_models.md`). Its layout is not drawn yet, and the converter is not built. `signoff/pending` lists every item that is still open.
+The package is complete: the current mirror (`aegra::mirror`), the differential pair (`aegra::pair`), the resistor array (`aegra::resarray`), the guard ring (`aegra::guardring`) and the layout checks (`aegra::centroid`, `aegra::check`). Its six example cells pass DRC, LVS and extraction in `signoff`. The reference is sized (`doc/vref_sizing.md`) and drawn as a schematic that meets every binding row on its own (`doc/vref.md`). In the kit's binned model set it meets its rows at tt, ss and ff, and misses the TC row at sf and fs (`doc/vref.md`, Model sets). Its layout is not drawn yet, and the converter is not built. `signoff/pending` lists every item that is still open.
 
 ## Tools
 

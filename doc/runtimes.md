@@ -5,7 +5,7 @@ Times were measured on the development machine (8 cores, one ngspice thread a ru
 | Step | Command | ngspice runs | Seconds |
 |---|---|---|---|
 | Build the primitives and the reference netlist | `make` | 0 | 0.48 |
-| Test suite (290 cases) | `make test` | 12 | 29.7 |
+| Test suite (361 cases) | `make test` | about 15 | 44.0 |
 | Layout checks of the primitives | `make checks` | 0 | 3.10 |
 | Primitives sign-off | `signoff run signoff/prims.toml` | 46 (`mirror` and `resarray` at tt, ss, ff; `pair` for 40 mismatch samples at tt) | 43.8 |
 | Reference coefficients | `tclsh designs/vref/sizing/coefficients.tcl` | 10 | 38 |
@@ -16,8 +16,11 @@ Times were measured on the development machine (8 cores, one ngspice thread a ru
 | Spread on the bias, 40 samples at sf | `tclsh designs/vref/sizing/confirm.tcl mismatch sf 40` | 40 | 202 |
 | Loop gain and start-up ratio | `make studies` | 30 | 197 |
 | Binned models, on 3 workers | `make models JOBS=3` | 36 | 282 |
+| Binned models on 2 cores, within CI | `make models` under `taskset -c 0,1` | 36 | 355 |
+| Whole CI on 2 cores, fresh clone | `CI=true taskset -c 0,1 bash .ci/run` | | 951 |
 | Reference sign-off, schematic | `signoff run signoff/vref.toml` | 304 | 106 |
 | Reference sign-off on 2 cores | `taskset -c 0,1 signoff run signoff/vref.toml` | 304 | 311 |
+| Reference sign-off on 2 cores, this sizing, within CI | as above | 304 | 398 |
 | Converter sign-off | `signoff run signoff/adc.toml` | 0 (not built) | 0.58 |
 
 The reference's 304 runs are `op` 221 (15 corner points, 6 at the passive extremes and 200 mismatch samples), `tc` 7, `psrr` 15, `startup` 21, `off` 5, `duty` 20 and the `startup_removed` fault 15. On 2 cores its spec group took 295 s and the fault 15 s, as `report.json` gives them; the 200 `op` samples are short, and `duty`, at 631 us of transient, is the longest single deck. `make studies` and the sizing steps are not part of CI.

@@ -1,6 +1,6 @@
 # Voltage reference
 
-`vref` is the weighted difference of an NMOS and a PMOS gate-source voltage, `VREF = (1 + R1/R2) VGS,N - VSG,P` (Leung and Mok, JSSC 2003), on a cascoded beta-multiplier bias whose resistors are `res_high_po`. The sizes come from `doc/vref_sizing.md`, and `doc/vref_models.md` holds the reference in the kit's binned model set as well. This page covers the schematic and every bench run on it. The layout is not drawn yet, so `signoff` holds each row to the schematic (items `ROW/schematic`), and the rows themselves stay on the pending list until the extracted netlist meets them.
+`vref` is the weighted difference of an NMOS and a PMOS gate-source voltage, `VREF = (1 + R1/R2) VGS,N - VSG,P` (Leung and Mok, JSSC 2003), on a cascoded beta-multiplier bias whose resistors are `res_high_po`. The sizes come from `doc/vref_sizing.md`, and the section Model sets holds the reference in the kit's binned model set as well. This page covers the schematic and every bench run on it. The layout is not drawn yet, so `signoff` holds each row to the schematic (items `ROW/schematic`), and the rows themselves stay on the pending list until the extracted netlist meets them.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -85,6 +85,49 @@ With the passives at their extremes (stretch corners): `ss_rhigh` gives 79.4 ppm
 
 Every binding row holds on the schematic, and the TC stays within the 75 ppm/C that we aimed for. Against the budgets of the architecture one target at tt, 27 C is missed, though no row is: start-up takes 7.9 us against the 5 us target. The lowest rejection at 100 Hz is 43.8 dB at fs, -40 C, the corner with the least `m5` headroom (0.278 V); it meets the 40 dB row by 3.8 dB and misses the 50 dB stretch row, as do ss and tt at -40 C. The first sizing had 48.5 dB there with 0.336 V of headroom; the larger bias current of this one lifts `V(x)` by about 60 mV. The stretch rows `psrr_100hz_stretch` and `tc_stretch` (60.4 ppm/C at sf against 50) are printed as missed.
 
+## Model sets
+
+The sign-off holds the reference in the kit's continuous model set, in which ngspice drops the temperature coefficient of `res_xhigh_po`. We hold it in the binned set as well, which keeps it; `doc/vref_sizing.md` (Model sets) gives the resistor and device figures of both. `make models` runs the `op`, `tc` and `startup` benches in the binned set at the five process corners, on the netlist given as `NETLIST` (the schematic by default; the extracted netlist once it exists). It reads the binding rows of those benches from `signoff/vref.limits.toml`, runs each bench once per corner and temperature that the rows name (36 runs in their own folders under `build/models/`, one ngspice thread each), prints a table per row with the worst, and writes `build/models/values.csv`. The spread row is not run, since it needs mismatch samples, and stretch rows are named and skipped. The check fails when a row misses, unless `signoff/pending` lists the item (`models:vref_binned:tc/sf`, say), in which case it prints the miss as open. A pending row under which nothing misses fails the check, so a mended item cannot stay listed. The last line is `MODELS PASS`, `MODELS OPEN` or `MODELS FAIL`. Before any bench, the resistor run must show the `xhigh_po` segment moving by at least 5% from 27 to 125 C, which proves that the binned set with its coefficient is loaded.
+
+`.ci/run` calls it after `make`. It took 282 s on 3 workers of the development machine, and 299 s with `-jobs 2` on the previous schematic, most of it loading the binned set (about 14 s a run).
+
+### Rows in the binned set
+
+`make models JOBS=3` on the schematic of this sizing:
+
+| Row | Limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| `idd`, worst of -40, 27, 125 C (uA) | at most 10 | 6.55 | 6.56 | 6.57 | 6.56 | 6.56 |
+| `tc` (ppm/C) | at most 150 | 61.9 | 104.1 | 32.7 | 536.2 | 186.2 |
+| `startup`, worst of -40, 27, 125 C (us) | at most 20 | 17.27 | 17.86 | 16.83 | 17.36 | 17.73 |
+
+Every row holds at tt, ss and ff. The TC misses at sf and fs, where the pfet models differ, and both items stand on the pending list as `models:vref_binned:tc/sf` and `models:vref_binned:tc/fs`.
+
+The start-up in the binned set is slower than in the continuous one (17.9 us against 6.1 us at ss, -40 C), and its worst case is always at -40 C. In the binned set VREF overshoots by about 60% after the start-up kick and stays high while `pbias` creeps to its final value over some 10 us, and the time depends on `cr1` in a different way than in the continuous set (15.8 us at a 12.5 um side, 20.9 us at 15 um, against 12.0 and 18.4 us). These runs were made on edited copies of the netlist outside the project and are not kept. The row holds with 2.1 us to spare before extraction. Wiring capacitance will move it, so `make models` on the extracted netlist is where this is settled.
+
+### Attempts at sf and fs
+
+The three attempts are printed by `tclsh designs/vref/sizing/sets.tcl` after its table of gate-source voltages, each at tt, sf and fs in both sets. Its TC is the box over -40, 27 and 125 C only, so it reads a little below the `tc` bench's 13 temperatures.
+
+| Attempt | Continuous tt, sf, fs (ppm/C) | Binned tt, sf, fs (ppm/C) | VREF at sf, 27 C (V) |
+|---|---|---|---|
+| Chosen point, R1/R2 = 61/40 | 36.3, 49.4, 26.9 | 66.1, 543.3, 189.1 | 0.296 |
+| 1. Weight between the optima, R1/R2 = 57/40 | 174.3, 252.9, 136.8 | 137.0, 323.5, 365.8 | 0.248 |
+| 1. R1/R2 = 59/40 | 64.9, 91.4, 54.0 | 34.8, 444.5, 272.3 | 0.272 |
+| 1. R1/R2 = 63/40 | 113.9, 156.1, 84.3 | 149.0, 625.8, 115.2 | 0.320 |
+| 1. R1/R2 = 65/40 | 187.5, 253.0, 140.7 | 222.1, 695.6, 50.3 | 0.344 |
+| 2. `mp` at twice the density, 5 units, R1/R2 = 56/40 | 15.4, 47.4, 12.0 | 39.6, 603.5, 222.2 | 0.196 |
+| 2. `mp` at 3.3 times the density, 3 units, R1/R2 = 53/40 | 69.0, 225.9, 48.1 | 93.5, 559.6, 195.7 | 0.133 |
+| 3. `mp`'s well at `vdd` instead of `x`, R1/R2 = 36/40 | 6959, 11028, 3441 | 6782, 9999, 4282 | 0.001 |
+
+1. **Weight.** The binned set wants a smaller weight at sf and a larger one at fs, so no single weight serves both, and any move away from the continuous optimum costs the continuous set first. The best of sf and fs together is near 57/40, where the binned set reads 324 and 366 ppm/C and the continuous set already misses its row at sf.
+2. **Less weight on the pfet's weak-inversion term.** Fewer `mp` units raise its current density, so its source-gate voltage carries less of the subthreshold slope in which the sets differ. The difference did shrink at fs, but VREF fell with the larger `VSG,P` (0.196 and 0.133 V at sf), so the relative error grew again, and the sf corner read 604 and 560 ppm/C.
+3. **Another arrangement of the core.** With `mp`'s n-well on `vdd`, the body effect adds a term to `VSG,P` that falls with temperature in both sets. It raised `VSG,P` so far that VREF collapsed to a few millivolts with any weight the divider can give, and the point is unusable.
+
+A pfet of another bin does not help either. The same two-set comparison on one pfet at the core's current density, in widths from 1 to 10 um and lengths from 0.5 to 8 um, moved the difference only between 18 and 38 mV over the range (exploratory decks, not kept). Strong inversion brings it down to about 7 mV, which would need VREF above 0.5 V at sf to meet the row, and the headroom of `m5` leaves no room for that.
+
+The sf and fs items therefore stand as unmet after three recorded attempts, with the best figures of the chosen point: 536 ppm/C at sf and 186 ppm/C at fs in `make models`. The continuous set, which `signoff` holds, meets the row at every corner (60.4 ppm/C at worst, above).
+
 ## Start-up
 
 The first schematic, with `mn` 16 units of 8/4, never entered the 1% band in 40 us at any corner. Bias and `pbias` settled within 5 us, but `x` and VREF crept upward with a time constant of about 15 us. The divider with the capacitor across `r1` has a slow mode of R2 C_g (7.6 MOhm times the 2.2 pF gate of `mn`), and its amplitude is the difference between the capacitive and the resistive division ratio, which the nonlinear gate charge of `mn` keeps from matching at every corner. A sweep of `cr1` from 0.45 to 1.15 pF at tt, 27 C brought the best case to 26 us. `mn` now has a quarter of the gate area at the same W/L (4/2), which cuts the time constant by four; the sizing was solved again for it (`doc/vref_sizing.md`). Shorter resistor segments would have done the same at three times the ratio mismatch.
@@ -95,7 +138,7 @@ With `mn` at 4/2 the capacitor across `r1` was swept on the netlist of the first
 |---|---|---|---|---|---|---|---|
 | Worst start-up (us) | 10.4 | 12.0 | 13.2 | 12.2 | 11.7 | 24.4 | 34.1 |
 
-The generator's value, C_g R2/R1 from the small-signal gate capacitance (13.5 um, 0.37 pF), lies within 2 us of the best and is kept. Making `ms3` weaker (0.5/1 to 0.5/4) moved the worst case by less than 1.2 us. What remains at 125 C is the bias loop recovering from the kick of `ms3`, which pulls `pbias` to about 30 mV. The sweep was not repeated for the present sizing, whose R1/R2 is 61/40 and whose formula gives the same 13.5 um; its worst start-up is 11.3 us. In the binned set the same capacitor gives 17.9 us at ss, -40 C (`doc/vref_models.md`), and the sweep on the extracted netlist has to look at both sets.
+The generator's value, C_g R2/R1 from the small-signal gate capacitance (13.5 um, 0.37 pF), lies within 2 us of the best and is kept. Making `ms3` weaker (0.5/1 to 0.5/4) moved the worst case by less than 1.2 us. What remains at 125 C is the bias loop recovering from the kick of `ms3`, which pulls `pbias` to about 30 mV. The sweep was not repeated for the present sizing, whose R1/R2 is 61/40 and whose formula gives the same 13.5 um; its worst start-up is 11.3 us. In the binned set the same capacitor gives 17.9 us at ss, -40 C (Model sets, above), and the sweep on the extracted netlist has to look at both sets.
 
 `ms1` must sink at least three times the `ms2` current at every corner and temperature. `tclsh designs/vref/kick.tcl` (part of `make studies`) runs an op at each corner at -40, 27 and 125 C and compares two `ms1` units' copy of `m2` with the `ms2` current:
 

@@ -56,7 +56,7 @@ The bias is a beta multiplier with an NMOS cascode, `vref_bias` in `designs/vref
 
 `mc1` and `mc2` hold the drains of `m1` and `m2` together, near 0.24 V, at a level that the loop sets and not the supply. `m2` takes its gate from the drain of `mc2`, and `rc` sets the cascode gate at `nbias + ib rc`. Since `ib rb` is the loop's own gate-voltage difference, `ib rc` is a fixed multiple of the drop across `rb` (16/6) at every corner and temperature, and it rises with temperature as the saturation voltages do.
 
-`rb` and `rc` are `res_high_po_0p69`, 300 ohm a square. The first bias used one `res_xhigh_po_0p69` segment for `rb`, whose temperature coefficient ngspice drops in the continuous model set, so the bias law and with it the TC row rested on a coefficient that the sign-off's models do not hold (`doc/vref_models.md`). `res_high_po` is +0.54e-3/C in both sets, so both sets give the same law within the 4% by which their sheet values differ.
+`rb` and `rc` are `res_high_po_0p69`, 300 ohm a square. The first bias used one `res_xhigh_po_0p69` segment for `rb`, whose temperature coefficient ngspice drops in the continuous model set, so the bias law and with it the TC row rested on a coefficient that the sign-off's models do not hold (Model sets, below). `res_high_po` is +0.54e-3/C in both sets, so both sets give the same law within the 4% by which their sheet values differ.
 
 | Device | Kind | Unit W/L (um) | Units | Drain, gate, source |
 |---|---|---|---|---|
@@ -131,6 +131,31 @@ The decks set `.nodeset` at the working point and tighten the tolerances (`relto
 
 The parsing of the runs, the refusal of a missing, garbled, truncated or zero-current output and the choice of the tightest corner are tested in `tests/sizing_bias.test` (`make test`) on canned ngspice output of the first bias, and the decks on `bias.sp` itself.
 
+## Model sets
+
+The kit ships two ngspice model sets. `signoff` and this study use the continuous set (`libs.tech/combined`); the binned set (`libs.tech/ngspice`) is fitted bin by bin. One `res_xhigh_po_0p69` segment of 60 um, 1 V across, from the resistor run of `make models`:
+
+| Set | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| continuous | 189.27 kOhm | 189.27 kOhm | 189.27 kOhm |
+| binned | 193.4 kOhm | 174.2 kOhm | 153.6 kOhm |
+
+The continuous segment's body is an equation of its parameters, and ngspice applies no `tc1` or `tc2` to a resistor whose value is an equation, so it is flat. The binned card keeps `tc1` = -1.47e-3 and `tc2` = 2.7e-6 on the body (no coefficient on the heads), and `tests/vref_models.test` compares the run with a hand calculation from them (193384 and 153643 ohm). `res_high_po_0p69` of 55 um reads 26.65, 27.43 and 29.11 kOhm in the binned set and moves by the same fraction in the continuous set (+0.54e-3/C), though its value there is 3.8% lower.
+
+The first bias rested on one `xhigh_po` segment for `rb`, so its law, and with it the TC row, depended on a coefficient that the sign-off's models drop. On that schematic (commit 4c20b1b) `make models` read a box TC of 334, 278, 415, 36 and 514 ppm/C at tt, ss, ff, sf and fs, against 25 to 44 ppm/C in the continuous set. The bias now uses `res_high_po` for `rb` and `rc` (above), so the law is the same in both sets within 0.5% of its ratio from -40 to 125 C, and the divider's own coefficient cancels in R1/R2.
+
+The transistors differ as well, at the skewed corners. `tclsh designs/vref/sizing/sets.tcl` runs the sized core on its real bias in both sets at -40, 27 and 125 C (11 minutes, with the attempts that `doc/vref.md` gives). The change of each gate-source voltage from -40 to 125 C, binned less continuous, in mV:
+
+| Corner | `VGS,N` | `VSG,P` | `weight VGS,N - VSG,P` |
+|---|---|---|---|
+| tt | -1.2 | -0.8 | -2.2 |
+| ss | +0.3 | +7.4 | -6.8 |
+| ff | -2.3 | -9.2 | +3.5 |
+| sf | -2.7 | +16.4 | -23.2 |
+| fs | +0.8 | -16.1 | +18.1 |
+
+The study's core on its bias is not the whole cell, so its VREF at 27 C was compared with the `op` bench on the schematic: within 0.3 mV of `signoff sim` in the continuous set at every corner (0.4057 against 0.4055 V at tt) and within 0.2 mV of the `op` runs of `make models` in the binned set (0.5240 against 0.5242 V at fs). At tt the two sets agree within 2 mV over the whole range. At sf the binned pfet's source-gate voltage falls 16.4 mV less, and at fs 16.1 mV more, than the continuous one; both nfet terms add to the same side after the weight of 2.525. In the binned set the sf and tt cards of the pfet's first bin carry the same `kt1`, `kt2`, `ute`, `ua1` and `ub1`, so the difference lies in other bin parameters, and in exploratory decks (not kept) it shrank as the device moved into strong inversion. With the row's 150 ppm/C, VREF may move 7.3 mV over the range at sf (0.296 V) and 12.8 mV at fs (0.516 V), so the binned pfet alone takes the skewed corners past the row.
+
 ## Weight and sizes
 
 ### Method
@@ -139,7 +164,7 @@ The parsing of the runs, the refusal of a missing, garbled, truncated or zero-cu
 
 - **Weight.** At tt the divider is first ideal (a controlled source holds `g` at `V(x)/weight` and draws nothing). A line through the eight temperatures gives the slope of `VGS,N` and of `VSG,P`, and the weight that cancels the slope of VREF is their ratio. Two passes agree within 1e-3.
 - **Segments.** R1 and R2 are chains of equal `res_xhigh_po_0p69` segments, so the weight is `1 + n1/n2`. With `n2` fixed, the three counts `n1` nearest the ideal weight are run at tt on the real bias (`vref_bias` with `m5` and `m6` on its gate lines) with the real chains, and the count that leaves the least slope is kept. On the law the slope came out about 0.01 mV/K more negative than on the bias, half a segment's step, which picked the wrong count of two. At most one of `n1` and `n2` may be odd, since the interleaved array has one centre.
-- **Corners.** The chosen divider is run on the law at all five corners. Each gives VREF at 27 C, the box TC over -40 to 125 C, `V(x)` at -40 C and the headroom of `m5`, `vdd - V(x)` against `|VDSAT|` of one `m5` unit plus 50 mV. The same divider is then run in the binned set on that set's law, for the table in `doc/vref_models.md`.
+- **Corners.** The chosen divider is run on the law at all five corners. Each gives VREF at 27 C, the box TC over -40 to 125 C, `V(x)` at -40 C and the headroom of `m5`, `vdd - V(x)` against `|VDSAT|` of one `m5` unit plus 50 mV. The same divider is then run in the binned set on that set's law, for the table in `doc/vref.md`.
 - **Spread.** At the corner of lowest VREF, the sigma of VREF is summed from each device's threshold mismatch (the kit's 3.356 mV um for `nfet_01v8` with its geometry factor, 5.856 mV um for `pfet_01v8`) and the resistor ratio (4.64 % um for the `xhigh_po` body), each times the change of VREF per volt of that threshold or per unit of ratio. `m5` is taken against the two `m3` units it copies and enters through `weight gm5 / gm,N`, and `m6` through `gm6 (1/gm,P + weight/gm,N)`. The bias term is the log sensitivity of VREF to all currents, from a run with every current 1% higher, times the spread of `ib` (the `m1`/`m2` threshold step over the drop on `rb`, `rb`'s body at 2.06 % um for `high_po`, and the `m3`/`m4` ratio over ln K).
 
 A point is accepted when every corner keeps a box TC of at most 150 ppm/C and a non-negative headroom margin, and the sigma at the lowest corner is at most 2.4 mV. The script writes `designs/vref/sizing/result.tcl`, which the schematic step reads, and `build/vref/sizing/solve.dict`. It takes about 2.5 minutes.

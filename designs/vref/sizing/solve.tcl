@@ -111,8 +111,8 @@ proc ::sizing::solve::biased {corner sizing bias temps {set continuous}} {
     set length [dict get $segment l]
     lappend lines {*}[::sizing::solve::chain r1 x g $r1_segments $length]
     lappend lines {*}[::sizing::solve::chain r2 g 0 $r2_segments $length]
+    set well [expr {[dict exists $mp well] ? [dict get $mp well] : "x"}]
     for {set unit 1} {$unit <= [dict get $mp units]} {incr unit} {
-        set well [expr {[dict exists $mp well] ? [dict get $mp well] : "x"}]
         lappend lines "xmp_$unit x vref vref $well sky130_fd_pr__pfet_01v8 w=[dict get $mp w] l=[dict get $mp l]"
     }
     for {set unit 1} {$unit <= [dict get $m6 units]} {incr unit} {

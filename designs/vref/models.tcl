@@ -110,6 +110,20 @@ proc ::models::toml_skip {text at} {
     return $at
 }
 
+# After an item of an array or inline table: a comma, or the closing bracket
+# left for the caller.
+proc ::models::toml_next {text at close message} {
+    set at [toml_skip $text $at]
+    set next [string index $text $at]
+    if {$next eq ","} {
+        return [toml_skip $text [expr {$at + 1}]]
+    }
+    if {$next ne $close} {
+        error $message
+    }
+    return $at
+}
+
 # Only whitespace and a comment may follow the value.
 proc ::models::toml_end {text at} {
     set at [toml_skip $text $at]
@@ -159,13 +173,7 @@ proc ::models::toml_value {text at} {
         while {[string index $text $at] ne "\]"} {
             lassign [toml_value $text $at] item at
             lappend value $item
-            set at [toml_skip $text $at]
-            set next [string index $text $at]
-            if {$next eq ","} {
-                set at [toml_skip $text [expr {$at + 1}]]
-            } elseif {$next ne "\]"} {
-                error "an array needs a comma or \"\]\" after each item"
-            }
+            set at [toml_next $text $at "\]" "an array needs a comma or \"\]\" after each item"]
         }
         return [list $value [expr {$at + 1}]]
     }
@@ -184,13 +192,7 @@ proc ::models::toml_value {text at} {
             }
             lassign [toml_value $text [expr {[lindex $whole 1] + 1}]] item at
             dict set value $name $item
-            set at [toml_skip $text $at]
-            set next [string index $text $at]
-            if {$next eq ","} {
-                set at [toml_skip $text [expr {$at + 1}]]
-            } elseif {$next ne "\}"} {
-                error "an inline table needs a comma or \"\}\" after each pair"
-            }
+            set at [toml_next $text $at "\}" "an inline table needs a comma or \"\}\" after each pair"]
         }
         return [list $value [expr {$at + 1}]]
     }

@@ -67,9 +67,12 @@ models:
 	tclsh designs/vref/models.tcl $(NETLIST) $(if $(JOBS),-jobs $(JOBS)) $(if $(wildcard signoff/pending),-pending signoff/pending)
 
 # TESTS
-# The bench and study tests run on the schematic netlist.
+# The bench and study tests run on the schematic netlist. TESTS picks files,
+# as in make test TESTS="mirror.test pair.test".
+TESTS ?=
+
 test: build/vref/vref.spice
-	$(MAGIC) tests/all.tcl </dev/null
+	env TESTS='$(TESTS)' $(MAGIC) tests/all.tcl </dev/null
 
 clean:
 	rm -rf build

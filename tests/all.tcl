@@ -17,10 +17,16 @@ proc tcltest::cleanupTestsHook {} {
     set ::totals [array get numTests]
 }
 
-set scratch [file join $root build tests]
+# RUN FOLDER
+# Each run writes under its own folder, so two runs at once never share one.
+set scratch [file join $root build tests run[pid]]
 file delete -force $scratch
 file mkdir $scratch
-tcltest::configure -testdir [file join $root tests] -tmpdir $scratch -file *.test -singleproc 1
+set files *.test
+if {[info exists ::env(TESTS)] && $::env(TESTS) ne ""} {
+    set files $::env(TESTS)
+}
+tcltest::configure -testdir [file join $root tests] -tmpdir $scratch -file $files -singleproc 1
 tcltest::runAllTests
 
 array set count $::totals
@@ -29,4 +35,5 @@ puts "$count(Passed) passed, [expr {$count(Failed) + $count(Skipped)}] failed"
 if {$count(Failed) > 0 || $count(Skipped) > 0 || $count(Total) == 0} {
     exit 1
 }
+file delete -force $scratch
 exit 0

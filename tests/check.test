@@ -148,17 +148,29 @@ test check-report-garbled {a report cut short is an error} -body {
 } -returnCodes error -match glob -result {check: cannot read */report_garbled.json: *}
 
 # WHOLE CHECK
+# aegra::check and signoff write under the working folder, so the check runs
+# from this run's own folder.
+proc check_here {cell dir} {
+    set here [pwd]
+    cd [temporaryDirectory]
+    try {
+        return [aegra::check $cell -dir $dir]
+    } finally {
+        cd $here
+    }
+}
+
 test check-clean-cell {a fresh pair passes every check} -constraints {magic signoff} -body {
     set dir [file join [temporaryDirectory] check_clean]
     file delete -force $dir
     aegra::pair -dev nfet_01v8 -w 1 -l 0.5 -pattern AB -rows 2 -name check_clean -dir $dir
-    set result [aegra::check check_clean -dir $dir]
+    set result [check_here check_clean $dir]
     list [dict get $result verdict] [lmap item [dict get $result items] {lrange $item 0 1}]
 } -result {pass {{centroid pass} {ring none} {well pass} {drc pass} {lvs pass}}}
 
 test check-spacing-error {a drawn metal-1 spacing error fails drc} -constraints {magic signoff} -body {
     set dir [scratch spacing_error.mag spacing_error.spice]
-    set result [aegra::check spacing_error -dir $dir]
+    set result [check_here spacing_error $dir]
     list [dict get $result verdict] [lmap item [dict get $result items] {lrange $item 0 1}]
 } -result {fail {{centroid none} {ring none} {well pass} {drc fail} {lvs pass}}}
 

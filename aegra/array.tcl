@@ -23,14 +23,41 @@ proc ::aegra::array::indices {items} {
 # ROWS
 # Places the leaves of each slot row side by side, bottom row first, and routes
 # a channel above every row. A slot maps to {leaf nets}, where nets names the
-# tracks of the s, g and d stubs ("" leaves a stub unrouted). The pins are
-# labelled in their order on the bottom channel. With more than one row, a
-# metal-1 spine for each net on the left joins its tracks in every channel.
+# tracks of the s, g and d stubs ("" leaves a stub unrouted); tracks gives the
+# order that breaks ties between nets. A net in more than one channel gets a
+# metal-1 spine on the left that joins its tracks. Pins and spined nets run on
+# to the left edge, and each pin is labelled on its lowest track.
 proc ::aegra::array::build {name dir frame rows slot_map tracks pins matched} {
     fresh $name
     set width [dict get $frame width]
     set height [dict get $frame height]
     set well [dict get [::aegra::leaf::device [dict get $frame dev]] well]
+
+    # STUBS
+    set row_stubs {}
+    set seen [dict create]
+    foreach row $rows index [::aegra::array::indices $rows] {
+        set stubs {}
+        set x 0.0
+        foreach slot $row {
+            lassign [dict get $slot_map $slot] leaf nets
+            foreach terminal {s g d} net $nets {
+                if {$net ne ""} {
+                    lappend stubs [expr {$x + [dict get $frame stubs $terminal]}] $net
+                    dict set seen $net $index 1
+                }
+            }
+            set x [expr {$x + $width}]
+        }
+        lappend row_stubs $stubs
+    }
+    set spined {}
+    foreach net $tracks {
+        if {[dict exists $seen $net] && [dict size [dict get $seen $net]] > 1} {
+            lappend spined $net
+        }
+    }
+    set reach [lsort -unique [concat $pins $spined]]
 
     set old_units [lindex [units] 0]
     set old_snap [snap]
@@ -39,30 +66,28 @@ proc ::aegra::array::build {name dir frame rows slot_map tracks pins matched} {
 
     set left 0.0
     set spines {}
-    if {[llength $rows] > 1} {
-        set spines [::aegra::route::spine_columns $tracks]
+    if {[llength $spined]} {
+        set spines [::aegra::route::spine_columns $spined]
         set left [dict get $spines width]
     }
 
+    # LEAVES AND CHANNELS
     set y 0.0
     set channels {}
     set last [expr {[llength $rows] - 1}]
-    foreach row $rows index [::aegra::array::indices $rows] {
-        set stubs {}
+    foreach row $rows stubs $row_stubs index [::aegra::array::indices $rows] {
         set x $left
         foreach slot $row {
-            lassign [dict get $slot_map $slot] leaf nets
             box values [::aegra::leaf::internal $x] [::aegra::leaf::internal $y] \
                 [::aegra::leaf::internal $x] [::aegra::leaf::internal $y]
-            getcell $leaf
-            foreach terminal {s g d} net $nets {
-                if {$net ne ""} {
-                    lappend stubs [expr {$x + [dict get $frame stubs $terminal]}] $net
-                }
-            }
+            getcell [lindex [dict get $slot_map $slot] 0]
             set x [expr {$x + $width}]
         }
-        set plan [::aegra::route::channel [expr {$y + $height}] 0.0 $x $tracks $stubs]
+        set shifted {}
+        foreach {position net} $stubs {
+            lappend shifted [expr {$position + $left}] $net
+        }
+        set plan [::aegra::route::channel [expr {$y + $height}] 0.0 $tracks $shifted $reach]
         ::aegra::route::draw [dict get $plan shapes]
         lappend channels [dict get $plan tracks]
 
@@ -75,7 +100,7 @@ proc ::aegra::array::build {name dir frame rows slot_map tracks pins matched} {
     if {[llength $spines]} {
         ::aegra::route::draw [::aegra::route::spines $spines $channels]
     }
-    ::aegra::route::pins 0.0 [lindex $channels 0] $pins
+    ::aegra::route::pins 0.0 $channels $pins
 
     snap $old_snap
     units $old_units

@@ -5,9 +5,13 @@ namespace eval ::aegra::route {
 }
 
 # CHANNEL PLAN
-# One metal-2 track per net above the row, in the order given, and a metal-1 stub
-# from each terminal up to its own track. Returns rectangles {layer x1 y1 x2 y2 net}.
-proc ::aegra::route::channel {bottom left right tracks stubs} {
+# Metal-2 tracks above the row and a metal-1 stub from each terminal up to its
+# net's track. A track spans only its own stubs, and a net in reach runs on to
+# the left edge. Nets whose spans stay a gap apart share a height, taken by
+# left edge first, so the channel is as tall as its densest point. Order only
+# breaks ties. Returns rectangles {layer x1 y1 x2 y2 net}, the top and the
+# height of each net's track.
+proc ::aegra::route::channel {bottom left order stubs {reach {}}} {
     variable track_width
     variable track_pitch
     variable track_gap
@@ -15,32 +19,81 @@ proc ::aegra::route::channel {bottom left right tracks stubs} {
     # Magic's via1 type is the metal overlap around the cut, one stub wide.
     set via_half [expr {$stub / 2.0}]
     set end [expr {[::aegra::leaf::rule m1_via_end] - [::aegra::leaf::rule m1_via_enclosure]}]
+    set track_end [expr {$via_half + [::aegra::leaf::rule m2_via_end] - [::aegra::leaf::rule m2_via_enclosure]}]
 
-    set shapes {}
-    set track_y [dict create]
-    set y [expr {$bottom + $track_gap + $track_width / 2.0}]
-    foreach net $tracks {
-        if {[dict exists $track_y $net]} {
+    # SPANS
+    set rank [dict create]
+    foreach net $order {
+        if {[dict exists $rank $net]} {
             error "net $net has two tracks"
         }
-        dict set track_y $net [::aegra::leaf::on_grid $y]
-        lappend shapes [list m2 $left [expr {$y - $track_width / 2.0}] \
-            $right [expr {$y + $track_width / 2.0}] $net]
-        set y [expr {$y + $track_pitch}]
+        dict set rank $net [dict size $rank]
     }
-    set top [expr {$y - $track_pitch + $track_width / 2.0 + $track_gap}]
-
+    set spans [dict create]
     foreach {x net} $stubs {
-        if {![dict exists $track_y $net]} {
+        if {![dict exists $rank $net]} {
             error "stub at x $x names net $net, which has no track"
         }
+        set from [expr {$x - $track_end}]
+        set to [expr {$x + $track_end}]
+        if {$net in $reach} {
+            set from $left
+        }
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] low high
+            set from [expr {min($from, $low)}]
+            set to [expr {max($to, $high)}]
+        }
+        dict set spans $net [list [::aegra::leaf::on_grid $from] [::aegra::leaf::on_grid $to]]
+    }
+
+    # LEFT EDGE
+    set queue {}
+    dict for {net span} $spans {
+        lappend queue [list [lindex $span 0] [dict get $rank $net] $net]
+    }
+    set ends {}
+    set height [dict create]
+    foreach entry [lsort -real -index 0 [lsort -integer -index 1 $queue]] {
+        set net [lindex $entry 2]
+        lassign [dict get $spans $net] from to
+        set level 0
+        while {$level < [llength $ends] && [lindex $ends $level] + $track_gap > $from + 1e-9} {
+            incr level
+        }
+        if {$level == [llength $ends]} {
+            lappend ends $to
+        } else {
+            lset ends $level $to
+        }
+        dict set height $net $level
+    }
+
+    # TRACKS
+    set first [expr {$bottom + $track_gap + $track_width / 2.0}]
+    set shapes {}
+    set track_y [dict create]
+    foreach net $order {
+        if {![dict exists $height $net]} {
+            continue
+        }
+        set y [::aegra::leaf::on_grid [expr {$first + [dict get $height $net] * $track_pitch}]]
+        dict set track_y $net $y
+        lassign [dict get $spans $net] from to
+        lappend shapes [list m2 $from [expr {$y - $track_width / 2.0}] \
+            $to [expr {$y + $track_width / 2.0}] $net]
+    }
+    set levels [expr {max([llength $ends], 1)}]
+    set top [expr {$first + ($levels - 1) * $track_pitch + $track_width / 2.0 + $track_gap}]
+
+    foreach {x net} $stubs {
         set y [dict get $track_y $net]
         lappend shapes [list m1 [expr {$x - $stub / 2.0}] $bottom \
             [expr {$x + $stub / 2.0}] [expr {$y + $via_half + $end}] $net]
         lappend shapes [list via1 [expr {$x - $via_half}] [expr {$y - $via_half}] \
             [expr {$x + $via_half}] [expr {$y + $via_half}] $net]
     }
-    return [dict create shapes $shapes top $top tracks $track_y]
+    return [dict create shapes $shapes top $top tracks $track_y levels [llength $ends]]
 }
 
 # DRAWING
@@ -51,12 +104,21 @@ proc ::aegra::route::draw {shapes} {
     }
 }
 
-# Each pin is a port label on the left end of its track, numbered in pin order.
-proc ::aegra::route::pins {left track_y pins} {
+# Each pin is a port label on the left end of its lowest track, numbered in pin order.
+proc ::aegra::route::pins {left channels pins} {
     variable track_width
     set index 0
     foreach net $pins {
-        set y [dict get $track_y $net]
+        set y ""
+        foreach channel $channels {
+            if {[dict exists $channel $net]} {
+                set y [dict get $channel $net]
+                break
+            }
+        }
+        if {$y eq ""} {
+            error "pin $net has no track"
+        }
         box values [::aegra::leaf::internal $left] \
             [::aegra::leaf::internal [expr {$y - $track_width / 2.0}]] \
             [::aegra::leaf::internal [expr {$left + $track_width}]] \
@@ -67,8 +129,8 @@ proc ::aegra::route::pins {left track_y pins} {
 }
 
 # SPINES
-# One metal-1 column per net left of the rows, in track order, joining that
-# net's track in every channel through a via.
+# One metal-1 column per net left of the rows, in the order given, joining
+# that net's tracks in the channels that hold one through a via.
 proc ::aegra::route::spine_columns {tracks} {
     variable track_pitch
     variable track_gap
@@ -92,12 +154,15 @@ proc ::aegra::route::spines {plan channels} {
         set heights {}
         foreach channel $channels {
             if {![dict exists $channel $net]} {
-                error "spine $net has no track in every channel"
+                continue
             }
             set y [dict get $channel $net]
             lappend heights $y
             lappend shapes [list via1 [expr {$x - $via_half}] [expr {$y - $via_half}] \
                 [expr {$x + $via_half}] [expr {$y + $via_half}] $net]
+        }
+        if {[llength $heights] < 2} {
+            error "spine $net joins fewer than two channels"
         }
         set heights [lsort -real $heights]
         lappend shapes [list m1 [expr {$x - $stub / 2.0}] [expr {[lindex $heights 0] - $via_half - $end}] \

@@ -143,6 +143,19 @@ test resarray-centroid {an interleaved array passes the centroid check by resist
         [lmap point [dict values [dict get $result centroids]] {lindex $point 2}]
 } -result {pass {R1_a R2_a} {7 4}}
 
+# Before packing, every link had its own full-width track and this cell was
+# 116.36 um high.
+test resarray-divider-height {the reference's divider packs under 75 um high} -constraints magic -body {
+    set dir [file join [temporaryDirectory] resarray_divider]
+    file delete -force $dir
+    aegra::resarray -dev res_xhigh_po_0p69 -l 60 -units {R1 59 R2 40} -interdigitate -dummies 2 -name divider -dir $dir
+    load divider -silent
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    file delete -force $dir
+    format "%.2f x %.2f" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]
+} -result {135.45 x 68.36}
+
 test resarray-side-by-side-centroid {side by side, the centroids part} -constraints magic -body {
     set dir [file join [temporaryDirectory] resarray_apart]
     file delete -force $dir

@@ -10,6 +10,7 @@ if {[catch {
     aegra::pair -dev nfet_01v8 -w 4 -l 1 -pattern ABBA -rows 1 -name pair_n -dir $dir
     aegra::resarray -dev res_xhigh_po_0p69 -units {R1 7 R2 4} -interdigitate -dummies 2 -name rdiv -dir $dir
     aegra::resarray -dev res_xhigh_po_0p69 -units {R1 2 R2 3} -interdigitate -dummies 2 -dir $dir
+    aegra::resarray -dev res_xhigh_po_0p69 -l 60 -units {R1 59 R2 40} -interdigitate -dummies 2 -name divider -dir $dir
     aegra::guardring -cell cmp_in -kind ptap -dir $dir
 } message]} {
     puts stderr "prims: $message"

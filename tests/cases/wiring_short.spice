@@ -1,0 +1,3 @@
+.subckt short a b
+Cw0 a 1e-15
+.ends short

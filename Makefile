@@ -1,6 +1,6 @@
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
-PACKAGE = $(wildcard aegra/*.tcl aegra/leaf/*.tcl)
+PACKAGE = $(wildcard aegra/*.tcl aegra/leaf/*.tcl aegra/check/*.tcl)
 
 .PHONY: all prims checks sizing netlists schematic studies models test clean
 

@@ -17,7 +17,9 @@ proc ::aegra::save_cell {name dir} {
 foreach part {
     leaf/rules.tcl leaf/mos.tcl leaf/res.tcl leaf/ring.tcl
     options.tcl place.tcl route.tcl spice.tcl array.tcl
-    mirror.tcl pair.tcl resarray.tcl guardring.tcl check.tcl
+    mirror.tcl pair.tcl resarray.tcl guardring.tcl
+    check/flat.tcl check/extract.tcl check/layout.tcl check/centroid.tcl
+    check/ring.tcl check/well.tcl check/cell.tcl
 } {
     source [file join $::aegra::home $part]
 }

@@ -1,6 +1,6 @@
 namespace eval ::aegra {
     variable home [file dirname [file normalize [info script]]]
-    namespace export mirror pair resarray guardring centroid check
+    namespace export mirror pair resarray guardring devices capacitor centroid check
 }
 
 # Magic's save with a path renames the cell, so the file is written from its folder.
@@ -15,9 +15,9 @@ proc ::aegra::save_cell {name dir} {
 }
 
 foreach part {
-    leaf/rules.tcl leaf/mos.tcl leaf/res.tcl leaf/ring.tcl
+    leaf/rules.tcl leaf/mos.tcl leaf/res.tcl leaf/ring.tcl leaf/mim.tcl
     options.tcl place.tcl route.tcl spice.tcl array.tcl
-    mirror.tcl pair.tcl resarray.tcl guardring.tcl
+    mirror.tcl pair.tcl resarray.tcl guardring.tcl devices.tcl capacitor.tcl
     check/flat.tcl check/extract.tcl check/layout.tcl check/centroid.tcl
     check/ring.tcl check/well.tcl check/cell.tcl
 } {

@@ -59,17 +59,32 @@ proc ::aegra::array::build {name dir frame rows slot_map tracks pins matched} {
     }
     set reach [lsort -unique [concat $pins $spined]]
 
-    set old_units [lindex [units] 0]
-    set old_snap [snap]
-    units internal
-    snap internal
-
     set left 0.0
     set spines {}
     if {[llength $spined]} {
         set spines [::aegra::route::spine_columns $spined]
         set left [dict get $spines width]
     }
+    set row_stubs [lmap stubs $row_stubs {
+        set shifted {}
+        foreach {position net} $stubs {
+            lappend shifted [expr {$position + $left}] $net
+        }
+        set shifted
+    }]
+
+    # Every channel is as tall as the tallest, so the rows stay evenly spaced
+    # and a group shared over three or more rows keeps its centroid.
+    set floor 1
+    foreach stubs $row_stubs {
+        set plan [::aegra::route::channel 0.0 0.0 $tracks $stubs $reach]
+        set floor [expr {max($floor, [dict get $plan levels])}]
+    }
+
+    set old_units [lindex [units] 0]
+    set old_snap [snap]
+    units internal
+    snap internal
 
     # LEAVES AND CHANNELS
     set y 0.0
@@ -83,11 +98,7 @@ proc ::aegra::array::build {name dir frame rows slot_map tracks pins matched} {
             getcell [lindex [dict get $slot_map $slot] 0]
             set x [expr {$x + $width}]
         }
-        set shifted {}
-        foreach {position net} $stubs {
-            lappend shifted [expr {$position + $left}] $net
-        }
-        set plan [::aegra::route::channel [expr {$y + $height}] 0.0 $tracks $shifted $reach]
+        set plan [::aegra::route::channel [expr {$y + $height}] 0.0 $tracks $stubs $reach $floor]
         ::aegra::route::draw [dict get $plan shapes]
         lappend channels [dict get $plan tracks]
 

@@ -41,7 +41,7 @@ proc ::aegra::options::check_device {command dev} {
     if {$dev eq ""} {
         error "aegra::$command: -dev is required"
     }
-    if {[catch {::aegra::leaf::device $dev}]} {
+    if {[catch {dict get [::aegra::leaf::device $dev] frame} frame] || $frame ne "mos_frame"} {
         error "aegra::$command: -dev $dev is not a known device (nfet_01v8 or pfet_01v8)"
     }
 }
@@ -201,6 +201,94 @@ proc ::aegra::options::resarray {arguments} {
     set counts [dict values $units]
     if {$interdigitate && [catch {::aegra::place::ratio $counts $dummies $names} message]} {
         error "aegra::resarray: -units {$units} does not tile: $message"
+    }
+    return $call
+}
+
+# DEVICE ARRAY
+proc ::aegra::options::devices {arguments} {
+    set call [parse devices {dev "" w "" l "" groups "" rows 1 dummies 1 match centroid name "" dir .} \
+        {} $arguments]
+    check_technology devices
+    dict with call {}
+    check_unit devices $dev $w $l
+    if {[catch {llength $groups} length] || $length < 3 || $length % 3} {
+        error "aegra::devices: -groups {$groups} must list NAME {DRAIN GATE SOURCE} COUNT triples"
+    }
+    set word {^[A-Za-z][A-Za-z0-9_]*$}
+    set names {}
+    foreach {group nets count} $groups {
+        if {![regexp $word $group]} {
+            error "aegra::devices: -groups: group name $group must start with a letter and hold only letters, digits and _"
+        }
+        if {$group in $names} {
+            error "aegra::devices: -groups names $group twice"
+        }
+        if {[catch {llength $nets} size] || $size != 3} {
+            error "aegra::devices: -groups: group $group has nets {$nets}, not three (drain, gate and source)"
+        }
+        foreach net $nets {
+            if {![regexp $word $net]} {
+                error "aegra::devices: -groups: net $net of group $group must start with a letter and hold only letters, digits and _"
+            }
+            if {$net eq "b"} {
+                error "aegra::devices: -groups: b is the body pin and cannot be a net of group $group"
+            }
+        }
+        if {![string is integer -strict $count] || $count < 1} {
+            error "aegra::devices: -groups: count $count of group $group must be a positive integer"
+        }
+        lappend names $group
+    }
+    if {[catch {::aegra::place::letters [llength $names]} message]} {
+        error "aegra::devices: -groups holds [llength $names] groups, and $message"
+    }
+    if {$match ni {centroid none}} {
+        error "aegra::devices: -match $match must be centroid or none"
+    }
+    check_count devices rows $rows 1
+    check_count devices dummies $dummies 0
+    if {$name eq ""} {
+        dict set call name [default_name devices]
+    } else {
+        check_name devices $name
+    }
+
+    # TILING
+    set counts [lmap {group nets count} $groups {set count}]
+    set total [::tcl::mathop::+ {*}$counts]
+    if {$total < $rows} {
+        error "aegra::devices: -rows $rows is more than the [::aegra::place::units $total] of -groups can fill"
+    }
+    if {$match eq "centroid" && [catch {::aegra::place::devices $counts $rows $dummies $names} message]} {
+        error "aegra::devices: -groups cannot share the centre with -rows $rows: $message"
+    }
+    return $call
+}
+
+# CAPACITOR
+proc ::aegra::options::capacitor {arguments} {
+    set call [parse capacitor {dev "" w "" l "" units 1 name "" dir .} {} $arguments]
+    check_technology capacitor
+    dict with call {}
+    if {$dev eq ""} {
+        error "aegra::capacitor: -dev is required"
+    }
+    if {[catch {::aegra::leaf::capacitor $dev} limits]} {
+        error "aegra::capacitor: -dev $dev is not a known capacitor (cap_mim_m3_1)"
+    }
+    foreach option {w l} {
+        set value [set $option]
+        check_size capacitor $option $value [dict get $limits min_side] 0.01
+        if {$value > [dict get $limits max_side] + 1e-9} {
+            error "aegra::capacitor: -$option $value is above the kit's maximum of [dict get $limits max_side] um"
+        }
+    }
+    check_count capacitor units $units 1
+    if {$name eq ""} {
+        dict set call name [default_name capacitor]
+    } else {
+        check_name capacitor $name
     }
     return $call
 }

@@ -104,3 +104,156 @@ proc ::aegra::place::pair {pattern rows dummies} {
     }
     return $result
 }
+
+# DEVICE ROWS
+# Rows i and R-1-i hold equal counts of every group and the second is the first
+# reversed, so each group's centroid lies on the array centre in x and in y. With
+# R odd the middle row takes the rest and is symmetric by itself, so at most one
+# group may have an odd count. Names only label the groups in a refusal.
+proc ::aegra::place::devices {counts rows dummies {names {}}} {
+    set letters [letters [llength $counts]]
+    if {![llength $names]} {
+        set names $letters
+    }
+    set total [::tcl::mathop::+ {*}$counts]
+    if {$total < $rows} {
+        error "[units $total] cannot fill $rows rows"
+    }
+    set odd {}
+    set odd_names {}
+    foreach count $counts letter $letters name $names {
+        if {$count % 2} {
+            lappend odd $letter
+            lappend odd_names $name
+        }
+    }
+    if {$rows % 2 == 0 && [llength $odd]} {
+        error "[plural $odd_names {has an odd count} {have odd counts}], and in $rows rows each unit needs a partner in the mirrored row"
+    }
+    if {[llength $odd] > 1} {
+        error "[plural $odd_names {has an odd count} {have odd counts}], and only one can take the centre of the middle row"
+    }
+
+    # SHARES
+    set pairs [expr {$rows / 2}]
+    set shares [share $counts $rows]
+    set bodies {}
+    for {set pair 0} {$pair < $pairs} {incr pair} {
+        lappend bodies [half_row [lmap share $shares {lindex $share $pair}]]
+    }
+    set length 0
+    foreach body $bodies {
+        set length [expr {max($length, [llength $body])}]
+    }
+
+    # MIDDLE ROW
+    # It must stay symmetric, so an odd shortfall against the pair rows takes
+    # its centre slot as a dummy, or widens every row when an odd group holds it.
+    if {$rows % 2} {
+        set right [half_row [lmap share $shares {expr {[lindex $share end] / 2}}]]
+        set centre $odd
+        set size [expr {2 * [llength $right] + [llength $centre]}]
+        set length [expr {max($length, $size)}]
+        if {($length - $size) % 2} {
+            if {[llength $centre]} {
+                incr length
+            } else {
+                set centre D
+            }
+        }
+        lappend bodies [concat [lreverse $right] $centre $right]
+    }
+
+    # PADDING
+    set padded {}
+    foreach body $bodies {
+        set short [expr {$length - [llength $body]}]
+        set left [expr {$short / 2}]
+        lappend padded [concat [lrepeat $left D] $body [lrepeat [expr {$short - $left}] D]]
+    }
+
+    # ROWS
+    set ends [lrepeat $dummies D]
+    set ordered $padded
+    for {set pair [expr {$pairs - 1}]} {$pair >= 0} {incr pair -1} {
+        lappend ordered [lreverse [lindex $padded $pair]]
+    }
+    set result {}
+    foreach body $ordered {
+        lappend result [concat T $ends $body $ends T]
+    }
+    return $result
+}
+
+# Units are dealt two at a time to the row that holds fewest, where two units
+# add one to each row of a pair or two to the middle row, and an odd unit goes
+# to the middle. Ties go to a pair row, the lowest first. Returns for each group
+# its units in one row of each pair, then in the middle row when R is odd.
+proc ::aegra::place::share {counts rows} {
+    set pairs [expr {$rows / 2}]
+    set places [expr {$pairs + $rows % 2}]
+    set filled [lrepeat $places 0]
+    set shares {}
+    foreach count $counts {
+        set share [lrepeat $places 0]
+        if {$count % 2} {
+            lset share end 1
+            lset filled end [expr {[lindex $filled end] + 1}]
+        }
+        for {set two 0} {$two < $count / 2} {incr two} {
+            set best ""
+            for {set place 0} {$place < $places} {incr place} {
+                set step [expr {$place < $pairs ? 1 : 2}]
+                set score [expr {3 * [lindex $filled $place] + $step}]
+                if {$best eq "" || $score < $best} {
+                    set best $score
+                    set chosen $place
+                    set chosen_step $step
+                }
+            }
+            lset share $chosen [expr {[lindex $share $chosen] + $chosen_step}]
+            lset filled $chosen [expr {[lindex $filled $chosen] + $chosen_step}]
+        }
+        lappend shares $share
+    }
+    return $shares
+}
+
+# Units in the order given, filling the rows bottom first; where the rows do not
+# divide the units evenly the first rows take one more and the rest end in a dummy.
+proc ::aegra::place::in_order {counts rows dummies} {
+    set units {}
+    foreach count $counts letter [letters [llength $counts]] {
+        lappend units {*}[lrepeat $count $letter]
+    }
+    set total [llength $units]
+    if {$total < $rows} {
+        error "[units $total] cannot fill $rows rows"
+    }
+    set base [expr {$total / $rows}]
+    set extra [expr {$total % $rows}]
+    set ends [lrepeat $dummies D]
+    set result {}
+    set first 0
+    for {set row 0} {$row < $rows} {incr row} {
+        set size [expr {$base + ($row < $extra)}]
+        set body [lrange $units $first [expr {$first + $size - 1}]]
+        if {$extra && $row >= $extra} {
+            lappend body D
+        }
+        lappend result [concat T $ends $body $ends T]
+        incr first $size
+    }
+    return $result
+}
+
+proc ::aegra::place::units {count} {
+    return [expr {$count == 1 ? "1 unit" : "$count units"}]
+}
+
+proc ::aegra::place::plural {names singular plural} {
+    if {[llength $names] == 1} {
+        return "group [lindex $names 0] $singular"
+    }
+    return "groups [join [lrange $names 0 end-1] {, }] and [lindex $names end] $plural"
+}

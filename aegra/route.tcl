@@ -8,10 +8,11 @@ namespace eval ::aegra::route {
 # Metal-2 tracks above the row and a metal-1 stub from each terminal up to its
 # net's track. A track spans only its own stubs, and a net in reach runs on to
 # the left edge. Nets whose spans stay a gap apart share a height, taken by
-# left edge first, so the channel is as tall as its densest point. Order only
-# breaks ties. Returns rectangles {layer x1 y1 x2 y2 net}, the top and the
-# height of each net's track.
-proc ::aegra::route::channel {bottom left order stubs {reach {}}} {
+# left edge first, so the channel is as tall as its densest point, or as
+# tall as floor heights. Order only breaks ties. Returns rectangles
+# {layer x1 y1 x2 y2 net}, the top, the height of each net's track and the
+# heights used.
+proc ::aegra::route::channel {bottom left order stubs {reach {}} {floor 1}} {
     variable track_width
     variable track_pitch
     variable track_gap
@@ -83,7 +84,7 @@ proc ::aegra::route::channel {bottom left order stubs {reach {}}} {
         lappend shapes [list m2 $from [expr {$y - $track_width / 2.0}] \
             $to [expr {$y + $track_width / 2.0}] $net]
     }
-    set levels [expr {max([llength $ends], 1)}]
+    set levels [expr {max([llength $ends], $floor)}]
     set top [expr {$first + ($levels - 1) * $track_pitch + $track_width / 2.0 + $track_gap}]
 
     foreach {x net} $stubs {

@@ -176,13 +176,13 @@ The layout step went to one more reader, who worked from the requirements and th
      - ``aegra::resarray`` gives each of the 97 links of ``{R1 59 R2 40}`` its own metal-2 track across the row, which adds about 1.4 pF of coupling and 0.8 pF to ground and moves 1% settling from 16.4 to 23.4 us.
      - serious
      - Left-edge channel routing: a track spans only its net's stubs, and nets with disjoint spans share a height.
-     - Not built yet. Step 5: a tcltest of the track count, ``startup`` after extraction at sf, 125 C.
-     - ``aegra:devices``, ``vref:spec:startup``
+     - Built. ``route-divider-heights`` in ``tests/route.test`` packs the 102 nets into six heights, and the ``divider`` cell of ``make prims`` is 135.45 x 68.36 um with 0.64 pF of wiring capacitance, 0.35 pF of it between nets (``doc/channels.md``). ``startup`` after extraction at sf, 125 C comes with the layout.
+     - ``vref:spec:startup``
    * - 18
      - The area cannot be met as tiled: the divider with one track per net is 116.7 um high, and the cells alone exceed the 20,000 um2 stretch row.
      - minor
      - Packed channels, the L = 16 pfet cells folded within the divider's width, and a 15,000 um2 target.
-     - Not built yet. Step 5: ``area_stretch`` after layout.
+     - Packed channels and ``aegra::devices -rows`` are built. The two-row ``startup_stack`` example (eight pfet 0.42/16 units) is 103.24 um wide. ``area_stretch`` comes with the layout.
      - ``stretch:vref``
    * - 19
      - A draft study added half of each resistor segment's body capacitance to the extracted netlist, which the kit's subcircuit already carries, so ``cr1`` would have been chosen on a capacitance counted twice.

@@ -149,6 +149,18 @@ test centroid-declared-groups {without -groups the generator's declaration is re
     file delete -force $dir
 } -result {pass {da db}}
 
+# The reader takes transistors and resistor segments only, so a MIM array is
+# refused, and the refusal still clears the scratch copy.
+test centroid-capacitor-refused {a MIM unit is an error, and no scratch folder is left} -constraints magic -body {
+    set dir [file join [temporaryDirectory] centroid_mim]
+    file delete -force $dir
+    aegra::capacitor -dev cap_mim_m3_1 -w 4 -l 4 -units 2 -name mim_pair -dir $dir
+    set code [catch {aegra::centroid mim_pair -dir $dir -groups {top bottom}} message]
+    list $code [string match {*cap_mim_m3_1 is of kind csubckt*} $message] [glob -nocomplain -directory $dir aegra_check_*]
+} -cleanup {
+    file delete -force $dir
+} -result {1 1 {}}
+
 test centroid-no-cell {a cell that is not there is an error} -constraints magic -body {
     set dir [file join [temporaryDirectory] centroid_none]
     file mkdir $dir

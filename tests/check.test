@@ -168,6 +168,14 @@ test check-clean-cell {a fresh pair passes every check} -constraints {magic sign
     list [dict get $result verdict] [lmap item [dict get $result items] {lrange $item 0 1}]
 } -result {pass {{centroid pass} {ring none} {well pass} {drc pass} {lvs pass}}}
 
+test check-one-group {one declared group is too few to compare} -constraints {magic signoff} -body {
+    set dir [file join [temporaryDirectory] check_one]
+    file delete -force $dir
+    aegra::devices -dev nfet_01v8 -w 1 -l 0.5 -groups {ma {da g s} 2} -name check_one -dir $dir
+    set result [check_here check_one $dir]
+    lindex [dict get $result items] 0
+} -result {centroid none {check_one declares fewer than two matched groups}}
+
 test check-spacing-error {a drawn metal-1 spacing error fails drc} -constraints {magic signoff} -body {
     set dir [scratch spacing_error.mag spacing_error.spice]
     set result [check_here spacing_error $dir]

@@ -58,6 +58,14 @@ test mirror-unknown-device {} -constraints magic -body {
     refused {-dev nfet_03v3 -w 4 -l 2 -ratio {1 4}}
 } -result {1 {aegra::mirror: -dev nfet_03v3 is not a known device (nfet_01v8 or pfet_01v8)}}
 
+test mirror-resistor-device {the kit's resistor is no transistor, whatever its width} -constraints magic -body {
+    refused {-dev res_xhigh_po_0p69 -w 0.69 -l 2 -ratio {1 4}}
+} -result {1 {aegra::mirror: -dev res_xhigh_po_0p69 is not a known device (nfet_01v8 or pfet_01v8)}}
+
+test mirror-capacitor-device {} -constraints magic -body {
+    refused {-dev cap_mim_m3_1 -w 4 -l 2 -ratio {1 4}}
+} -result {1 {aegra::mirror: -dev cap_mim_m3_1 is not a known device (nfet_01v8 or pfet_01v8)}}
+
 test mirror-device-missing {} -constraints magic -body {
     refused {-w 4 -l 2 -ratio {1 4}}
 } -result {1 {aegra::mirror: -dev is required}}

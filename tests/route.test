@@ -55,6 +55,16 @@ test route-left-edge-first {the span starting further left is placed first} -bod
     dict get [::aegra::route::channel 0.0 0.0 {a b c} {2.0 a 4.0 a 1.0 b 2.5 b 3.5 c}] tracks
 } -result {a 0.850 b 0.350 c 0.350}
 
+test route-floor {a floor of three heights keeps a one-track channel as tall as three} -body {
+    set plan [::aegra::route::channel 0.0 0.0 {a} {1.0 a} {} 3]
+    list [dict get $plan levels] [format %.3f [dict get $plan top]]
+} -result {1 1.700}
+
+test route-floor-below {a floor under the tracks' own count changes nothing} -body {
+    set plan [::aegra::route::channel 0.0 0.0 {a b} {1.0 a 1.0 b} {} 1]
+    list [dict get $plan levels] [format %.3f [dict get $plan top]]
+} -result {2 1.200}
+
 test route-unused-net {a net without stubs gets no track} -body {
     dict get [::aegra::route::channel 0.0 0.0 {a b} {1.0 b} {a b}] tracks
 } -result {b 0.350}

@@ -47,6 +47,10 @@ namespace eval ::aegra::leaf {
         res_diff_space          0.48
         res_head_length         2.16
         res_width               0.35
+        m3_mim_enclosure        0.14
+        mim_plate_space         1.2
+        mim_mimcc_enclosure     0.08
+        m4_mimcc_enclosure      0.005
     }
 
     variable kit_rule
@@ -94,6 +98,10 @@ namespace eval ::aegra::leaf {
         res_diff_space          poly.9
         res_head_length         licon.1c+li.5
         res_width               P+poly.1a
+        m3_mim_enclosure        capm.3
+        mim_plate_space         capm.2b
+        mim_mimcc_enclosure     capm.4-via3.4
+        m4_mimcc_enclosure      m4.3-via3.4
     }
 }
 

@@ -25,17 +25,22 @@ if {[catch {
     set ringed 0
     foreach cell $cells {
         # CENTROID
-        set result [aegra::centroid $cell -dir $dir]
-        set places {}
-        dict for {net point} [dict get $result centroids] {
-            lassign $point x y
-            lappend places "$net at ($x, $y)"
+        ::aegra::check::load_cell $cell $dir
+        set declared [property aegra_matched]
+        set ring [property aegra_ring]
+        if {[llength $declared] < 2} {
+            puts "centroid $cell: none, the cell declares fewer than two matched groups"
+        } else {
+            set result [aegra::centroid $cell -dir $dir]
+            set places {}
+            dict for {net point} [dict get $result centroids] {
+                lassign $point x y
+                lappend places "$net at ($x, $y)"
+            }
+            incr failed [report centroid $cell [dict get $result problems] [join $places {, }]]
         }
-        incr failed [report centroid $cell [dict get $result problems] [join $places {, }]]
 
         # RING
-        ::aegra::check::load_cell $cell $dir
-        set ring [property aegra_ring]
         set layout [::aegra::check::flat $cell $dir save]
         if {$ring ne ""} {
             incr ringed

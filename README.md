@@ -1,8 +1,8 @@
 # Aegra
 
-Aegra is a Tcl package for Magic 8.3 on sky130A. It tiles a small set of hand-drawn leaf cells (unit transistor, dummy, tap, unit poly-resistor segment, and the corner and edge pieces of a ring) into matched layout primitives and writes, for each primitive, a `.mag` layout and the SPICE subcircuit that the call describes. The package will carry two blocks built with it: a CMOS-only voltage reference (the weighted gate-source voltage difference of an NMOS and a PMOS) and a 3-bit flash ADC that uses it.
+Aegra is a Tcl package for Magic 8.3 on sky130A. It tiles a small set of hand-drawn leaf cells (unit transistor, dummy, tap, unit poly-resistor segment, MIM capacitor unit, and the corner and edge pieces of a ring) into matched layout primitives and writes, for each primitive, a `.mag` layout and the SPICE subcircuit that the call describes. The package will carry two blocks built with it: a CMOS-only voltage reference (the weighted gate-source voltage difference of an NMOS and a PMOS) and a 3-bit flash ADC that uses it.
 
-The package is complete: the current mirror (`aegra::mirror`), the differential pair (`aegra::pair`), the resistor array (`aegra::resarray`), the guard ring (`aegra::guardring`) and the layout checks (`aegra::centroid`, `aegra::check`). Its six example cells pass DRC, LVS and extraction in `signoff`. The reference is sized (`doc/vref_sizing.md`) and drawn as a schematic that meets every binding row on its own (`doc/vref.md`). In the kit's binned model set it meets its rows at tt, ss and ff, and misses the TC row at sf and fs (`doc/vref.md`, Model sets). Its layout is not drawn yet, and the converter is not built. `signoff/pending` lists every item that is still open.
+The package is complete: the current mirror (`aegra::mirror`), the differential pair (`aegra::pair`), the resistor array (`aegra::resarray`), the general device array (`aegra::devices`), the MIM capacitor array (`aegra::capacitor`), the guard ring (`aegra::guardring`) and the layout checks (`aegra::centroid`, `aegra::check`). Its ten example cells pass DRC, LVS and extraction in `signoff`. The reference is sized (`doc/vref_sizing.md`) and drawn as a schematic that meets every binding row on its own (`doc/vref.md`). In the kit's binned model set it meets its rows at tt, ss and ff, and misses the TC row at sf and fs (`doc/vref.md`, Model sets). Its layout is not drawn yet, and the converter is not built. `signoff/pending` lists every item that is still open.
 
 ## Tools
 
@@ -23,6 +23,7 @@ The package is complete: the current mirror (`aegra::mirror`), the differential 
 ```
 make          # builds every layout and netlist from source into build/ (the reference's netlist with xschem)
 make test     # runs the tcltest suite inside Magic; the last line is "N passed, N failed"
+make test TESTS="route.test devices.test"   # some test files only; every run has its own folder under build/tests
 make checks   # runs the centroid, ring-closure and well-tie checks on every built primitive
 make sizing   # measures the coefficients and the bias law, sizes the reference and confirms it (a few minutes)
 make schematic  # writes designs/vref/vref.sch from the sizing result
@@ -109,7 +110,37 @@ The `pair` bench reads the input offset of `pair_n` and `cmp_in` at 10 uA tail. 
 
 Each resistor's segments are joined in series from left to right, every segment running from its bottom head to its top head, so every segment carries its current the same way. Interleaved, the segments spread as evenly as the counts allow and symmetric about the centre, so at most one resistor may have an odd count. `{R1 7 R2 4}` gives `D D A B A B A A A B A B A D D`. Magic reports a segment's length as its drawn body plus 0.16 um, so the body is drawn 0.16 um shorter than `-l`. The kit's shortest segment (0.5 um) leaves a body narrower than the 0.35 um width that Magic checks along it, so the shortest is 0.51 um.
 
-The `resarray` bench drives 1 uA through each resistor of `rdiv` and `resarray_1` and prints the ratio error against the segment counts.
+The `resarray` bench drives 1 uA through each resistor of `rdiv`, `resarray_1` and `divider` (the reference's `{R1 59 R2 40}` at 60 um) and prints the ratio error against the segment counts.
+
+### aegra::devices
+
+`aegra::devices` tiles units of one transistor and size whose nets the call names group by group, for device sets that a mirror or a pair cannot describe.
+
+| Option | Meaning |
+|---|---|
+| `-dev`, `-w`, `-l` | as for the mirror |
+| `-groups` | `NAME {DRAIN GATE SOURCE} COUNT` for each group, nets being words other than `b` |
+| `-rows` | rows of units (default 1), to fold a long cell |
+| `-dummies` | dummy units at each end of every row (default 1) |
+| `-match` | `centroid` (default) or `none` |
+| `-name`, `-dir` | cell name and output folder |
+
+The pins are the distinct nets in order of first appearance, then the bulk `b`. With `-match centroid` the rows come in mirrored pairs, the second the first reversed, and with an odd row count the middle row is symmetric by itself. Every group's centroid then lies on the array centre, so in an even number of rows every count must be even, and in an odd number at most one may be odd. Other counts are refused with the groups named. With `-match none` the units fill the rows in the order given, for stacks and switches.
+
+Only the drains of groups that are not stacked on another group are declared in `aegra_matched`. A cascode whose source is another group's drain is left out, with its own drain, so that no unit touches two declared nets and joins two groups in the centroid check. The `bias_nmos` example of `designs/prims/prims.tcl` declares `d2 d1 vref su` and leaves out the cascodes `mc1` and `mc2`.
+
+The `mirror` bench drives 1 uA into `nbias` of `bias_nmos`, with the cascodes on as switches, and holds the drains of `m1`, `m6` and `ms1` at the drain voltage of `m2`. After extraction the worst ratio error is 0.089% (`m1` at ff, `signoff run signoff/prims.toml`), against 1% for the `mirror_ratio` row. On the schematic netlist the ratio is 8.000 (`signoff sim signoff/prims.toml mirror --schematic --corner ff`), so the error comes from the extracted wiring, where `m1` carries 8 uA.
+
+### aegra::capacitor
+
+`aegra::capacitor -dev cap_mim_m3_1 -w W -l L ?-units N? ?-name? ?-dir?` tiles N MIM units in a row. A unit is a metal-3 bottom plate with the MIM layer inset by its enclosure and half the plate spacing, and a metal-4 top plate on the MIM contact. A metal-4 strap across the row joins the top plates, and the bottom plates abut. The sides run from 2 um, the kit's generator minimum, to 30 um on a 0.01 um grid.
+
+| Pin | Function |
+|---|---|
+| `top` | top plate, metal 4 |
+| `bottom` | bottom plate, metal 3 |
+
+The `mim` bench (`signoff sim signoff/prims.toml mim`) prints the capacitance of the two 24 um units from a 1 MHz ac run. On the emitted subcircuit it reads 2.333 pF, which is `ca (w + dw) (l + dw)` of the kit's model card (2.0 fF/um2, dw = 0.15 um) for two units. Magic's extraction adds 105 fF between the plates, because it does not treat the MIM layer as a shield between metal 4 and metal 3, so the extracted array reads 2.443 pF at tt (2.731 pF at ss, 2.170 pF at ff). No row of the primitives' limits names this figure, so `signoff run` does not run the bench, and `tests/capacitor.test` holds the schematic figure against the model card within 0.2%.
 
 ### aegra::guardring
 
@@ -138,7 +169,7 @@ The configuration is written afresh for the cell, with its own `.mag` and `.spic
 
 Every leaf of one device and size has the same frame, so the tiler only places and never trims. Each unit has its own diffusion with the source and drain contacts at its sides and the gate contact above it. Along the bottom of every leaf runs a strip of substrate or well tap, whose local interconnect joins the tap columns at both ends of the row. The strip keeps every unit within the kit's 15 um tap reach (LU.3) however long the row is, and gives each unit the same surroundings. It covers a unit up to 14 um wide, so a wider device is built from more units. A pfet leaf draws its n-well to its edges, so a row shares one well.
 
-Above each row is a routing channel with one metal-2 track per net. Each terminal rises on a metal-1 stub to its own track. In an array of more than one row, a metal-1 spine for each net left of the rows joins that net's tracks in every channel, and between pfet rows the n-well fills the channel, so all rows share one well. The pins are labelled on metal 2 at the left end of the bottom channel's tracks.
+Above each row is a metal-2 routing channel. Each terminal rises on a metal-1 stub to its net's track, and a track spans only the stubs of its net. Nets whose spans stay 0.2 um apart share a track height, given out by left edge, so a channel is as tall as its densest point (`doc/channels.md`). A pin's track runs on to the cell's left edge, where the pin is labelled on metal 2 in its lowest channel. In an array of more than one row, a net in several channels gets a metal-1 spine left of the rows that joins its tracks, every channel is as tall as the tallest so that the rows stay evenly spaced, and between pfet rows the n-well fills the channel, so all rows share one well.
 
 A resistor leaf has the same tap strip for the body, the poly body upright in the middle with a 2.16 um contact head at each end, and both heads' stubs rising to the channel, the bottom head's in the band beside the body. Resistor and tap leaves of one length are 1.29 um wide.
 
@@ -148,10 +179,10 @@ Design rules live once in `aegra/leaf/rules.tcl`, each named after what it space
 
 | Folder | Holds |
 |---|---|
-| `aegra/` | the package: `leaf/` (rules and leaf drawing), `place.tcl`, `route.tcl`, `spice.tcl`, `options.tcl`, `array.tcl`, `mirror.tcl`, `pair.tcl`, `resarray.tcl`, `guardring.tcl`, `check.tcl` |
-| `designs/prims/` | the script of example calls, the layout checks run and the primitive benches |
+| `aegra/` | the package: `leaf/` (rules and leaf drawing), `place.tcl`, `route.tcl`, `spice.tcl`, `options.tcl`, `array.tcl`, `mirror.tcl`, `pair.tcl`, `resarray.tcl`, `devices.tcl`, `capacitor.tcl`, `guardring.tcl`, `check/` (the extraction and layout readers and the centroid, ring, well and cell checks) |
+| `designs/prims/` | the script of example calls, the layout checks run, the primitive benches and the wiring-capacitance sum `wiring.tcl` |
 | `designs/vref/` | the schematic generator `schematic.tcl` and its `vref.sch`, the loop-gain and start-up studies, the binned-model check `models.tcl`, `benches/` |
 | `designs/vref/sizing/` | the reference's sizing study: coefficients, bias (`bias.sp`), solve, confirmation, the two model sets (`sets.tcl`) and `result.tcl` |
 | `signoff/` | configurations, the locked limits, `pending` |
 | `tests/` | tcltest suite; `cases/` holds inputs that the project writes, `faults/` the planted faults |
-| `doc/` | design review, pair offset, reference sizing, the reference on its schematic and in both model sets, run times |
+| `doc/` | design review, pair offset, routing channels, reference sizing, the reference on its schematic and in both model sets, run times |

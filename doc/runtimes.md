@@ -4,10 +4,10 @@ Times were measured on the development machine (8 cores, one ngspice thread a ru
 
 | Step | Command | ngspice runs | Seconds |
 |---|---|---|---|
-| Build the primitives and the reference netlist | `make` | 0 | 0.48 |
-| Test suite (361 cases) | `make test` | about 15 | 44.0 |
-| Layout checks of the primitives | `make checks` | 0 | 3.10 |
-| Primitives sign-off | `signoff run signoff/prims.toml` | 46 (`mirror` and `resarray` at tt, ss, ff; `pair` for 40 mismatch samples at tt) | 43.8 |
+| Build the primitives and the reference netlist | `make` | 0 | 0.77 |
+| Test suite (487 cases) | `make test` | about 20 | 80.1 |
+| Layout checks of the primitives | `make checks` | 0 | 2.54 |
+| Primitives sign-off | `signoff run signoff/prims.toml` | 46 (`mirror` and `resarray` at tt, ss, ff; `pair` for 40 mismatch samples at tt) | 46.4 |
 | Reference coefficients | `tclsh designs/vref/sizing/coefficients.tcl` | 10 | 38 |
 | Bias law, both model sets | `tclsh designs/vref/sizing/bias.tcl` | 11 | 120 |
 | Reference solve | `tclsh designs/vref/sizing/solve.tcl` | 16 | 150 |
@@ -25,7 +25,7 @@ Times were measured on the development machine (8 cores, one ngspice thread a ru
 
 The reference's 304 runs are `op` 221 (15 corner points, 6 at the passive extremes and 200 mismatch samples), `tc` 7, `psrr` 15, `startup` 21, `off` 5, `duty` 20 and the `startup_removed` fault 15. On 2 cores its spec group took 295 s and the fault 15 s, as `report.json` gives them; the 200 `op` samples are short, and `duty`, at 631 us of transient, is the longest single deck. `make studies` and the sizing steps are not part of CI.
 
-Of the test suite, 9 s are the two `aegra::check` cases, each a `signoff` run of DRC and LVS. The ngspice cases are short: the coefficient deck, the loop-gain and start-up ratio checks, and the synthetic bench decks, with one run of the reference without its `su` pull-down. Of the primitives run, the spec group took 37 s, nearly all of it the 40 `pair` samples, and the two planted faults 7 s. The 300-sample `pair` run of `doc/pair_offset.md` took 221 s.
+Of the test suite, about 14 s are the three `aegra::check` cases, each a `signoff` run of DRC and LVS. The ngspice cases are short: the coefficient deck, the loop-gain and start-up ratio checks, and the synthetic bench decks, with one run of the reference without its `su` pull-down. Of the primitives run, the spec group took 37 s, nearly all of it the 40 `pair` samples, and the two planted faults 7 s. The 300-sample `pair` run of `doc/pair_offset.md` took 221 s.
 
 ## Generation
 
@@ -43,3 +43,9 @@ Times from `::tcl::clock::milliseconds` around each call in one Magic session, l
 | `resarray_1` | `aegra::resarray -dev res_xhigh_po_0p69 -units {R1 2 R2 3} -interdigitate -dummies 2` | 5 |
 | `cmp_in` | `aegra::guardring -cell cmp_in -kind ptap` | 27 |
 | `cmp_in` | `aegra::check cmp_in`, with its `signoff` run | 6213 |
+| `divider` | `aegra::resarray -dev res_xhigh_po_0p69 -l 60 -units {R1 59 R2 40} -interdigitate -dummies 2` | 62 |
+| `bias_nmos` | `aegra::devices -dev nfet_01v8 -w 2 -l 8 -rows 2`, six groups of 28 units | 30 |
+| `startup_stack` | `aegra::devices -dev pfet_01v8 -w 0.42 -l 16 -match none -rows 2 -dummies 0`, eight units | 15 |
+| `mim` | `aegra::capacitor -dev cap_mim_m3_1 -w 24 -l 24 -units 2` | 3 |
+| `bias_nmos` | `aegra::centroid bias_nmos` | 26 |
+| `divider` | `aegra::centroid divider` | 52 |

@@ -85,6 +85,17 @@ proc ::aegra::options::check_name {command name} {
     }
 }
 
+# A call without -name gets the command's next numbered name.
+proc ::aegra::options::named {command call} {
+    set name [dict get $call name]
+    if {$name eq ""} {
+        dict set call name [default_name $command]
+    } else {
+        check_name $command $name
+    }
+    return $call
+}
+
 proc ::aegra::options::default_name {command} {
     variable counters
     if {![info exists counters($command)]} {
@@ -108,11 +119,7 @@ proc ::aegra::options::mirror {arguments} {
         }
     }
     check_count mirror dummies $dummies 0
-    if {$name eq ""} {
-        dict set call name [default_name mirror]
-    } else {
-        check_name mirror $name
-    }
+    set call [named mirror $call]
     if {[catch {::aegra::place::ratio $ratio $dummies} message]} {
         error "aegra::mirror: -ratio {$ratio} does not tile: $message"
     }
@@ -135,11 +142,7 @@ proc ::aegra::options::pair {arguments} {
     }
     check_count pair rows $rows 1
     check_count pair dummies $dummies 0
-    if {$name eq ""} {
-        dict set call name [default_name pair]
-    } else {
-        check_name pair $name
-    }
+    set call [named pair $call]
 
     set slots [::aegra::place::pair_rows $pattern $rows]
     set centre_a [::aegra::place::centroid $slots A]
@@ -193,11 +196,7 @@ proc ::aegra::options::resarray {arguments} {
         lappend names $resistor
     }
     check_count resarray dummies $dummies 0
-    if {$name eq ""} {
-        dict set call name [default_name resarray]
-    } else {
-        check_name resarray $name
-    }
+    set call [named resarray $call]
     set counts [dict values $units]
     if {$interdigitate && [catch {::aegra::place::ratio $counts $dummies $names} message]} {
         error "aegra::resarray: -units {$units} does not tile: $message"
@@ -248,11 +247,7 @@ proc ::aegra::options::devices {arguments} {
     }
     check_count devices rows $rows 1
     check_count devices dummies $dummies 0
-    if {$name eq ""} {
-        dict set call name [default_name devices]
-    } else {
-        check_name devices $name
-    }
+    set call [named devices $call]
 
     # TILING
     set counts [lmap {group nets count} $groups {set count}]
@@ -285,10 +280,6 @@ proc ::aegra::options::capacitor {arguments} {
         }
     }
     check_count capacitor units $units 1
-    if {$name eq ""} {
-        dict set call name [default_name capacitor]
-    } else {
-        check_name capacitor $name
-    }
+    set call [named capacitor $call]
     return $call
 }

@@ -23,6 +23,19 @@ proc ::aegra::place::letters {count} {
     return [lrange $all 0 [expr {$count - 1}]]
 }
 
+# Letters and names of the groups with odd counts.
+proc ::aegra::place::odd_groups {counts letters names} {
+    set odd {}
+    set odd_names {}
+    foreach count $counts letter $letters name $names {
+        if {$count % 2} {
+            lappend odd $letter
+            lappend odd_names $name
+        }
+    }
+    return [list $odd $odd_names]
+}
+
 # RATIO ROW
 # Dummy slots are D and tap columns T. One odd group may take the centre slot.
 # Names only label the groups in the refusal.
@@ -31,16 +44,8 @@ proc ::aegra::place::ratio {counts dummies {names {}}} {
     if {![llength $names]} {
         set names $letters
     }
-    set odd {}
-    set odd_names {}
-    set halves {}
-    foreach count $counts letter $letters name $names {
-        if {$count % 2} {
-            lappend odd $letter
-            lappend odd_names $name
-        }
-        lappend halves [expr {$count / 2}]
-    }
+    lassign [odd_groups $counts $letters $names] odd odd_names
+    set halves [lmap count $counts {expr {$count / 2}}]
     if {[llength $odd] > 1} {
         error "groups [join [lrange $odd_names 0 end-1] {, }] and [lindex $odd_names end] have odd counts, and only one can take the centre of a row"
     }
@@ -119,14 +124,7 @@ proc ::aegra::place::devices {counts rows dummies {names {}}} {
     if {$total < $rows} {
         error "[units $total] cannot fill $rows rows"
     }
-    set odd {}
-    set odd_names {}
-    foreach count $counts letter $letters name $names {
-        if {$count % 2} {
-            lappend odd $letter
-            lappend odd_names $name
-        }
-    }
+    lassign [odd_groups $counts $letters $names] odd odd_names
     if {$rows % 2 == 0 && [llength $odd]} {
         error "[plural $odd_names {has an odd count} {have odd counts}], and in $rows rows each unit needs a partner in the mirrored row"
     }

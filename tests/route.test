@@ -108,6 +108,10 @@ test route-track-twice {a net gets one track} -body {
 } -returnCodes error -result {net a has two tracks}
 
 # PINS AND SPINES
+test route-pin-without-track {a pin that no channel holds is refused} -body {
+    ::aegra::route::pins 0.0 {{a 0.350} {a 5.350}} {b}
+} -returnCodes error -result {pin b has no track}
+
 test route-spine-one-channel {a spine joining one channel is refused} -body {
     set plan [::aegra::route::spine_columns {a}]
     ::aegra::route::spines $plan {{a 0.350} {b 0.350}}

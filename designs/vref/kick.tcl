@@ -67,12 +67,7 @@ proc ::kick::judge {results} {
 proc ::kick::main {root} {
     variable temps
     set path [file join $root build vref vref.spice]
-    if {![file exists $path]} {
-        error "kick: $path is missing; run make first"
-    }
-    set channel [open $path]
-    set netlist [read $channel]
-    close $channel
+    set netlist [::sizing::read_text $path "kick: $path is missing; run make first"]
     set units [units $netlist]
     set work [file join $root build vref kick]
     puts "ms1: $units units, each a copy of m2"

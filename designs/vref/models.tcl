@@ -27,17 +27,23 @@ namespace eval ::models {
     variable done 0
 }
 
-# LIMITS FILE
-# Reads the part of TOML that the limits files use. A line it cannot read is
-# an error, never skipped.
-proc ::models::toml_read {path} {
+# FILES
+# The whole text of a file, or an error naming what is missing.
+proc ::models::read_text {path what} {
     if {![file exists $path]} {
-        error "models: no limits file at $path"
+        error "models: no $what at $path"
     }
     set channel [open $path]
     set text [read $channel]
     close $channel
-    return [toml_parse $text $path]
+    return $text
+}
+
+# LIMITS FILE
+# Reads the part of TOML that the limits files use. A line it cannot read is
+# an error, never skipped.
+proc ::models::toml_read {path} {
+    return [toml_parse [read_text $path "limits file"] $path]
 }
 
 proc ::models::toml_parse {text source} {
@@ -590,12 +596,7 @@ proc ::models::resistor_check {resistances} {
 # Returns the rows models:vref_binned[:GLOB] as {key glob}; other rows belong
 # to other checks.
 proc ::models::pending_read {path} {
-    if {![file exists $path]} {
-        error "models: no pending list at $path"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [read_text $path "pending list"] \n]
     set rows {}
     set number 0
     foreach line $lines {
@@ -816,12 +817,7 @@ proc ::models::main {arguments} {
         dict with setting {}
         if {![dict exists $decks $bench]} {
             set path [file join $root designs vref benches $bench.sp]
-            if {![file exists $path]} {
-                error "models: no bench at $path"
-            }
-            set channel [open $path]
-            dict set decks $bench [read $channel]
-            close $channel
+            dict set decks $bench [read_text $path bench]
         }
         lappend runs [list $run [file join $out $run] \
             [deck [dict get $decks $bench] $library $process $temp $vdd $netlist]]

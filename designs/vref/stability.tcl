@@ -122,12 +122,7 @@ proc ::stability::run {dir name deck} {
 # MAIN
 proc ::stability::main {root} {
     set path [file join $root build vref vref.spice]
-    if {![file exists $path]} {
-        error "stability: $path is missing; run make first"
-    }
-    set channel [open $path]
-    lassign [break_core [read $channel]] netlist moved
-    close $channel
+    lassign [break_core [::sizing::read_text $path "stability: $path is missing; run make first"]] netlist moved
     set work [file join $root build vref stability]
     puts "loop x, r1, g, mn broken at the gates of $moved mn units"
     puts "corner  temp  dc gain (dB)  unity (Hz)  margin (deg)"

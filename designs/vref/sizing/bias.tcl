@@ -27,12 +27,7 @@ source [file join $::sizing::bias::here ngspice.tcl]
 # TRANSISTORS
 # {name type ...} of every fet in a netlist, type nfet or pfet.
 proc ::sizing::bias::transistors {path} {
-    if {![file exists $path]} {
-        error "bias: no netlist at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [::sizing::read_text $path "bias: no netlist at $path"]
     set result {}
     foreach line [split $text \n] {
         if {[regexp -nocase {^x(\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__([np]fet)_01v8\s} $line - name type]} {
@@ -185,13 +180,7 @@ proc ::sizing::bias::parse {text} {
 }
 
 proc ::sizing::bias::load {path} {
-    if {![file exists $path]} {
-        error "bias: no output at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return [parse $text]
+    return [parse [::sizing::read_text $path "bias: no output at $path"]]
 }
 
 # The device with the least headroom over every temperature of one run:

@@ -89,14 +89,20 @@ proc ::sizing::values {text names} {
     return $found
 }
 
-# Reads a table written by wrdata: rows of numbers, as many in every row.
-proc ::sizing::table {path} {
+# The whole text of a file, or the error missing when there is none.
+proc ::sizing::read_text {path missing} {
     if {![file exists $path]} {
-        error "sizing: table $path is missing"
+        error $missing
     }
     set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
+    set text [read $channel]
     close $channel
+    return $text
+}
+
+# Reads a table written by wrdata: rows of numbers, as many in every row.
+proc ::sizing::table {path} {
+    set lines [split [string trim [read_text $path "sizing: table $path is missing"]] \n]
     set rows {}
     set width ""
     set number 0

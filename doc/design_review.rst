@@ -141,7 +141,7 @@ A later review read the architecture and the specification alone and gave four m
    * - 14
      - A settling figure taken at the first entry into the 1% band misses an overshoot. A VREF that enters the band at 3 us, overshoots by 5% and returns at 25 us would print 3 us and pass the specification's 20 us. The first architecture defined the ``startup`` figure only by entry into the band.
      - serious
-     - ``settle_us`` is the time from the enable edge to the last instant at which VREF is outside 1% of its continuous value, or the window's end when VREF is outside the band there. ``startup`` runs for at least 40 us, ``duty`` applies the rule to every on-window, and both limit the time step to 0.1 us so that a short excursion is not stepped over. ``wake`` takes the last wrong code in the same way.
+     - ``settle_us`` is the time from the enable edge to the last instant at which VREF is outside 1% of its continuous value, or the window's end when VREF is outside the band there. ``startup`` runs for at least 40 us, ``duty`` applies the rule to every on-window, and both keep the time step at 0.1 us or less wherever a figure is read, so that a short excursion is not stepped over; ``duty`` lets it grow in its off-windows and reads a window stepped more coarsely as never settled. ``wake`` takes the last wrong code in the same way.
      - Step 4: ``startup`` and ``duty``, with tcltest cases that run their settle lines on synthetic decks in ``tests/cases/``: the overshoot above gives 25.0 us where its first entry reads 2.9 us, a VREF outside the band at the end gives the window's end, a deck without ``vref`` fails, and the duty lines find the worst window first or second. Step 7: ``wake``.
      - none; ``review:settle_last_exit`` was dropped at step 4
    * - 15

@@ -153,9 +153,10 @@ proc duty_lines {path} {
 
 test benches-duty-shared {both window decks run the duty bench's lines unchanged} -body {
     set bench [duty_lines [file join $benches duty.sp]]
-    list [expr {[duty_lines [file join $cases duty_worst_second.sp]] eq $bench}] \
-        [expr {[duty_lines [file join $cases duty_worst_first.sp]] eq $bench}]
-} -result {1 1}
+    lmap name {duty_worst_second duty_worst_first duty_coarse} {
+        expr {[duty_lines [file join $cases $name.sp]] eq $bench}
+    }
+} -result {1 1 1}
 
 foreach {order slow} {second 1 first 0} {
     test benches-duty-worst-$order "the worst window is found when it comes $order" -constraints ngspice -body {
@@ -168,6 +169,14 @@ foreach {order slow} {second 1 first 0} {
             [format %.2f [lindex [dict get $figures iavg_ua] 0]]
     } -result {1 1 1.80}
 }
+
+test benches-duty-coarse {a window stepped at more than 0.1 us is read as never settled} -constraints ngspice -body {
+    set dir [file join [temporaryDirectory] duty_coarse]
+    set log [run_deck $dir duty_coarse [read_text [file join $cases duty_coarse.sp]] 0]
+    set figures [::sizing::values $log {window_1_step_us window_1_us settle_us}]
+    list [expr {[lindex [dict get $figures window_1_step_us] 0] > 0.1}] \
+        [lindex [dict get $figures window_1_us] 0] [lindex [dict get $figures settle_us] 0]
+} -result {1 30 30}
 
 # TEMPERATURE AND REJECTION
 proc tail_lines {path marker} {

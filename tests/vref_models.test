@@ -29,6 +29,7 @@ proc run_check {args} {
     return [list $status [string trimright $text]]
 }
 
+
 # Result of an ngspice run as collect keeps it, from a canned log in tests/cases.
 proc logged {name log status} {
     set dir [file join [temporaryDirectory] $name]
@@ -54,40 +55,35 @@ test models-toml-inline {inline tables hold a list or a single temperature} -bod
 } -result {{temp {-40 27 125}} {temp 27}}
 
 test models-toml-values {strings, numbers, booleans, arrays and comments} -body {
-    ::models::toml_parse [join {
-        {kind = "analog"  # a comment after a value}
-        {[[spec]]}
-        {name = "a \"quoted\" row"}
-        {max = -1.5e-3}
-        {stretch = true}
-        {corners = ["tt", "ss",]}
-        {at = {temp = [-40, 27], vdd = 1.8}}
-    } \n] inline
-} -result {kind analog spec {{name {a "quoted" row} max -1.5e-3 stretch 1 corners {tt ss} at {temp {-40 27} vdd 1.8}}}}
+    ::models::toml_read [file join $cases models_values.toml]
+} -result {kind analog spec {{name {a "quoted" row} max -0.0015 stretch true corners {tt ss} at {temp {-40 27} vdd 1.8}}}}
 
-test models-toml-garbled {an unclosed array is an error naming its line} -body {
+test models-toml-stretch {a true stretch key reads as true in Tcl} -body {
+    expr {[dict get [lindex [dict get [::models::toml_read [file join $cases models_values.toml]] spec] 0] stretch] ? 1 : 0}
+} -result 1
+
+test models-toml-garbled {an unclosed array is an error naming the file} -body {
     ::models::toml_read [file join $cases models_garbled.toml]
-} -returnCodes error -match glob -result {models: *models_garbled.toml line 9: an array needs a comma or "\]" after each item: corners = \["tt", "ss"}
+} -returnCodes error -match glob -result {models: *models_garbled.toml: Unclosed array (at end of document)}
 
-test models-toml-bare-word {a bare word is no value} -body {
-    ::models::toml_parse "kind = analog" inline
-} -returnCodes error -result {models: inline line 1: no value: kind = analog}
+test models-toml-twice {a key given twice in one table is an error naming its line} -body {
+    ::models::toml_read [file join $cases models_twice.toml]
+} -returnCodes error -match glob -result {models: *models_twice.toml: Cannot overwrite a value (at line 3, column 12)}
 
-test models-toml-trailing {text after a value is an error} -body {
-    ::models::toml_parse "\n\nmax = 10 uA" inline
-} -returnCodes error -result {models: inline line 3: unexpected "uA" after the value: max = 10 uA}
+test models-toml-missing {a missing limits file is an error} -body {
+    ::models::toml_read /nokit/vref.limits.toml
+} -returnCodes error -result {models: no limits file at /nokit/vref.limits.toml}
 
-test models-toml-table {a plain table header is not read} -body {
-    ::models::toml_parse "\[spice\]" inline
-} -returnCodes error -result {models: inline line 1: not a key, a value or an array table: [spice]}
-
-test models-toml-twice {a key given twice in one table is an error} -body {
-    ::models::toml_parse "\[\[corner\]\]\nname = \"tt\"\nname = \"ss\"" inline
-} -returnCodes error -result {models: inline line 3: name is given twice in this corner: name = "ss"}
-
-test models-toml-string {an unterminated string is an error} -body {
-    ::models::toml_parse "name = \"tt" inline
-} -returnCodes error -result {models: inline line 1: unterminated string: name = "tt}
+test models-toml-no-python {without python3 on PATH the limits file is not read} -setup {
+    set saved $env(PATH)
+    set env(PATH) /nokit
+    unset -nocomplain ::auto_execs(python3)
+} -body {
+    ::models::toml_read $limits
+} -cleanup {
+    set env(PATH) $saved
+    unset -nocomplain ::auto_execs(python3)
+} -returnCodes error -result {models: python3 is not on PATH; the limits file is read with its tomllib}
 
 # ROWS
 test models-pick-real {the op, tc and start-up binding rows run; spread and the stretch rows do not} -body {
@@ -128,18 +124,87 @@ test models-item {an item is the row and the corner} -body {
     ::models::item tc sf
 } -result tc/sf
 
+# CORNER RUNS
+test models-by-corner-shared {each corner takes its sections in plan order, and tt the resistor check} -body {
+    set table [::models::toml_read [file join $cases models_shared.toml]]
+    lassign [::models::plan $table [lindex [::models::pick $table] 0]] points runs
+    ::models::by_corner $table $runs
+} -result {tt {process tt vdd 1.8 temp 27 sections {{op/tt_temp_-40 -40 op} {op/tt_temp_27 27 op} {op/tt_temp_125 125 op} {tc/tt_temp_27 27 tc} {resistors 27 resistors}}} ss {process ss vdd 1.8 temp 27 sections {{tc/ss_temp_27 27 tc}}}}
+
+test models-by-corner-no-tt {a plan without a tt corner has nowhere to run the resistor check} -body {
+    ::models::by_corner {corner {{name ss process ss vdd 1.8 temp 27}}} {tc/ss_temp_27 {bench tc corner ss process ss vdd 1.8 temp 27}}
+} -returnCodes error -result {models: no corner at the tt process to carry the resistor check}
+
+test models-by-corner-real {the real rows make five corner runs of 35 sections and the resistor check} -body {
+    set table [::models::toml_read $limits]
+    lassign [::models::plan $table [lindex [::models::pick $table] 0]] points runs
+    set corners [::models::by_corner $table $runs]
+    list [dict keys $corners] [lmap {name entry} $corners {llength [dict get $entry sections]}]
+} -result {{tt ss ff sf fs} {8 7 7 7 7}}
+
 # DECKS
-test models-deck-header {title, models, corner, cell, then the bench with one thread} -body {
-    ::models::deck "bench title\nvdd vdd 0 {vdd}\n.control\nop\n.endc\n.end" /lib/sky130.lib.spice sf -40 1.8 /cells/vref.spice
-} -result "bench title\n.lib \"/lib/sky130.lib.spice\" sf\n.temp -40\n.param vdd=1.8\n.include \"/cells/vref.spice\"\nvdd vdd 0 {vdd}\n.control\nset num_threads=1\nop\n.endc\n.end"
+test models-bench-parts {circuit lines with their continuations, then the control lines} -body {
+    ::models::bench_parts op "bench title\nvdd vdd 0 {vdd}\n* a comment\nxdut vdd 0 en vref\n+ vref\n\n.control\nop\necho \"vref = \$&v(vref)\"\n.endc\n.end"
+} -result {{{vdd vdd 0 {vdd}} {xdut vdd 0 en vref
++ vref}} {op {echo "vref = $&v(vref)"}}}
 
-test models-deck-no-control {a bench without a control block is an error} -body {
-    ::models::deck "bench title\nvdd vdd 0 {vdd}\n.op\n.end" /lib/sky130.lib.spice tt 27 1.8 /cells/vref.spice
-} -returnCodes error -result {models: the bench has no .control block}
+foreach {name text message} {
+    no-control "title\nvdd vdd 0 1\n.op\n.end" {the op bench has no .control block}
+    no-endc "title\nvdd vdd 0 1\n.control\nop\n.end" {the op bench has no .endc}
+    own-models "title\n.lib /nokit/models.lib tt\n.control\nop\n.endc" {the op bench loads models of its own: .lib /nokit/models.lib tt}
+    temp "title\n.temp 125\n.control\nop\n.endc" {the op bench sets .temp, which would hold for every bench of its corner's run}
+    options "title\n.options reltol=1e-4\n.control\nop\n.endc" {the op bench sets .options, which would hold for every bench of its corner's run}
+    two-control "title\n.control\nop\n.endc\n.control\nop\n.endc" {the op bench has two .control blocks}
+    after-control "title\n.control\nop\n.endc\nvdd vdd 0 1" {the op bench has circuit lines after its .control block: vdd vdd 0 1}
+    bare-continuation "title\n+ vref\n.control\nop\n.endc" {the op bench continues no line: + vref}
+} {
+    test models-bench-parts-$name "a bench that breaks the deck's form is an error, $name" -body {
+        ::models::bench_parts op [subst -nocommands -novariables $text]
+    } -returnCodes error -result "models: $message"
+}
 
-test models-deck-own-models {a bench loading models of its own is an error} -body {
-    ::models::deck "bench title\n.lib /nokit/models.lib tt\n.control\nop\n.endc" /lib/sky130.lib.spice tt 27 1.8 /cells/vref.spice
-} -returnCodes error -result {models: the bench loads models of its own: .lib /nokit/models.lib tt}
+test models-merge-shared {a line two benches share is kept once, in first order} -body {
+    ::models::merge {op {{vdd vdd 0 {vdd}} {xdut vdd 0 en vref vref}} startup {{vdd vdd 0 {vdd}} {.ic v(vref)=0} {xdut vdd 0 en vref vref}}}
+} -result {{vdd vdd 0 {vdd}} {xdut vdd 0 en vref vref} {.ic v(vref)=0}}
+
+test models-merge-element {an element two benches give differently is an error} -body {
+    ::models::merge {op {{ven en 0 {vdd}}} startup {{ven en 0 dc {vdd} pulse(0 {vdd} 1u 1n 1n 1 2)}}}
+} -returnCodes error -result {models: the op and startup benches give ven differently}
+
+test models-merge-ic {an initial value two benches give differently is an error, whatever the case} -body {
+    ::models::merge {startup {{.ic v(xdut.x)=0 v(vref)=0}} other {{.IC V(VREF)=0.4}}}
+} -returnCodes error -result {models: the startup and other benches give .ic v(vref) differently}
+
+test models-merge-real {the op, tc and start-up benches merge into one circuit} -body {
+    set parts {}
+    foreach bench {op tc startup} {
+        lappend parts $bench [lindex [::models::bench_parts $bench [read_text [file join $root designs vref benches $bench.sp]]] 0]
+    }
+    set circuit [::models::merge $parts]
+    list [llength [lsearch -all -regexp $circuit {^ven }]] [llength [lsearch -all -regexp $circuit {^\.ic }]]
+} -result {1 2}
+
+test models-corner-deck {title, models, corner, cell and circuit, then each section at its temperature} -body {
+    ::models::corner_deck sf /lib/sky130.lib.spice sf 27 1.8 /cells/vref.spice {{vdd vdd 0 {vdd}}} {{op/sf_temp_-40 -40 {op {echo "vref = $&v(vref)"}}} {tc/sf_temp_27 27 tc_lines}}
+} -result {binned-set check at corner sf
+.lib "/lib/sky130.lib.spice" sf
+.temp 27
+.param vdd=1.8
+.include "/cells/vref.spice"
+vdd vdd 0 {vdd}
+.control
+set num_threads=1
+echo "models section op/sf_temp_-40"
+destroy all
+option temp=-40
+op
+echo "vref = $&v(vref)"
+echo "models section tc/sf_temp_27"
+destroy all
+option temp=27
+tc_lines
+.endc
+.end}
 
 test models-library-nokit {a kit without the binned library is an error} -setup {
     set saved $env(PDK_ROOT)
@@ -190,37 +255,77 @@ test models-figure-twice {a figure printed twice is an error} -body {
     ::models::figure "idd_ua = 4.6\nidd_ua = 4.7" idd_ua
 } -returnCodes error -result {models: the run printed idd_ua 2 times}
 
-test models-outcome-clean {a clean log is no failure} -body {
-    lindex [::models::outcome [logged outcome_clean models_op.txt 0]] 0
+
+# OUTCOMES
+set sections {op/tt_temp_27 tc/tt_temp_27}
+
+test models-outcome-clean {a clean corner log gives each section's text and no failure} -body {
+    lassign [::models::outcome tt [logged outcome_clean models_corner.txt 0] $sections] failures logs
+    list $failures [dict keys $logs] [::models::figure [dict get $logs tc/tt_temp_27] tc_ppm]
 } -cleanup {
     file delete -force [file join [temporaryDirectory] outcome_clean]
-} -result {}
+} -result {{} {op/tt_temp_27 tc/tt_temp_27} 61.8637}
 
-test models-outcome-nan {a log printing nan fails the run, whatever the figure} -body {
-    lindex [::models::outcome [logged outcome_nan models_op_nan.txt 0]] 0
+test models-outcome-nan {a section printing nan fails alone, whatever the figure} -body {
+    lassign [::models::outcome tt [logged outcome_nan models_corner_nan.txt 0] $sections] failures logs
+    list $failures [dict keys $logs]
 } -cleanup {
     file delete -force [file join [temporaryDirectory] outcome_nan]
-} -result {headroom_v is printed as nan}
+} -result {{{corner tt, section tc/tt_temp_27: tc_ppm is printed as nan}} op/tt_temp_27}
 
-test models-outcome-error {an error line fails the run} -body {
-    lindex [::models::outcome [logged outcome_error models_op_error.txt 0]] 0
+test models-outcome-error {an error line fails its section} -body {
+    lassign [::models::outcome tt [logged outcome_error models_corner_error.txt 0] $sections] failures logs
+    list $failures [dict keys $logs]
 } -cleanup {
     file delete -force [file join [temporaryDirectory] outcome_error]
-} -result {ngspice: Error: singular matrix: check node xdut.x}
+} -result {{{corner tt, section op/tt_temp_27: ngspice: Error: singular matrix: check node xdut.x}} tc/tt_temp_27}
 
-test models-outcome-status {a run exiting non-zero fails, though its log looks clean} -body {
-    lindex [::models::outcome [logged outcome_status models_op.txt 1]] 0
+test models-outcome-head {an error before the first section fails the whole corner} -body {
+    ::models::outcome tt [logged outcome_head models_corner_head.txt 1] $sections
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] outcome_head]
+} -result {{{corner tt: ngspice exited with status 1: Error: unknown subckt: xdut vdd 0 en vref vref}} {}}
+
+test models-outcome-status {a run exiting non-zero fails its last section, though the log looks clean} -body {
+    lassign [::models::outcome tt [logged outcome_status models_corner.txt 1] $sections] failures logs
+    list $failures [dict keys $logs]
 } -cleanup {
     file delete -force [file join [temporaryDirectory] outcome_status]
-} -result {ngspice exited with status 1}
+} -result {{{corner tt: ngspice exited with status 1 in section tc/tt_temp_27}} op/tt_temp_27}
 
-test models-run-error {a deck with an ngspice error fails the run} -constraints ngspice -body {
-    set dir [file join [temporaryDirectory] models_error]
-    set results [::models::run_all [list [list error $dir [read_text [file join $cases models_error.sp]]]] 1]
-    lindex [::models::outcome [dict get $results error]] 0
+test models-outcome-stopped {a log that stops before a section fails that section} -body {
+    lassign [::models::outcome tt [logged outcome_stopped models_corner.txt 0] [linsert $sections end startup/tt_temp_27]] failures logs
+    list $failures [dict keys $logs]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] outcome_stopped]
+} -result {{{corner tt: ngspice stopped before section startup/tt_temp_27}} {op/tt_temp_27 tc/tt_temp_27}}
+
+test models-outcome-no-log {a run that wrote no log fails the corner} -body {
+    set dir [file join [temporaryDirectory] outcome_no_log]
+    file mkdir $dir
+    ::models::outcome ff [dict create dir $dir status 1 output "ngspice: not found"] $sections
 } -cleanup {
     file delete -force $dir
-} -result {ngspice: Error: RHS "v(missing)" invalid}
+} -result {{{corner ff: ngspice wrote no log: ngspice: not found}} {}}
+
+test models-run-error {a section with an ngspice error fails, the one before it stands} -constraints ngspice -body {
+    set dir [file join [temporaryDirectory] models_error]
+    set results [::models::run_all [list [list tt $dir [read_text [file join $cases models_error.sp]]]] 1]
+    lassign [::models::outcome tt [dict get $results tt] {first second}] failures logs
+    list $failures [dict keys $logs]
+} -cleanup {
+    file delete -force $dir
+} -result {{{corner tt, section second: ngspice: Error: RHS "v(missing)" invalid}} first}
+
+test models-run-midway {a run that dies midway fails its section and every later one, naming the corner} -constraints ngspice -body {
+    set dir [file join [temporaryDirectory] models_midway]
+    set results [::models::run_all [list [list sf $dir [read_text [file join $cases models_midway.sp]]]] 1]
+    lassign [::models::outcome sf [dict get $results sf] {first second third}] failures logs
+    list $failures [dict keys $logs]
+} -cleanup {
+    file delete -force $dir
+} -result {{{corner sf: ngspice exited with status 3 in section second} {corner sf: ngspice exited with status 3 before section third}} first}
+
 
 # WHOLE CHECK
 test models-netlist-missing {a missing netlist fails the check before any run} -body {
@@ -232,24 +337,71 @@ test models-options-jobs {no workers is an error} -body {
     ::models::options {vref.spice -jobs 0}
 } -returnCodes error -result {models: -jobs takes a count of 1 or more, not 0}
 
-# One run of the whole check on a netlist without vref serves the next two
-# tests: its op run fails and its resistor run stands.
-proc fake_check {} {
-    global fake
-    if {![info exists fake]} {
-        set out [file join [temporaryDirectory] models_fake]
-        set fake [concat [run_check [file join $::cases models_no_vref.spice] -limits [file join $::cases models_one_row.toml] \
-            -out $out -jobs 2] [list $out]]
-    }
-    return $fake
-}
-
-test models-netlist-fake {a netlist that does not define vref fails the check} -constraints ngspice -body {
-    lassign [fake_check] status text
+test models-netlist-fake {a netlist that does not define vref fails the check, naming the corner} -constraints ngspice -body {
+    set out [file join [temporaryDirectory] models_fake]
+    lassign [run_check [file join $cases models_no_vref.spice] -limits [file join $cases models_one_row.toml] \
+        -out $out -jobs 1] status text
+    file delete -force $out
     set lines [split $text \n]
-    list $status [expr {"failure: run op/tt_temp_27 failed: ngspice exited with status 1: Error: unknown subckt: xdut vdd 0 en vref vref" in $lines}] \
+    list $status [expr {"failure: corner tt: ngspice exited with status 1: Error: unknown subckt: xdut vdd 0 en vref vref" in $lines}] \
         [lindex $lines end]
 } -result {1 1 {MODELS FAIL}}
+
+# ONE CORNER RUN AGAINST SINGLE RUNS
+# The tt corner's run of op at 27 C, tc and startup at -40 C, against each
+# bench run alone with the models loaded for it, as the check ran them before
+# it ran a corner in one process. The same run serves the resistor test below.
+proc single_deck {bench library netlist temp} {
+    set lines [split [read_text [file join $::root designs vref benches $bench.sp]] \n]
+    set head [list [lindex $lines 0] ".lib \"$library\" tt" ".temp $temp" ".param vdd=1.8" ".include \"$netlist\""]
+    set body [lsearch -all -inline -not -exact [lrange $lines 1 end] ""]
+    set at [lsearch -exact $body .control]
+    return [join [concat $head [linsert $body [expr {$at + 1}] "set num_threads=1"]] \n]
+}
+
+proc compared {} {
+    global compared
+    if {[info exists compared]} {
+        return $compared
+    }
+    set netlist [file join $::root build vref vref.spice]
+    set out [file join [temporaryDirectory] models_compare]
+    file delete -force $out
+    lassign [run_check $netlist -limits [file join $::cases models_compare.toml] -out $out -jobs 1] status text
+    if {$status != 0} {
+        error "models: the corner run failed:\n$text"
+    }
+    lassign [::models::split_log [read_text [file join $out tt run.log]]] - sections
+    set library [::models::library]
+    set runs {}
+    foreach {bench temp} {op 27 tc 27 startup -40} {
+        lappend runs [list $bench [file join $out single_$bench] [single_deck $bench $library $netlist $temp]]
+    }
+    set results [::models::run_all $runs 2]
+    set single {}
+    foreach bench {op tc startup} {
+        dict set single $bench [read_text [file join $out single_$bench run.log]]
+    }
+    file delete -force $out
+    set compared [dict create corner $sections single $single]
+    return $compared
+}
+
+foreach {name bench section figure tolerance} {
+    vref op op/tt_temp_27 vref {0.001 relative}
+    idd op op/tt_temp_27 idd_ua {0.001 relative}
+    tc tc tc/tt_temp_27 tc_ppm {1 absolute}
+    startup startup startup/tt_temp_-40 settle_us {0.2 absolute}
+} {
+    test models-compare-$name "$figure of the corner run against the single run, within [lindex $tolerance 0]" -constraints ngspice -body {
+        set both [compared]
+        set together [::models::figure [dict get $both corner $section] $figure]
+        set alone [::models::figure [dict get $both single $bench] $figure]
+        lassign $tolerance allowed kind
+        set off [expr {$kind eq "relative" ? abs($together / $alone - 1) : abs($together - $alone)}]
+        expr {$off <= $allowed ? "within" : "off by $off: $together against $alone"}
+    } -result within
+}
 
 # RESISTOR AGAINST THE CARD
 # The binned set's card, sky130_fd_pr__res_xhigh_po__base in libs.ref: rsheet
@@ -261,8 +413,7 @@ test models-netlist-fake {a netlist that does not define vref fails the check} -
 # R(-40) = 173739 (1 + 98.49e-3 + 12.12e-3) + 428 = 193384 ohm
 # R(125) = 173739 (1 - 144.06e-3 + 25.93e-3) + 428 = 153643 ohm
 test models-resistor-hand {the xhigh_po segment against the hand figures, within 1%} -constraints ngspice -body {
-    set out [lindex [fake_check] 2]
-    set ohms [::models::resistances [read_text [file join $out resistors run.log]]]
+    set ohms [::models::resistances [dict get [compared] corner resistors]]
     list [expr {abs([dict get $ohms xhigh_po -40] / 193384.0 - 1) < 0.01}] \
         [expr {abs([dict get $ohms xhigh_po 125] / 153643.0 - 1) < 0.01}] \
         [::models::resistor_check $ohms]
@@ -312,12 +463,11 @@ test models-pending-glob {a glob row covers its items only} -body {
 } -result {{1 1 0 0} {1 0 0} 0 1}
 
 test models-pending-failed-run {a failed run fails the check though every miss is covered} -body {
-    ::models::verdict {{run op/tt_temp_27 failed: ngspice exited with status 1}} [::models::settle {tc/tt} {{models:vref_binned ""}}]
+    ::models::verdict {{corner tt: ngspice exited with status 1 before section op/tt_temp_27}} [::models::settle {tc/tt} {{models:vref_binned ""}}]
 } -result FAIL
 
 test models-verdict-pass {nothing missed and nothing pending passes} -body {
     ::models::verdict {} [::models::settle {} {}]
 } -result PASS
 
-file delete -force [file join [temporaryDirectory] models_fake]
 cleanupTests

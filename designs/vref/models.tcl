@@ -18,6 +18,9 @@ namespace eval ::models {
     # set was loaded.
     variable least_drift 0.05
 
+    # Each section of a corner's log starts with this line and its name.
+    variable marker "models section"
+
     # Runner state
     variable queue {}
     variable running 0
@@ -40,177 +43,28 @@ proc ::models::read_text {path what} {
 }
 
 # LIMITS FILE
-# Reads the part of TOML that the limits files use. A line it cannot read is
-# an error, never skipped.
+# Python's tomllib reads the file and hands it over as JSON.
 proc ::models::toml_read {path} {
-    return [toml_parse [read_text $path "limits file"] $path]
+    if {![file exists $path]} {
+        error "models: no limits file at $path"
+    }
+    if {[auto_execok python3] eq ""} {
+        error "models: python3 is not on PATH; the limits file is read with its tomllib"
+    }
+    set script {
+import json, sys, tomllib
+try:
+    with open(sys.argv[1], "rb") as source:
+        json.dump(tomllib.load(source), sys.stdout)
+except (OSError, ValueError) as problem:
+    sys.exit(str(problem))
 }
-
-proc ::models::toml_parse {text source} {
-    set result [dict create]
-    set arrays {}
-    set table ""
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set trimmed [string trim $line]
-        if {$trimmed eq "" || [string index $trimmed 0] eq "#"} {
-            continue
-        }
-        if {[catch {toml_line $trimmed} parsed]} {
-            error "models: $source line $number: $parsed: $trimmed"
-        }
-        lassign $parsed kind name value
-
-        # Array table
-        if {$kind eq "array"} {
-            if {[dict exists $result $name] && $name ni $arrays} {
-                error "models: $source line $number: $name is already a key: $trimmed"
-            }
-            if {$name ni $arrays} {
-                lappend arrays $name
-                dict set result $name {}
-            }
-            set table $name
-            dict set result $name [concat [dict get $result $name] [list [dict create]]]
-            continue
-        }
-
-        # Key and value
-        if {$table eq ""} {
-            if {[dict exists $result $name]} {
-                error "models: $source line $number: $name is given twice: $trimmed"
-            }
-            dict set result $name $value
-            continue
-        }
-        set list [dict get $result $table]
-        set entry [lindex $list end]
-        if {[dict exists $entry $name]} {
-            error "models: $source line $number: $name is given twice in this $table: $trimmed"
-        }
-        dict set entry $name $value
-        lset list end $entry
-        dict set result $table $list
+    if {[catch {exec python3 -c $script $path 2>@1} text]} {
+        regsub {\n?child process exited abnormally$} $text {} text
+        error "models: $path: [lindex [split [string trim $text] \n] end]"
     }
-    return $result
-}
-
-proc ::models::toml_line {line} {
-    if {[regexp {^\[\[\s*([A-Za-z0-9_-]+)\s*\]\]\s*(#.*)?$} $line - name]} {
-        return [list array $name ""]
-    }
-    if {![regexp -indices {^([A-Za-z0-9_-]+)\s*=\s*} $line whole key]} {
-        error "not a key, a value or an array table"
-    }
-    set name [string range $line {*}$key]
-    lassign [toml_value $line [expr {[lindex $whole 1] + 1}]] value next
-    toml_end $line $next
-    return [list key $name $value]
-}
-
-proc ::models::toml_skip {text at} {
-    while {[string is space -strict [string index $text $at]]} {
-        incr at
-    }
-    return $at
-}
-
-# After an item of an array or inline table: a comma, or the closing bracket
-# left for the caller.
-proc ::models::toml_next {text at close message} {
-    set at [toml_skip $text $at]
-    set next [string index $text $at]
-    if {$next eq ","} {
-        return [toml_skip $text [expr {$at + 1}]]
-    }
-    if {$next ne $close} {
-        error $message
-    }
-    return $at
-}
-
-# Only whitespace and a comment may follow the value.
-proc ::models::toml_end {text at} {
-    set at [toml_skip $text $at]
-    if {$at < [string length $text] && [string index $text $at] ne "#"} {
-        error "unexpected \"[string range $text $at end]\" after the value"
-    }
-}
-
-# Returns {value next}: strings and numbers as they are, true and false as
-# 1 and 0, arrays as lists and inline tables as dicts.
-proc ::models::toml_value {text at} {
-    set at [toml_skip $text $at]
-    set first [string index $text $at]
-
-    # String
-    if {$first eq "\""} {
-        set value ""
-        incr at
-        while {1} {
-            set character [string index $text $at]
-            if {$character eq ""} {
-                error "unterminated string"
-            }
-            incr at
-            if {$character eq "\""} {
-                return [list $value $at]
-            }
-            if {$character eq "\\"} {
-                set escape [string index $text $at]
-                incr at
-                switch -- $escape {
-                    \" - \\ {append value $escape}
-                    n {append value \n}
-                    t {append value \t}
-                    default {error "unknown escape \\$escape"}
-                }
-                continue
-            }
-            append value $character
-        }
-    }
-
-    # Array
-    if {$first eq "\["} {
-        set value {}
-        set at [toml_skip $text [expr {$at + 1}]]
-        while {[string index $text $at] ne "\]"} {
-            lassign [toml_value $text $at] item at
-            lappend value $item
-            set at [toml_next $text $at "\]" "an array needs a comma or \"\]\" after each item"]
-        }
-        return [list $value [expr {$at + 1}]]
-    }
-
-    # Inline table
-    if {$first eq "\{"} {
-        set value [dict create]
-        set at [toml_skip $text [expr {$at + 1}]]
-        while {[string index $text $at] ne "\}"} {
-            if {![regexp -start $at -indices {\A([A-Za-z0-9_-]+)\s*=} $text whole key]} {
-                error "an inline table needs key = value pairs"
-            }
-            set name [string range $text {*}$key]
-            if {[dict exists $value $name]} {
-                error "$name is given twice in an inline table"
-            }
-            lassign [toml_value $text [expr {[lindex $whole 1] + 1}]] item at
-            dict set value $name $item
-            set at [toml_next $text $at "\}" "an inline table needs a comma or \"\}\" after each pair"]
-        }
-        return [list $value [expr {$at + 1}]]
-    }
-
-    # Boolean or number
-    if {[regexp -start $at -indices {\A(true|false)(?![A-Za-z0-9_])} $text whole]} {
-        return [list [expr {[string range $text {*}$whole] eq "true"}] [expr {[lindex $whole 1] + 1}]]
-    }
-    if {[regexp -start $at -indices {\A[+-]?[0-9]+(\.[0-9]+)?([eE][+-]?[0-9]+)?(?![A-Za-z0-9_.])} $text whole]} {
-        return [list [string range $text {*}$whole] [expr {[lindex $whole 1] + 1}]]
-    }
-    error "no value"
+    package require json
+    return [::json::json2dict $text]
 }
 
 # ROWS
@@ -345,6 +199,32 @@ proc ::models::plan {limits rows} {
     return [list $points $runs]
 }
 
+# Returns a dict from corner to {process vdd temp sections}, each section
+# {run temp bench} in the plan's order. The first corner at the tt process
+# carries the resistor check too.
+proc ::models::by_corner {limits plan} {
+    set corners [dict create]
+    dict for {run setting} $plan {
+        set name [dict get $setting corner]
+        if {![dict exists $corners $name]} {
+            set corner [corner $limits $name]
+            dict set corners $name [dict create process [dict get $corner process] \
+                vdd [dict get $corner vdd] temp [dict get $corner temp] sections {}]
+        }
+        set entry [dict get $corners $name]
+        dict lappend entry sections [list $run [dict get $setting temp] [dict get $setting bench]]
+        dict set corners $name $entry
+    }
+    dict for {name entry} $corners {
+        if {[dict get $entry process] eq "tt"} {
+            dict lappend entry sections [list resistors [dict get $entry temp] resistors]
+            dict set corners $name $entry
+            return $corners
+        }
+    }
+    error "models: no corner at the tt process to carry the resistor check"
+}
+
 # DECKS
 proc ::models::library {} {
     global env
@@ -358,40 +238,145 @@ proc ::models::library {} {
     return $path
 }
 
-# The bench's title, then the binned models, the corner and the cell, then the
-# rest of the bench with one ngspice thread.
-proc ::models::deck {bench library process temp vdd netlist} {
-    set lines [split $bench \n]
-    set rest {}
-    set threads 0
-    foreach line [lrange $lines 1 end] {
-        set word [string tolower [lindex [split [string trim $line]] 0]]
-        if {$word eq ".lib"} {
-            error "models: the bench loads models of its own: $line"
+# Returns {circuit control}: the bench's element and dot lines, with their
+# continuation lines, and the lines of its control block.
+proc ::models::bench_parts {name text} {
+    set circuit {}
+    set control {}
+    set state circuit
+    foreach line [lrange [split $text \n] 1 end] {
+        set trimmed [string trim $line]
+        set word [string tolower [lindex [split $trimmed] 0]]
+        if {$state eq "control"} {
+            if {$word eq ".endc"} {
+                set state done
+            } else {
+                lappend control $line
+            }
+            continue
         }
-        lappend rest $line
-        if {$word eq ".control" && !$threads} {
-            lappend rest "set num_threads=1"
-            set threads 1
+        if {$trimmed eq "" || [string index $trimmed 0] eq "*"} {
+            continue
         }
+        switch -- $word {
+            .end {
+                break
+            }
+            .control {
+                if {$state eq "done"} {
+                    error "models: the $name bench has two .control blocks"
+                }
+                set state control
+                continue
+            }
+            .lib {
+                error "models: the $name bench loads models of its own: $line"
+            }
+            .temp - .option - .options {
+                error "models: the $name bench sets $word, which would hold for every bench of its corner's run"
+            }
+        }
+        if {$state eq "done"} {
+            error "models: the $name bench has circuit lines after its .control block: $line"
+        }
+        if {[string index $trimmed 0] eq "+"} {
+            if {![llength $circuit]} {
+                error "models: the $name bench continues no line: $line"
+            }
+            lset circuit end "[lindex $circuit end]\n$line"
+            continue
+        }
+        lappend circuit $line
     }
-    if {!$threads} {
-        error "models: the bench has no .control block"
+    if {$state eq "circuit"} {
+        error "models: the $name bench has no .control block"
     }
-    set header [list [lindex $lines 0] ".lib \"$library\" $process" ".temp $temp" \
-        ".param vdd=$vdd" ".include \"[file normalize $netlist]\""]
-    return [join [concat $header $rest] \n]
+    if {$state eq "control"} {
+        error "models: the $name bench has no .endc"
+    }
+    return [list $circuit $control]
 }
 
-proc ::models::resistor_deck {library} {
+# One circuit for several benches, given as {bench circuit ...}. A line that
+# benches share is kept once. An element, or an .ic or .nodeset value, that two
+# benches give differently is an error.
+proc ::models::merge {parts} {
+    set lines {}
+    set givers [dict create]
+    foreach {bench circuit} $parts {
+        foreach line $circuit {
+            if {$line in $lines} {
+                continue
+            }
+            set word [string tolower [lindex [split [string trim $line]] 0]]
+            if {$word in {.ic .nodeset}} {
+                set keys [lmap {- node} [regexp -all -inline -nocase {v\(\s*([^)\s]+)\s*\)\s*=} $line] {
+                    string cat "$word v([string tolower $node])"
+                }]
+            } elseif {[string index $word 0] eq "."} {
+                set keys {}
+            } else {
+                set keys [list $word]
+            }
+            foreach key $keys {
+                if {[dict exists $givers $key]} {
+                    error "models: the [dict get $givers $key] and $bench benches give $key differently"
+                }
+                dict set givers $key $bench
+            }
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# A corner's deck: the binned models, the cell and the merged circuit, then
+# each section {name temp control} in turn, at its own temperature and in a
+# fresh set of plots.
+proc ::models::corner_deck {corner library process temp vdd netlist circuit sections} {
+    variable marker
+    set lines [list "binned-set check at corner $corner" ".lib \"$library\" $process" ".temp $temp" \
+        ".param vdd=$vdd" ".include \"[file normalize $netlist]\""]
+    lappend lines {*}$circuit .control "set num_threads=1"
+    foreach section $sections {
+        lassign $section name celsius control
+        lappend lines "echo \"$marker $name\"" "destroy all" "option temp=$celsius" {*}$control
+    }
+    lappend lines .endc .end
+    return [join $lines \n]
+}
+
+# The deck of one corner from by_corner, with texts a dict from bench to
+# its deck.
+proc ::models::corner_text {name entry texts library netlist} {
+    set parts {}
+    set controls [dict create]
+    foreach section [dict get $entry sections] {
+        set bench [lindex $section 2]
+        if {![dict exists $controls $bench]} {
+            lassign [bench_parts $bench [dict get $texts $bench]] circuit control
+            lappend parts $bench $circuit
+            dict set controls $bench $control
+        }
+    }
+    set sections [lmap section [dict get $entry sections] {
+        lassign $section run temp bench
+        list $run $temp [dict get $controls $bench]
+    }]
+    return [corner_deck $name $library [dict get $entry process] [dict get $entry temp] \
+        [dict get $entry vdd] $netlist [merge $parts] $sections]
+}
+
+# The resistor check as a bench of its own, run in the tt corner's deck.
+proc ::models::resistor_bench {} {
     variable segments
     variable temperatures
-    set lines [list "resistor segments in the binned set" ".lib \"$library\" tt"]
+    set lines [list "resistor segments in the binned set"]
     foreach {name segment} $segments {
         dict with segment {}
         lappend lines "v$name $name 0 1" "x$name $name 0 0 $model l=$l"
     }
-    lappend lines .control "set num_threads=1"
+    lappend lines .control
     foreach temp $temperatures {
         lappend lines "option temp=$temp" op
         foreach {name segment} $segments {
@@ -502,31 +487,102 @@ proc ::models::errors {text} {
     return $found
 }
 
-# Returns {failure text}: an empty failure and the log, or why the run is
-# worth nothing.
-proc ::models::outcome {result} {
-    dict with result {}
-    set log [file join $dir run.log]
-    if {![file exists $log]} {
-        return [list "ngspice wrote no log: [lindex [split [string trim $output] \n] end]" ""]
+# Splits a corner's log at its section lines. Returns {head sections}: the
+# text before the first section, and a dict from section name to its text.
+proc ::models::split_log {text} {
+    variable marker
+    set head ""
+    set sections [dict create]
+    set current ""
+    foreach line [split $text \n] {
+        if {[string match "$marker *" $line]} {
+            set current [string trim [string range $line [string length $marker] end]]
+            if {[dict exists $sections $current]} {
+                error "models: section $current is logged twice"
+            }
+            dict set sections $current ""
+            continue
+        }
+        if {$current eq ""} {
+            append head $line\n
+        } else {
+            dict append sections $current $line\n
+        }
     }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    set found [errors $text\n$output]
-    if {$status != 0} {
-        return [list "ngspice exited with status $status[expr {[llength $found] ? ": [lindex $found 0]" : ""}]" $text]
-    }
+    return [list $head $sections]
+}
+
+# Why a section's text is worth nothing, or nothing.
+proc ::models::problem {text} {
+    set found [errors $text]
     if {[llength $found]} {
-        return [list "ngspice: [lindex $found 0]" $text]
+        return "ngspice: [lindex $found 0]"
     }
     foreach line [split $text \n] {
         if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line - name value]
                 && [regexp -nocase {^[-+]?(nan|inf)} $value]} {
-            return [list "$name is printed as $value" $text]
+            return "$name is printed as $value"
         }
     }
-    return [list "" $text]
+    return ""
+}
+
+# Returns {failures logs} for a corner's run of the given sections: why the
+# run or any section is worth nothing, each naming the corner, and the text of
+# every clean section. A run that ends early fails the section it was in and
+# every section after it.
+proc ::models::outcome {corner result names} {
+    dict with result {}
+    set log [file join $dir run.log]
+    if {![file exists $log]} {
+        return [list [list "corner $corner: ngspice wrote no log: [lindex [split [string trim $output] \n] end]"] {}]
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    if {[catch {split_log $text} parts]} {
+        return [list [list "corner $corner: [regsub {^models: } $parts {}]"] {}]
+    }
+    lassign $parts head sections
+
+    set found [errors $head\n$output]
+    if {[llength $found]} {
+        set how [expr {$status != 0 ? "ngspice exited with status $status" : "ngspice"}]
+        return [list [list "corner $corner: $how: [lindex $found 0]"] {}]
+    }
+
+    set failures {}
+    set logs [dict create]
+    set last ""
+    foreach name $names {
+        if {[dict exists $sections $name]} {
+            set last $name
+        }
+    }
+    set ended 0
+    foreach name $names {
+        if {![dict exists $sections $name]} {
+            set ended 1
+            set how [expr {$status != 0 ? "exited with status $status" : "stopped"}]
+            lappend failures "corner $corner: ngspice $how before section $name"
+            continue
+        }
+        if {$ended} {
+            lappend failures "corner $corner: section $name comes after one that never ran"
+            continue
+        }
+        if {$status != 0 && $name eq $last} {
+            lappend failures "corner $corner: ngspice exited with status $status in section $name"
+            continue
+        }
+        set problem [problem [dict get $sections $name]]
+        if {$problem ne ""} {
+            lappend failures "corner $corner, section $name: $problem"
+            continue
+        }
+        dict set logs $name [dict get $sections $name]
+    }
+    return [list $failures $logs]
 }
 
 # A figure is printed once, as a number.
@@ -811,33 +867,33 @@ proc ::models::main {arguments} {
     }
 
     # Decks
-    set decks [dict create]
-    set runs {}
-    dict for {run setting} $plan {
-        dict with setting {}
-        if {![dict exists $decks $bench]} {
-            set path [file join $root designs vref benches $bench.sp]
-            dict set decks $bench [read_text $path bench]
+    set corners [by_corner $limits $plan]
+    set texts [dict create resistors [resistor_bench]]
+    dict for {name entry} $corners {
+        foreach section [dict get $entry sections] {
+            set bench [lindex $section 2]
+            if {![dict exists $texts $bench]} {
+                dict set texts $bench [read_text [file join $root designs vref benches $bench.sp] bench]
+            }
         }
-        lappend runs [list $run [file join $out $run] \
-            [deck [dict get $decks $bench] $library $process $temp $vdd $netlist]]
     }
-    lappend runs [list resistors [file join $out resistors] [resistor_deck $library]]
+    set runs {}
+    dict for {name entry} $corners {
+        lappend runs [list $name [file join $out $name] [corner_text $name $entry $texts $library $netlist]]
+    }
 
     set jobs [dict get $options jobs]
-    puts "[llength $runs] runs in the binned set on $jobs workers"
+    puts "[llength $runs] corner runs of [dict size $plan] sections and the resistor check, in the binned set on $jobs workers"
     set results [run_all $runs $jobs]
 
     # Outcomes
     set failures {}
     set logs [dict create]
-    dict for {run result} $results {
-        lassign [outcome $result] failure text
-        if {$failure ne ""} {
-            lappend failures "run $run failed: $failure"
-        } else {
-            dict set logs $run $text
-        }
+    dict for {name result} $results {
+        set names [lmap section [dict get $corners $name sections] {lindex $section 0}]
+        lassign [outcome $name $result $names] found clean
+        lappend failures {*}$found
+        set logs [dict merge $logs $clean]
     }
 
     # Resistors
@@ -850,7 +906,7 @@ proc ::models::main {arguments} {
     puts $heading
     if {[dict exists $logs resistors]} {
         if {[catch {resistances [dict get $logs resistors]} resistances]} {
-            lappend failures "run resistors: [regsub {^models: } $resistances {}]"
+            lappend failures "section resistors: [regsub {^models: } $resistances {}]"
         } else {
             foreach {name segment} $segments {
                 set line [format %-38s "[dict get $segment model] l=[dict get $segment l]"]
@@ -885,7 +941,7 @@ proc ::models::main {arguments} {
         }
         if {[catch {figure [dict get $logs $run] [lindex [split $figure .] 1]} value]} {
             dict set failed $key 1
-            lappend failures "run $run, row $row: [regsub {^models: } $value {}]"
+            lappend failures "section $run, row $row: [regsub {^models: } $value {}]"
             continue
         }
         dict set values $key $value

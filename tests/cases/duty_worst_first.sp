@@ -3,7 +3,10 @@ synthetic duty run whose first window is the worst, through the duty lines
 * 19.5 us, from the first window. Needs no models.
 vdd vdd 0 1.8
 rsupply vdd 0 1meg
-ven en 0 dc 1.8 pulse(0 1.8 1u 1n 1n 30u 300u)
+ven en 0 dc 1.8 pwl(0 0 1u 0 1.001u 1.8 31.001u 1.8 31.002u 0
++ 301u 0 301.001u 1.8 331.001u 1.8 331.002u 0 601u 0 601.001u 1.8 631.001u 1.8)
+bpace pace 0 v = v(en) / 1.8 * sin(6.283185307 * 2.5e6 * time)
+cpace pace 0 1p
 vsynthetic vref 0 dc 0.4 pwl(0 0 1u 0 4u 0.44 21u 0.4 31u 0.4 31.5u 0 301u 0 304u 0.4 331u 0.4 331.5u 0 601u 0 604u 0.4 631u 0.4)
 rload vref 0 1meg
 
@@ -14,15 +17,20 @@ set continuous = "$&value"
 echo "vref_continuous = $continuous"
 
 * The run ends with the third window, and the average spans the last two
-* whole periods, from the end of the first window.
-tran 0.1u 631u 0 0.1u
+* whole periods, from the end of the first window. The step is free up to
+* 10 us; the pacer keeps it short in the windows.
+tran 0.1u 631u 0 10u
 meas tran supply avg i(vdd) from=31u to=631u
 let iavg_ua = -supply * 1e6
 
 * SETTLE IN EACH WINDOW
 * As in the start-up bench: the first sample after the last one outside the
-* 1% band, or the window's end when the last sample there is outside.
+* 1% band, or the window's end when the last sample there is outside. A
+* window with a step longer than 0.1 us is read as never settled.
 let outside = abs(v(vref) - $continuous) gt 0.01 * abs($continuous)
+let top = length(time) - 1
+let starts = time[0,top - 1]
+let steps = time[1,top] - starts
 set worst = 0
 foreach window 0 1 2
   let edge = 1u + $window * 300u
@@ -34,7 +42,12 @@ foreach window 0 1 2
   if settled_at lt edge
     let settled_at = edge
   end
+  let step_us = vecmax(steps * (starts ge edge) * (starts lt finish)) * 1e6
+  if step_us gt 0.1
+    let settled_at = finish
+  end
   let window_us = (settled_at - edge) * 1e6
+  echo "window_{$window}_step_us = $&step_us"
   echo "window_{$window}_us = $&window_us"
   if window_us gt $worst
     set worst = "$&window_us"

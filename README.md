@@ -13,7 +13,8 @@ The package is complete: the current mirror (`aegra::mirror`), the differential 
 | ngspice | benches |
 | KLayout with the kit's sky130 deck | second DRC pass |
 | xschem | schematics of the blocks |
-| tclsh 8.6 with tcltest | the test suite, run inside Magic |
+| tclsh 8.6 with tcltest and tcllib | the test suite, run inside Magic; tcllib's `json` |
+| Python 3.11 or later | its `tomllib` reads the limits file for `make models` |
 | `signoff` | the sign-off command, installed on the machine |
 
 `signoff` runs the kit's DRC and LVS, extracts parasitics and runs the benches on the extracted netlists at the corners of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
@@ -28,7 +29,7 @@ make checks   # runs the centroid, ring-closure and well-tie checks on every bui
 make sizing   # measures the coefficients and the bias law, sizes the reference and confirms it (a few minutes)
 make schematic  # writes designs/vref/vref.sch from the sizing result
 make studies  # loop gain and start-up ratio of the reference at every corner (about 3 minutes)
-make models   # the reference's op, tc and start-up rows in the kit's binned models (NETLIST=..., JOBS=...)
+make models   # the reference's op, tc and start-up rows in the kit's binned models, one run a corner (NETLIST=..., JOBS=...)
 tclsh designs/vref/sizing/sets.tcl   # gate-source voltages in both model sets, and the attempts at sf and fs (11 minutes)
 signoff sim signoff/vref.toml startup --schematic   # one bench on the schematic netlist
 signoff run signoff/prims.toml
@@ -140,7 +141,7 @@ The `mirror` bench drives 1 uA into `nbias` of `bias_nmos`, with the cascodes on
 | `top` | top plate, metal 4 |
 | `bottom` | bottom plate, metal 3 |
 
-The `mim` bench (`signoff sim signoff/prims.toml mim`) prints the capacitance of the two 24 um units from a 1 MHz ac run. On the emitted subcircuit it reads 2.333 pF, which is `ca (w + dw) (l + dw)` of the kit's model card (2.0 fF/um2, dw = 0.15 um) for two units. Magic's extraction adds 105 fF between the plates, because it does not treat the MIM layer as a shield between metal 4 and metal 3, so the extracted array reads 2.443 pF at tt (2.731 pF at ss, 2.170 pF at ff). No row of the primitives' limits names this figure, so `signoff run` does not run the bench, and `tests/capacitor.test` holds the schematic figure against the model card within 0.2%.
+The `mim` bench (`signoff sim signoff/prims.toml mim`) prints the capacitance of the two 24 um units from a 1 MHz ac run. On the emitted subcircuit it reads 2.333 pF, which is `ca (w + dw) (l + dw)` of the kit's model card (2.0 fF/um2, dw = 0.15 um) for two units. Magic's extraction adds 105 fF between the plates, because it does not treat the MIM layer as a shield between metal 4 and metal 3, so the extracted array reads 2.443 pF at tt (2.731 pF at ss, 2.170 pF at ff). The stretch row `mim_cap` of the primitives' limits takes this figure without a bound, so `signoff run signoff/prims.toml` measures it on the extracted array at tt, ss and ff (2.443, 2.731 and 2.170 pF at its last run) for the datasheet, and `tests/capacitor.test` holds the schematic figure against the model card within 0.2%.
 
 ### aegra::guardring
 

@@ -40,7 +40,7 @@ With `en` low, `pbias` is pulled to `vdd` and `nbias`, `ncas`, `vref` and `su` t
 
 ## Results on the schematic
 
-Every figure below is from `signoff sim signoff/vref.toml BENCH --schematic`, one command a bench over all corners, on the schematic of this sizing.
+Every figure below is from `signoff sim signoff/vref.toml BENCH --schematic`, one command a bench over all corners, on the schematic of this sizing; the `duty` figures are from `signoff run signoff/vref.toml` on the same schematic, with the bench's short form (Case 14, below).
 
 | Row | Limit | Worst on the schematic | At |
 |---|---|---|---|
@@ -50,7 +50,7 @@ Every figure below is from `signoff sim signoff/vref.toml BENCH --schematic`, on
 | `startup` | at most 20 us | 11.3 us | sf, 125 C |
 | `idd_off` | at most 100 nA | 1.07 nA | ss |
 | `spread` | sigma/mean at most 1% | 0.62% (1.84 mV) | sf, 40 samples |
-| `duty_settle` | at most 20 us | 11.4 us | sf, 125 C |
+| `duty_settle` | at most 20 us | 11.3 us | sf, 125 C |
 
 | Corner | VREF -40 C (V) | VREF 27 C (V) | VREF 125 C (V) | Supply -40 / 27 / 125 C (uA) | `vdd - V(x)` -40 C (V) | Box TC (ppm/C) |
 |---|---|---|---|---|---|---|
@@ -62,11 +62,11 @@ Every figure below is from `signoff sim signoff/vref.toml BENCH --schematic`, on
 
 | Corner | PSRR 100 Hz -40 / 27 / 125 C (dB) | PSRR 10 MHz -40 / 27 / 125 C (dB) | Start-up -40 / 27 / 125 C (us) | Duty, worst window -40 / 27 / 125 C (us) | Duty average, 27 C (uA) | Disabled, 27 C (nA) |
 |---|---|---|---|---|---|---|
-| tt | 52.4 / 58.8 / 63.5 | 38.6 / 42.8 / 45.2 | 6.0 / 7.9 / 9.9 | 6.0 / 8.0 / 10.1 | 0.732 | 1.00 |
-| ss | 47.3 / 55.6 / 61.5 | 35.5 / 41.2 / 44.3 | 6.1 / 7.7 / 10.0 | 6.1 / 7.8 / 10.1 | 0.737 | 1.07 |
-| ff | 56.5 / 61.5 / 65.1 | 41.1 / 44.3 / 46.1 | 5.9 / 7.8 / 9.9 | 5.9 / 7.9 / 10.1 | 0.730 | 0.93 |
-| sf | 58.4 / 62.7 / 65.6 | 41.5 / 43.9 / 45.4 | 6.4 / 9.1 / 11.3 | 6.5 / 9.2 / 11.4 | 0.728 | 1.05 |
-| fs | 43.8 / 53.6 / 60.6 | 33.6 / 40.8 / 44.8 | 5.9 / 7.1 / 9.2 | 5.9 / 7.2 / 9.3 | 0.723 | 0.92 |
+| tt | 52.4 / 58.8 / 63.5 | 38.6 / 42.8 / 45.2 | 6.0 / 7.9 / 9.9 | 5.9 / 7.9 / 10.0 | 0.734 | 1.00 |
+| ss | 47.3 / 55.6 / 61.5 | 35.5 / 41.2 / 44.3 | 6.1 / 7.7 / 10.0 | 6.1 / 7.7 / 10.0 | 0.737 | 1.07 |
+| ff | 56.5 / 61.5 / 65.1 | 41.1 / 44.3 / 46.1 | 5.9 / 7.8 / 9.9 | 5.9 / 7.7 / 10.0 | 0.731 | 0.93 |
+| sf | 58.4 / 62.7 / 65.6 | 41.5 / 43.9 / 45.4 | 6.4 / 9.1 / 11.3 | 6.4 / 8.8 / 11.3 | 0.734 | 1.05 |
+| fs | 43.8 / 53.6 / 60.6 | 33.6 / 40.8 / 44.8 | 5.9 / 7.1 / 9.2 | 5.8 / 7.1 / 9.4 | 0.727 | 0.92 |
 
 Spread, 40 mismatch samples at each corner, 27 C (`op`): sigma 1.90, 1.91, 1.87, 1.84 and 1.94 mV at tt, ss, ff, sf and fs, which is 0.47%, 0.44%, 0.50%, 0.62% and 0.38% of the mean.
 
@@ -87,13 +87,13 @@ Every binding row holds on the schematic, and the TC stays within the 75 ppm/C t
 
 ## Model sets
 
-The sign-off holds the reference in the kit's continuous model set, in which ngspice drops the temperature coefficient of `res_xhigh_po`. We hold it in the binned set as well, which keeps it; `doc/vref_sizing.md` (Model sets) gives the resistor and device figures of both. `make models` runs the `op`, `tc` and `startup` benches in the binned set at the five process corners, on the netlist given as `NETLIST` (the schematic by default; the extracted netlist once it exists). It reads the binding rows of those benches from `signoff/vref.limits.toml`, runs each bench once per corner and temperature that the rows name (36 runs in their own folders under `build/models/`, one ngspice thread each), prints a table per row with the worst, and writes `build/models/values.csv`. The spread row is not run, since it needs mismatch samples, and stretch rows are named and skipped. The check fails when a row misses, unless `signoff/pending` lists the item (`models:vref_binned:tc/sf`, say), in which case it prints the miss as open. A pending row under which nothing misses fails the check, so a mended item cannot stay listed. The last line is `MODELS PASS`, `MODELS OPEN` or `MODELS FAIL`. Before any bench, the resistor run must show the `xhigh_po` segment moving by at least 5% from 27 to 125 C, which proves that the binned set with its coefficient is loaded.
+The sign-off holds the reference in the kit's continuous model set, in which ngspice drops the temperature coefficient of `res_xhigh_po`. We hold it in the binned set as well, which keeps it; `doc/vref_sizing.md` (Model sets) gives the resistor and device figures of both. `make models` runs the `op`, `tc` and `startup` benches in the binned set at the five process corners, on the netlist given as `NETLIST` (the schematic by default; the extracted netlist once it exists). It reads the binding rows of those benches from `signoff/vref.limits.toml` with Python's `tomllib`, and starts one ngspice process per corner (`build/models/CORNER/run.sp`, one thread each). That process loads the corner's binned models once and runs, in sequence, every temperature of `op`, the `tc` sweep and every temperature of `startup`, each section after `destroy all` and at its own `option temp`, from the benches' own operating-point guesses and initial state; 35 sections in all, and the resistor check in the tt run. The three benches share one circuit, so an element or an initial value that two of them give differently is refused. A section that prints an error or `nan`, or a run that ends early, fails the check and names the corner and the section. The check prints a table per row with the worst, and writes `build/models/values.csv`. The spread row is not run, since it needs mismatch samples, and stretch rows are named and skipped. The check fails when a row misses, unless `signoff/pending` lists the item (`models:vref_binned:tc/sf`, say), in which case it prints the miss as open. A pending row under which nothing misses fails the check, so a mended item cannot stay listed. The last line is `MODELS PASS`, `MODELS OPEN` or `MODELS FAIL`. The resistor section must show the `xhigh_po` segment moving by at least 5% from 27 to 125 C, which proves that the binned set with its coefficient is loaded.
 
-`.ci/run` calls it after `make`. It took 282 s on 3 workers of the development machine, and 299 s with `-jobs 2` on the previous schematic, most of it loading the binned set (about 14 s a run).
+`.ci/run` calls it after `make`. Each corner's run loads the binned set once (about 14 s of its time) in place of seven or eight times; `doc/runtimes.md` has the times. `tests/vref_models.test` runs the tt corner's `op` at 27 C, `tc` and `startup` at -40 C in one process and each bench alone with its own model load, as the check ran them before, and holds the two within 0.1% for VREF and the supply current, 1 ppm/C and 0.2 us; at the last run they were equal to the printed digits (0.403381 V, 5.38419 uA, 61.856 ppm/C, 17.2746 us).
 
 ### Rows in the binned set
 
-`make models JOBS=3` on the schematic of this sizing:
+`make models JOBS=5` on the schematic of this sizing, the same figures as the earlier single runs:
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
@@ -162,6 +162,17 @@ The least ratio is 11.9 at ff and fs, -40 C, and `ms3` then carries at most 14 p
 
 **Case 14.** `startup` and `duty` take the first sample after the last one outside the 1% band of the operating point's VREF, or the window's end. `tests/cases/settle_overshoot.sp` runs the start-up lines on a source that enters the band 3 us after the edge, overshoots by 5% and returns at 25 us: the bench reads 25.0 us where the first entry reads 2.9 us. A source that stays outside reads the window's end, 40 us, and a deck without a `vref` node fails. The duty lines pick the worst of the three windows, whichever comes first, against a hand figure of 18.3 us.
 
+`duty` runs 631 us of transient with the step free up to 10 us. A 2.5 MHz sine on a node of its own, gated by `en`, holds the step near 0.07 us through each on-window; in the off-windows, where no figure is read, the step grows. The enable is written out as a piecewise-linear source with the pulse's edges and windows, because ngspice stepped over the rising edge of the periodic pulse at 301 us once its step was long, and the second window then ran at 0.17 to 0.2 us steps. The bench prints the longest step of each window (`window_N_step_us`) and reads a window with a step above 0.1 us as never settled, so a coarse window fails the row instead of passing it; `tests/cases/duty_coarse.sp`, the same lines without the pacer, reads every window as 30 us. `startup` is unchanged: its whole 41 us run is the read window, at 0.1 us.
+
+The short form against the fine-step run that it replaced (`tran 0.1u 631u 0 0.1u`, 6,300 to 7,200 points) and against a run at 0.02 us, all on the schematic at 27 C; the first two from `signoff run signoff/vref.toml` before and after the change, the third from the fine-step deck of that run with its `tran` line at `0.01u 631u 0 0.02u`:
+
+| Corner | Fine step: `settle_us`, `iavg_ua` | Short form | At 0.02 us |
+|---|---|---|---|
+| tt | 7.970, 0.7324 | 7.867, 0.7343 | 7.873, 0.7334 |
+| sf | 9.154, 0.7278 | 8.822, 0.7339 | 8.809, 0.7339 |
+
+At tt, the corner of the comparison, the short form is within 0.11 us and 0.26% of the fine-step run. At sf the two differ by 0.33 us, and the 0.02 us run sides with the short form: the fine-step run took steps of 0.1 us where the pacer holds them near 0.07 us, and VREF enters the band slowly there, so a small error in the waveform moves the crossing. Over all 15 corner points the settle times of the two forms differ by at most 0.33 us and the averages by at most 0.84%; the longest step in any window was 0.081 us.
+
 Both `review:` rows are off the pending list.
 
 ## Stability
@@ -187,7 +198,7 @@ The least margin is 109.9 degrees, at sf, 27 C. Without `cr1` the loop rang for 
 | `psrr` | `designs/vref/benches/psrr.sp` | `psrr_100hz_db`, `psrr_10meg_db` | 1 V ac on `vdd`, one point a decade; 0 dB when the cell carries under 1 uA |
 | `startup` | `designs/vref/benches/startup.sp` | `settle_us` | `.ic` at the zero-current state without `uic`, `en` rising at 1 us, 41 us at steps of at most 0.1 us |
 | `off` | `designs/vref/benches/off.sp` | `idd_off_na` | disabled op, and the average supply over 1.9 us at the end of the 8 to 10 us after each of three short pulses and one of 30 us; the largest |
-| `duty` | `designs/vref/benches/duty.sp` | `settle_us`, `iavg_ua` | 30 us on in a 300 us period, three windows from the zero-current state; worst window, and the average supply over two periods |
+| `duty` | `designs/vref/benches/duty.sp` | `settle_us`, `iavg_ua` | 30 us on in a 300 us period, three windows from the zero-current state; worst window, and the average supply over two periods; steps of at most 0.1 us in the windows only |
 
 The hand checks of each bench's arithmetic are in `tests/vref_benches.test`: the box TC of a resistor divider with a known tc1 (493.2 and 508.7 ppm/C, falling and rising), the rejection of a filtered divider (6.02 dB at 100 Hz, 75.96 dB at 10 MHz), the settle cases above and the duty average (1.80 uA into 1 MOhm).
 

@@ -200,7 +200,7 @@ proc ::models::plan {limits rows} {
 }
 
 # Returns a dict from corner to {process vdd temp sections}, each section
-# {run temp bench} in the plan's order. The first corner at the tt process
+# {run temp bench} in the order that plan gives. The first corner at the tt process
 # carries the resistor check too.
 proc ::models::by_corner {limits plan} {
     set corners [dict create]

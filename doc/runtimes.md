@@ -1,6 +1,41 @@
 # Run times
 
-Times were measured on the development machine (8 cores, one ngspice thread a run) with `/usr/bin/time -f %e` around each command, from a clean `build/`. CI must stay under 50 minutes on 2 cores.
+CI must end within 60 minutes on 2 cores and stays under 50 minutes there. Each run below is one ngspice thread.
+
+## CI on 2 cores
+
+Both runs are `CI=true HOME=$(mktemp -d) /usr/bin/time -f %e taskset -c 0,1 bash .ci/run` on a fresh clone, while other work ran on the machine's other six cores. The step times are what `make models` and `signoff` print for themselves.
+
+| Clone | Whole `.ci/run` | `make models` | `prims` spec group | `vref` spec group |
+|---|---|---|---|---|
+| Before: main at 86f990c, one binned run a bench and temperature, `duty` at a fixed 0.1 us step | 859 s (14 min 19 s) | 320 s | 133 s | 312 s |
+| After: dc81329, one binned run a corner, the short `duty` | 545 s (9 min 5 s) | 67 s | 135 s | 198 s |
+
+The before clone failed only its lock check, since its copy of the locked limits predates the present lock; the after clone was green. On a machine whose other cores were busier, the same before commit had taken 41 min 53 s.
+
+## Runs and CPU time
+
+Each figure is user plus system time from `/usr/bin/time`, for one run's deck run again, pinned to a core of its own, from the folder that the run left (`build/signoff/NAME/spec/BENCH/CORNER`, `build/models/...`), at tt and 27 C on the schematic netlist.
+
+| Bench | Runs before | CPU s a run before | Runs after | CPU s a run after |
+|---|---|---|---|---|
+| `vref` `op` | 221 | 0.44 | 221 | 0.51 |
+| `vref` `tc` | 7 | 1.05 | 7 | 0.90 |
+| `vref` `psrr` | 15 | 0.58 | 15 | 0.56 |
+| `vref` `startup`, and 15 more under the `startup_removed` fault | 21 | 1.90 | 21 | 2.00 |
+| `vref` `off` | 5 | 4.30 | 5 | 4.84 |
+| `vref` `duty` | 20 | 21.4 | 20 | 9.7 |
+| `prims` `mirror` | 3 | 0.35 | 3 | 0.33 |
+| `prims` `pair` | 40 | 5.85 | 40 | 6.38 |
+| `prims` `resarray` | 3 | 0.24 | 3 | 0.35 |
+| `prims` `mim` | 0 | | 3 | 0.16 |
+| `make models` | 36 | 12.5 (`op`), 13.3 (`tc`), 17.0 (`startup`), 13.8 (resistors) | 5 | 21.8 (tt, with the resistors), 22.0 (ss) |
+
+The kit's binned set takes about 12 s of CPU to load, so `make models` fell from about 490 CPU seconds to about 110. The continuous set that `signoff` loads takes under half a second. `duty` now steps finely only in its three windows (about 1,870 points against 6,300 to 7,200), and its 20 runs fell from about 430 to 190 CPU seconds. The `mim` bench runs since the primitives' limits gained the `mim_cap` stretch row. Differences of a few tenths between before and after in the unchanged benches are the spread between runs.
+
+## Earlier measurements
+
+Times were measured on the development machine (8 cores) with `/usr/bin/time -f %e` around each command, from a clean `build/`, before the change above. Their rows for `make models` and for the whole CI are replaced by the tables above.
 
 | Step | Command | ngspice runs | Seconds |
 |---|---|---|---|
@@ -15,9 +50,6 @@ Times were measured on the development machine (8 cores, one ngspice thread a ru
 | Both model sets and the attempts at sf and fs | `tclsh designs/vref/sizing/sets.tcl` | 70 | 665 |
 | Spread on the bias, 40 samples at sf | `tclsh designs/vref/sizing/confirm.tcl mismatch sf 40` | 40 | 202 |
 | Loop gain and start-up ratio | `make studies` | 30 | 197 |
-| Binned models, on 3 workers | `make models JOBS=3` | 36 | 282 |
-| Binned models on 2 cores, within CI | `make models` under `taskset -c 0,1` | 36 | 355 |
-| Whole CI on 2 cores, fresh clone | `CI=true taskset -c 0,1 bash .ci/run` | | 951 |
 | Reference sign-off, schematic | `signoff run signoff/vref.toml` | 304 | 106 |
 | Reference sign-off on 2 cores | `taskset -c 0,1 signoff run signoff/vref.toml` | 304 | 311 |
 | Reference sign-off on 2 cores, this sizing, within CI | as above | 304 | 398 |

@@ -89,7 +89,7 @@ Every binding row holds on the schematic, and the TC stays within the 75 ppm/C t
 
 The sign-off holds the reference in the kit's continuous model set, in which ngspice drops the temperature coefficient of `res_xhigh_po`. We hold it in the binned set as well, which keeps it; `doc/vref_sizing.md` (Model sets) gives the resistor and device figures of both. `make models` runs the `op`, `tc` and `startup` benches in the binned set at the five process corners, on the netlist given as `NETLIST` (the schematic by default; the extracted netlist once it exists). It reads the binding rows of those benches from `signoff/vref.limits.toml` with Python's `tomllib`, and starts one ngspice process per corner (`build/models/CORNER/run.sp`, one thread each). That process loads the corner's binned models once and runs, in sequence, every temperature of `op`, the `tc` sweep and every temperature of `startup`, each section after `destroy all` and at its own `option temp`, from the benches' own operating-point guesses and initial state; 35 sections in all, and the resistor check in the tt run. The three benches share one circuit, so an element or an initial value that two of them give differently is refused. A section that prints an error or `nan`, or a run that ends early, fails the check and names the corner and the section. The check prints a table per row with the worst, and writes `build/models/values.csv`. The spread row is not run, since it needs mismatch samples, and stretch rows are named and skipped. The check fails when a row misses, unless `signoff/pending` lists the item (`models:vref_binned:tc/sf`, say), in which case it prints the miss as open. A pending row under which nothing misses fails the check, so a mended item cannot stay listed. The last line is `MODELS PASS`, `MODELS OPEN` or `MODELS FAIL`. The resistor section must show the `xhigh_po` segment moving by at least 5% from 27 to 125 C, which proves that the binned set with its coefficient is loaded.
 
-`.ci/run` calls it after `make`. Each corner's run loads the binned set once (about 14 s of its time) in place of seven or eight times; `doc/runtimes.md` has the times. `tests/vref_models.test` runs the tt corner's `op` at 27 C, `tc` and `startup` at -40 C in one process and each bench alone with its own model load, as the check ran them before, and holds the two within 0.1% for VREF and the supply current, 1 ppm/C and 0.2 us; at the last run they were equal to the printed digits (0.403381 V, 5.38419 uA, 61.856 ppm/C, 17.2746 us).
+`.ci/run` calls it after `make`. Each corner's run loads the binned set once (about 12 s of CPU time) in place of seven or eight times; `doc/runtimes.md` has the times. `tests/vref_models.test` runs the tt corner's `op` at 27 C, `tc` and `startup` at -40 C in one process and each bench alone with its own model load, as the check ran them before, and holds the two within 0.1% for VREF and the supply current, 1 ppm/C and 0.2 us; on this schematic the test's two runs printed the same digits (0.403381 V, 5.38419 uA, 61.856 ppm/C and 17.2746 us), read by the test's own procedures outside tcltest.
 
 ### Rows in the binned set
 

@@ -2,7 +2,7 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 PACKAGE = $(wildcard aegra/*.tcl aegra/leaf/*.tcl aegra/check/*.tcl)
 
-.PHONY: all prims checks sizing netlists schematic studies models test clean
+.PHONY: all prims checks sizing netlists schematic studies models sweep test clean
 
 all: prims netlists
 
@@ -65,6 +65,12 @@ JOBS ?=
 
 models:
 	tclsh designs/vref/models.tcl $(NETLIST) $(if $(JOBS),-jobs $(JOBS)) $(if $(wildcard signoff/pending),-pending signoff/pending)
+
+# CR1 SWEEP
+# The start-up bench at every corner and temperature, with cr1 resized in
+# copies of NETLIST.
+sweep:
+	tclsh designs/vref/sweep.tcl $(NETLIST) $(if $(JOBS),-jobs $(JOBS))
 
 # TESTS
 # The bench and study tests run on the schematic netlist. TESTS picks files,

@@ -33,6 +33,23 @@ test wiring-script {the script prints the three sums} -body {
 wiring_body_ff = 3.0
 wiring_between_ff = 1.0}}
 
+# PER NET
+# wiring_pieces.spice: x holds 1 fF to g, 2 fF on its piece x__1 and 0.5 fF
+# between its pieces; g holds the 1 fF and 4 fF on g__2; gx is another net.
+test wiring-nets {a net takes its pieces' capacitance, and a shared capacitor counts on both nets} -body {
+    set sums [::wiring::on_nets [::wiring::capacitors [file join $cases wiring_pieces.spice]] {x g}]
+    lmap net {x g} {format %.2f [dict get $sums $net]}
+} -result {3.50 5.00}
+
+test wiring-nets-script {the script prints one line a net} -body {
+    run_script [file join $cases wiring_pieces.spice] -nets g x
+} -result {0 {wiring_g_ff = 5.0
+wiring_x_ff = 3.5}}
+
+test wiring-nets-none {-nets without a net is a usage error} -body {
+    run_script [file join $cases wiring_pieces.spice] -nets
+} -result {1 {usage: tclsh wiring.tcl NETLIST -nets NET ?NET ...?}}
+
 # BAD INPUT
 test wiring-missing {a missing netlist fails} -body {
     run_script [file join $cases no_such.spice] sub

@@ -46,7 +46,38 @@ proc ::wiring::totals {capacitors bodies} {
     return [dict create total_ff [expr {$body + $between}] body_ff $body between_ff $between]
 }
 
+# Capacitance on each named net in fF, its pieces NET__N included. A
+# capacitor between two nets counts on both, one between two pieces of a net
+# once.
+proc ::wiring::on_nets {capacitors nets} {
+    set result [dict create]
+    foreach net $nets {
+        set sum 0.0
+        foreach capacitor $capacitors {
+            lassign $capacitor from to value
+            if {[piece $from $net] || [piece $to $net]} {
+                set sum [expr {$sum + $value * 1e15}]
+            }
+        }
+        dict set result $net $sum
+    }
+    return $result
+}
+
+proc ::wiring::piece {node net} {
+    return [expr {$node eq $net || [string match ${net}__* $node]}]
+}
+
 proc ::wiring::main {arguments} {
+    if {[lindex $arguments 1] eq "-nets"} {
+        if {[llength $arguments] < 3} {
+            error "usage: tclsh wiring.tcl NETLIST -nets NET ?NET ...?"
+        }
+        dict for {net value} [on_nets [capacitors [lindex $arguments 0]] [lrange $arguments 2 end]] {
+            puts [format "wiring_%s_ff = %.1f" $net $value]
+        }
+        return
+    }
     if {[llength $arguments] < 2} {
         error "usage: tclsh wiring.tcl NETLIST BODY ?BODY ...?"
     }

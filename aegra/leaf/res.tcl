@@ -6,6 +6,13 @@ dict set ::aegra::leaf::devices res_xhigh_po_0p69 {
     w 0.69 min_w 0.69 max_w 0.69 min_l 0.5 length_offset 0.16
 }
 
+# In Magic's sky130 types xres is the 2 kOhm/sq res_xhigh_po and ppres the
+# 300 Ohm/sq res_high_po; both have the same heads and the same length offset.
+dict set ::aegra::leaf::devices res_high_po_0p69 {
+    frame res_frame body ppres head xpc tap psd tapcontact psc well {}
+    w 0.69 min_w 0.69 max_w 0.69 min_l 0.5 length_offset 0.16
+}
+
 # FRAME
 # From the bottom: substrate tap strip, bottom head, body, top head, then the
 # tile edge. The body is centred, and the band beside it on each side is as

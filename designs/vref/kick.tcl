@@ -10,7 +10,7 @@ namespace eval ::kick {
 # START-UP RATIO
 # With the loop running, su sits near ground and ms1 is in triode, so its own
 # current equals ms2's. What ms1 could sink is its units' share of the bias:
-# each unit copies m2, so the capability is units times I(m2).
+# each unit copies one unit of m2, so the capability is units times I(m2_1).
 proc ::kick::units {netlist} {
     set count 0
     foreach line [split $netlist \n] {
@@ -32,7 +32,7 @@ proc ::kick::deck {corner temp netlist} {
         ".nodeset v(xdut.pbias)=0.57 v(xdut.nbias)=0.63 v(xdut.ncas)=0.92 v(xdut.x)=1.32 v(xdut.g)=0.52 v(xdut.su)=0 v(vref)=0.40" \
         .control "set num_threads=1" op \
         "let ms2_na = abs(@m.xdut.xms2_cut.[format $device pfet]) * 1e9" \
-        "let m2_na = abs(@m.xdut.xm2.[format $device nfet]) * 1e9" \
+        "let m2_na = abs(@m.xdut.xm2_1.[format $device nfet]) * 1e9" \
         "let ms3_na = abs(@m.xdut.xms3.[format $device nfet]) * 1e9" \
         {echo "ms2_na = $&ms2_na"} {echo "m2_na = $&m2_na"} {echo "ms3_na = $&ms3_na"} \
         {echo "su_v = $&v(xdut.su)"} .endc .end] \n]
@@ -70,7 +70,7 @@ proc ::kick::main {root} {
     set netlist [::sizing::read_text $path "kick: $path is missing; run make first"]
     set units [units $netlist]
     set work [file join $root build vref kick]
-    puts "ms1: $units units, each a copy of m2"
+    puts "ms1: $units units, each a copy of one m2 unit"
     puts "corner  temp  ms2 (nA)  ms1 can sink (nA)  ratio  ms3 (nA)  su (mV)"
     set results {}
     foreach corner $::sizing::corners {

@@ -23,6 +23,11 @@ namespace eval ::schematic {
     # 0.56 pF and with R2/R1 = 40/59 a capacitor of 0.38 pF across r1.
     variable gate_density 4.41e-15
 
+    # The nfets at the bias length are drawn in bias_nmos as units of half the
+    # width, two for each sized unit, so that m2, mc1, mc2 and m6, one unit
+    # each, can share the array's centroid in mirrored rows.
+    variable halved {}
+
     # Kit MIM: 2 fF/um2 on each side grown by 0.15 um.
     variable mim_density 2e-15
     variable mim_growth 0.15
@@ -206,6 +211,33 @@ proc ::schematic::rows {devices width} {
     return $result
 }
 
+# HALVED UNITS
+# Each nfet at the bias length becomes two units of half its width, and the
+# units of each device are numbered again from 1, so m2 becomes m2_1 and m2_2.
+proc ::schematic::halve {rows length} {
+    variable halved
+    set result {}
+    foreach row $rows {
+        set units {}
+        foreach device $row {
+            regexp {name=(\S+) W=(\S+) L=(\S+)} [dict get $device attributes] - name w l
+            if {[dict get $device kind] ne "nfet" || $l != $length} {
+                lappend units $device
+                continue
+            }
+            set base [regsub {_\d+$} $name ""]
+            set half [format %g [expr {$w / 2.0}]]
+            for {set part 0} {$part < 2} {incr part} {
+                dict incr halved $base
+                lappend units [mos nfet ${base}_[dict get $halved $base] \
+                    {*}[dict values [dict get $device pins]] $half $l]
+            }
+        }
+        lappend result $units
+    }
+    return $result
+}
+
 # Square MIM side for a capacitance, to 0.5 um.
 proc ::schematic::mim_side {capacitance} {
     variable mim_density
@@ -338,9 +370,11 @@ proc ::schematic::ports {x y} {
 # WRITE
 proc ::schematic::write {result_path bias_path output} {
     variable label_count 0
+    variable halved [dict create]
     set sizing [sizing $result_path]
+    set length [dict get $sizing nmos_unit l]
     set bias_rows {}
-    foreach row [bias $bias_path] {
+    foreach row [halve [bias $bias_path] $length] {
         lappend bias_rows {*}[rows $row 8]
     }
 
@@ -350,13 +384,13 @@ proc ::schematic::write {result_path bias_path output} {
 
     lassign [block BIAS 0 0 $bias_rows] drawn y
     lappend lines {*}$drawn
-    lassign [block START-UP 0 [expr {$y + 200}] [startup $sizing]] drawn y
+    lassign [block START-UP 0 [expr {$y + 200}] [halve [startup $sizing] $length]] drawn y
     lappend lines {*}$drawn
     lassign [block ENABLE 0 [expr {$y + 200}] [enable]] drawn y
     lappend lines {*}$drawn
     lassign [block OUTPUT 0 [expr {$y + 200}] [output]] drawn y
     lappend lines {*}$drawn
-    lassign [block CORE 2800 0 [core $sizing]] drawn y
+    lassign [block CORE 2800 0 [halve [core $sizing] $length]] drawn y
     lappend lines {*}$drawn
 
     file mkdir [file dirname $output]

@@ -1,0 +1,414 @@
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+lappend auto_path $root
+package require aegra
+
+namespace eval ::layout {
+    variable dir [file join $::root build vref]
+    variable cells [file join $dir cells]
+
+    # Top-level wiring in um: metal-3 trunks, metal-2 pin stubs, metal-4 straps.
+    variable trunk_width 0.5
+    variable trunk_pitch 1.0
+    variable stub_width 0.3
+    variable strap_width 0.4
+    variable strap_pitch 1.0
+    variable cell_gap 2.0
+    variable bundle_margin 1.0
+    variable via2 0.28
+    variable via3 0.32
+    variable via2_end 0.06
+    variable via3_end 0.05
+
+    # A MIM plate keeps 1.34 um from unrelated metal 3 (capm.11), so the
+    # capacitors stay this far left of the first trunk.
+    variable capacitor_clearance 3.0
+
+    variable instances {}
+    variable vias {}
+    variable straps {}
+}
+
+# CELL READERS
+# Box and pins of a cell in um; a pin is {layer x1 y1 x2 y2}, read from the
+# port labels of its .mag file.
+proc ::layout::read_cell {name} {
+    variable cells
+    load $name -silent
+    select top cell
+    set box [lmap value [box values] {expr {$value * $::aegra::leaf::grid}}]
+    select clear
+    set channel [open [file join $cells $name.mag]]
+    set lines [split [read $channel] \n]
+    close $channel
+    # Magic writes a file in 0.01 um units unless a magscale line says otherwise.
+    set scale 0.01
+    set pins [dict create]
+    foreach line $lines next [lrange $lines 1 end] {
+        if {[regexp {^magscale (\d+) (\d+)$} $line - numerator denominator]} {
+            set scale [expr {0.01 * $numerator / $denominator}]
+        }
+        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line - layer x1 y1 x2 y2 net]
+                && [string match "port *" $next]} {
+            dict set pins $net [list $layer {*}[lmap value [list $x1 $y1 $x2 $y2] {
+                expr {$value * $scale}
+            }]]
+        }
+    }
+    return [dict create box $box pins $pins]
+}
+
+# PLACEMENT
+# getcell puts the lower left of the instance's box on the lower left of the
+# edit box, flipped or not.
+proc ::layout::place {name cell x y flip} {
+    variable instances
+    set x [::aegra::leaf::on_grid $x]
+    set y [::aegra::leaf::on_grid $y]
+    box values [::aegra::leaf::internal $x] [::aegra::leaf::internal $y] \
+        [::aegra::leaf::internal $x] [::aegra::leaf::internal $y]
+    if {$flip} {
+        getcell $name h
+    } else {
+        getcell $name
+    }
+    lassign [dict get $cell box] x1 y1 x2 y2
+    dict set cell x $x
+    dict set cell y $y
+    dict set cell flip $flip
+    dict set cell outline [list $x $y [expr {$x + $x2 - $x1}] [expr {$y + $y2 - $y1}]]
+    dict set instances $name $cell
+    return [dict get $cell outline]
+}
+
+# A pin of a placed instance as {layer x1 y1 x2 y2} in the top cell.
+proc ::layout::pin {name net} {
+    variable instances
+    set cell [dict get $instances $name]
+    lassign [dict get $cell box] bx1 by1 bx2 by2
+    lassign [dict get $cell pins $net] layer x1 y1 x2 y2
+    set x [dict get $cell x]
+    set y [dict get $cell y]
+    if {[dict get $cell flip]} {
+        lassign [list [expr {$x + $bx2 - $x2}] [expr {$x + $bx2 - $x1}]] x1 x2
+    } else {
+        lassign [list [expr {$x + $x1 - $bx1}] [expr {$x + $x2 - $bx1}]] x1 x2
+    }
+    return [list $layer $x1 [expr {$y + $y1 - $by1}] $x2 [expr {$y + $y2 - $by1}]]
+}
+
+# DRAWING
+proc ::layout::rect {x1 y1 x2 y2 layer} {
+    ::aegra::leaf::rect [::aegra::leaf::on_grid $x1] [::aegra::leaf::on_grid $y1] \
+        [::aegra::leaf::on_grid $x2] [::aegra::leaf::on_grid $y2] $layer
+}
+
+proc ::layout::square {x y size layer} {
+    set half [expr {$size / 2.0}]
+    rect [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] $layer
+}
+
+# A metal-2 stub from a pin on a cell's edge to its trunk, with a via2 on the trunk.
+proc ::layout::stub {pin trunk net} {
+    variable stub_width
+    variable via2
+    variable via2_end
+    variable vias
+    lassign $pin layer x1 y1 x2 y2
+    set y [::aegra::leaf::on_grid [expr {($y1 + $y2) / 2.0}]]
+    set reach [expr {$via2 / 2.0 + $via2_end}]
+    if {$trunk > $x2} {
+        set from $x1
+        set to [expr {$trunk + $reach}]
+    } else {
+        set from [expr {$trunk - $reach}]
+        set to $x2
+    }
+    rect $from [expr {$y - $stub_width / 2.0}] $to [expr {$y + $stub_width / 2.0}] m2
+    square $trunk $y $via2 via2
+    dict lappend vias $net $y
+}
+
+# A metal-4 line at height y from x to a trunk, with a via3 on the trunk.
+proc ::layout::link {x y1 y2 trunk net} {
+    variable via3
+    variable via3_end
+    variable vias
+    set reach [expr {$via3 / 2.0 + $via3_end}]
+    set y [::aegra::leaf::on_grid [expr {($y1 + $y2) / 2.0}]]
+    if {$trunk > $x} {
+        rect $x $y1 [expr {$trunk + $reach}] $y2 m4
+    } else {
+        rect [expr {$trunk - $reach}] $y1 $x $y2 m4
+    }
+    square $trunk $y $via3 via3
+    dict lappend vias $net $y
+}
+
+# TRUNKS
+# One trunk per net and bundle, from its lowest via to its highest.
+proc ::layout::trunks {columns} {
+    variable trunk_width
+    variable vias
+    set ends 0.3
+    dict for {net x} $columns {
+        set heights [lsort -real [dict get $vias $net]]
+        set low [expr {[lindex $heights 0] - $ends}]
+        set high [expr {max([lindex $heights end] + $ends, $low + 1.0)}]
+        rect [expr {$x - $trunk_width / 2.0}] $low [expr {$x + $trunk_width / 2.0}] $high m3
+        dict set vias $net [list $low $high]
+    }
+}
+
+proc ::layout::bundle {left nets} {
+    variable trunk_pitch
+    set columns [dict create]
+    set x [expr {$left + $trunk_pitch / 2.0}]
+    foreach net $nets {
+        dict set columns $net [::aegra::leaf::on_grid $x]
+        set x [expr {$x + $trunk_pitch}]
+    }
+    return $columns
+}
+
+# MAIN
+proc ::layout::main {} {
+    variable dir
+    variable cells
+    variable cell_gap
+    variable bundle_margin
+    variable trunk_pitch
+    variable trunk_width
+    variable strap_width
+    variable strap_pitch
+    variable capacitor_clearance
+    variable instances
+    variable vias
+
+    file delete -force $cells
+    file mkdir $cells
+
+    # BIAS
+    aegra::devices -dev nfet_01v8 -w 2 -l 8 -rows 4 -name bias_nmos -dir $cells -groups {
+        m2 {d2 nbias vss} 2  m1 {d1 nbias s1} 32  m6 {vref nbias vss} 2  ms1 {su nbias vss} 4
+        mc1 {pbias ncas d1} 2  mc2 {nbias ncas d2} 2
+    }
+    aegra::devices -dev pfet_01v8 -w 4 -l 16 -rows 4 -name bias_pmos -dir $cells -groups {
+        m3 {pbias pbias vdd} 2  m4 {ncas pbias vdd} 2  m5 {x pbias vdd} 12
+    }
+    aegra::resarray -dev res_high_po_0p69 -l 55 -units {rb 6 rc 16} -interdigitate -dummies 2 \
+        -name bias_res -dir $cells
+
+    # CORE
+    aegra::devices -dev nfet_01v8 -w 4 -l 2 -rows 2 -name core_n -dir $cells -groups {mn {x g vss} 16}
+    aegra::devices -dev pfet_01v8 -w 10 -l 2 -name core_p -dir $cells -groups {mp {vref vref x} 10}
+    aegra::resarray -dev res_xhigh_po_0p69 -l 60 -units {R1 61 R2 40} -interdigitate -dummies 2 \
+        -name divider -dir $cells
+    aegra::capacitor -dev cap_mim_m3_1 -w 13.5 -l 13.5 -name cr1 -dir $cells
+    aegra::capacitor -dev cap_mim_m3_1 -w 24 -l 24 -units 2 -name cvref -dir $cells
+
+    # START-UP AND ENABLE
+    aegra::devices -dev pfet_01v8 -w 0.42 -l 16 -match none -rows 2 -dummies 0 -name startup_stack \
+        -dir $cells -groups {
+        ms2_1 {ms2_1 vss vdd} 1  ms2_2 {ms2_2 vss ms2_1} 1  ms2_3 {ms2_3 vss ms2_2} 1
+        ms2_4 {ms2_4 vss ms2_3} 1  ms2_5 {ms2_5 vss ms2_4} 1  ms2_6 {ms2_6 vss ms2_5} 1
+        ms2_7 {ms2_7 vss ms2_6} 1  ms2_8 {ms2_8 vss ms2_7} 1
+    }
+    aegra::devices -dev pfet_01v8 -w 0.42 -l 1 -match none -dummies 0 -name switch_p -dir $cells -groups {
+        ms2_cut {su en_b ms2_8} 1  pbias_up {pbias en vdd} 1
+    }
+    aegra::devices -dev nfet_01v8 -w 0.42 -l 1 -match none -dummies 0 -name switch_n -dir $cells -groups {
+        su_down {su en_b vss} 1  nbias_down {nbias en_b vss} 1  ncas_down {ncas en_b vss} 1
+        vref_down {vref en_b vss} 1
+    }
+    aegra::devices -dev nfet_01v8 -w 1 -l 1 -match none -dummies 0 -name startup_kick -dir $cells \
+        -groups {ms3 {pbias su vss} 1}
+    aegra::devices -dev pfet_01v8 -w 1 -l 0.5 -match none -dummies 0 -name inverter_p -dir $cells \
+        -groups {en_inv_p {en_b en vdd} 1}
+    aegra::devices -dev nfet_01v8 -w 0.5 -l 0.5 -match none -dummies 0 -name inverter_n -dir $cells \
+        -groups {en_inv_n {en_b en vss} 1}
+
+    # PIN NETS
+    # Each cell pin and the block net it joins; pins left out are inside their cell.
+    set nets {
+        startup_stack {vdd vdd vss vss ms2_8 ms2_8 b vdd}
+        bias_nmos {nbias nbias vss vss s1 s1 vref vref su su pbias pbias ncas ncas b vss}
+        bias_pmos {pbias pbias vdd vdd ncas ncas x x b vdd}
+        divider {R1_a x R1_b g R2_a g R2_b vss b vss}
+        inverter_n {en_b en_b en en vss vss b vss}
+        inverter_p {en_b en_b en en vdd vdd b vdd}
+        switch_n {su su en_b en_b vss vss nbias nbias ncas ncas vref vref b vss}
+        switch_p {su su en_b en_b ms2_8 ms2_8 pbias pbias en en vdd vdd b vdd}
+        startup_kick {pbias pbias su su vss vss b vss}
+        bias_res {rb_a s1 rb_b vss rc_a ncas rc_b nbias b vss}
+        core_n {x x g g vss vss b vss}
+        core_p {vref vref x x b x}
+    }
+    set left_column {startup_stack bias_nmos bias_pmos divider}
+    set right_column {inverter_n inverter_p switch_n switch_p startup_kick bias_res core_n core_p}
+
+    # CELL BOXES
+    set read [dict create]
+    foreach name [concat $left_column $right_column cr1 cvref] {
+        dict set read $name [read_cell $name]
+    }
+
+    ::aegra::array::fresh vref
+    set old_units [lindex [units] 0]
+    set old_snap [snap]
+    units internal
+    snap internal
+
+    # BUNDLES
+    # The left column is flipped so that its pins face the trunks between the
+    # columns. Each column has its own bundle, so stubs from the two sides
+    # never meet, and a net in both bundles is joined by a metal-4 strap.
+    set bundle_nets {}
+    foreach column [list $left_column $right_column] {
+        set used {}
+        foreach name $column {
+            foreach {pin net} [dict get $nets $name] {
+                if {$net ni $used} {
+                    lappend used $net
+                }
+            }
+        }
+        lappend bundle_nets [lsort $used]
+    }
+    lassign $bundle_nets left_nets right_nets
+    set left_width 0.0
+    foreach name $left_column {
+        lassign [dict get $read $name box] x1 y1 x2 y2
+        set left_width [expr {max($left_width, $x2 - $x1)}]
+    }
+    set left_edge [::aegra::leaf::snap_up $left_width]
+    set left_trunks [bundle [expr {$left_edge + $bundle_margin}] $left_nets]
+    set right_start [expr {$left_edge + 2 * $bundle_margin + [llength $left_nets] * $trunk_pitch}]
+    set right_trunks [bundle $right_start $right_nets]
+    set right_edge [::aegra::leaf::snap_up \
+        [expr {$right_start + [llength $right_nets] * $trunk_pitch + $bundle_margin}]]
+
+    # COLUMNS
+    set y 0.0
+    foreach name $left_column {
+        lassign [dict get $read $name box] x1 y1 x2 y2
+        set outline [place $name [dict get $read $name] [expr {$left_edge - ($x2 - $x1)}] $y 1]
+        set y [expr {[lindex $outline 3] + $cell_gap}]
+    }
+    set y 0.0
+    foreach name $right_column {
+        set outline [place $name [dict get $read $name] $right_edge $y 0]
+        set y [expr {[lindex $outline 3] + $cell_gap}]
+    }
+
+    # STUBS
+    set vias [dict create]
+    set trunk_columns [dict create]
+    foreach name [concat $left_column $right_column] {
+        set trunks [expr {$name in $left_column ? $left_trunks : $right_trunks}]
+        set side [expr {$name in $left_column ? "left" : "right"}]
+        foreach {pin net} [dict get $nets $name] {
+            stub [pin $name $pin] [dict get $trunks $net] $side/$net
+        }
+    }
+
+    # CAPACITORS
+    # Both sit over the divider, cvref below cr1, right-aligned short of the
+    # trunks. The bottom plate is reached by a via3 in its corner, outside
+    # the MIM layer, and the top plate by its metal-4 strap.
+    lassign [dict get $instances divider outline] dx1 dy1 dx2 dy2
+    set right [expr {$dx2 - $capacitor_clearance}]
+    set y [expr {$dy1 + $cell_gap}]
+    foreach {name top bottom} {cvref vref vss cr1 g x} {
+        lassign [dict get $read $name box] x1 y1 x2 y2
+        lassign [place $name [dict get $read $name] [expr {$right - ($x2 - $x1)}] $y 0] \
+            cx1 cy1 cx2 cy2
+        lassign [pin $name top] layer tx1 ty1 tx2 ty2
+        link [expr {$cx2 - 0.5}] $ty1 $ty2 [dict get $left_trunks $top] left/$top
+        set corner [expr {$cx2 - 0.21}]
+        square $corner [expr {$cy1 + 0.21}] 0.32 via3
+        link [expr {$cx2 - 0.38}] [expr {$cy1 + 0.04}] [expr {$cy1 + 0.38}] \
+            [dict get $left_trunks $bottom] left/$bottom
+        set y [expr {$cy2 + $cell_gap}]
+    }
+
+    # STRAPS
+    # A net in both bundles is joined low in the block, at a height clear of
+    # the vias on its two trunks.
+    set taken {}
+    foreach net $left_nets {
+        if {$net ni $right_nets} {
+            continue
+        }
+        set busy [concat [dict get $vias left/$net] [dict get $vias right/$net] $taken]
+        set height 1.0
+        while {[llength [lmap used $busy {
+            if {abs($used - $height) >= $strap_pitch} continue
+            set used
+        }]]} {
+            set height [expr {$height + $strap_pitch / 2.0}]
+        }
+        lappend taken $height
+        link [dict get $left_trunks $net] [expr {$height - $strap_width / 2.0}] \
+            [expr {$height + $strap_width / 2.0}] [dict get $right_trunks $net] right/$net
+        set x [dict get $left_trunks $net]
+        square $x $height 0.32 via3
+        rect [expr {$x - 0.21}] [expr {$height - $strap_width / 2.0}] $x \
+            [expr {$height + $strap_width / 2.0}] m4
+        dict lappend vias left/$net $height
+    }
+
+    # TRUNKS
+    set columns [dict create]
+    dict for {net x} $left_trunks {
+        dict set columns left/$net $x
+    }
+    dict for {net x} $right_trunks {
+        dict set columns right/$net $x
+    }
+    trunks $columns
+
+    # LABELS
+    # The ports are numbered in the schematic's order; the inner nets that the
+    # benches reach are labelled on their trunks too.
+    set index 0
+    foreach net {vdd vss en vref x g pbias nbias ncas su en_b} {
+        set x [dict get $right_trunks $net]
+        lassign [dict get $vias right/$net] low high
+        rect [expr {$x - $trunk_width / 2.0}] [expr {$high - 0.5}] [expr {$x + $trunk_width / 2.0}] $high m3
+        label $net c m3
+        if {$net in {vdd vss en vref}} {
+            port make [incr index]
+        }
+    }
+
+    # RING
+    # The ring is drawn with aegra::guardring's own plan and pieces, since the
+    # command labels a substrate ring b and rewrites vref.spice, which in this
+    # folder is the schematic's netlist.
+    select top cell
+    set inner [box values]
+    select clear
+    set plan [::aegra::guardring::plan [lmap value $inner {::aegra::guardring::um $value}] ptap]
+    ::aegra::guardring::draw $cells ptap $plan vss ""
+    property aegra_ring [concat ptap $inner]
+
+    # The vss trunk runs down onto the ring's metal 1.
+    set x [dict get $right_trunks vss]
+    lassign [dict get $plan outline] ox1 oy1 ox2 oy2
+    set ring_y [expr {$oy1 + [dict get $plan width] / 2.0}]
+    lassign [dict get $vias right/vss] low high
+    square $x $ring_y 0.26 via1
+    rect [expr {$x - 0.215}] [expr {$ring_y - 0.185}] [expr {$x + 0.215}] [expr {$ring_y + 0.785}] m2
+    square $x [expr {$ring_y + 0.6}] 0.28 via2
+    rect [expr {$x - $trunk_width / 2.0}] [expr {$ring_y + 0.41}] [expr {$x + $trunk_width / 2.0}] $low m3
+
+    snap $old_snap
+    units $old_units
+    ::aegra::save_cell vref $dir
+}
+
+if {[catch {::layout::main} message]} {
+    puts stderr "layout: $message"
+    exit 1
+}
+exit 0

@@ -48,6 +48,16 @@ build/vref/vref.spice: designs/vref/vref.sch
 	grep -q '^\.ends' $@.new
 	mv $@.new $@
 
+# REFERENCE LAYOUT
+# layout.tcl writes the Aegra cells into build/vref/cells and the block into
+# build/vref/vref.mag.
+.PHONY: layout
+layout: build/vref/vref.mag
+
+build/vref/vref.mag: designs/vref/layout.tcl $(PACKAGE)
+	mkdir -p build/vref
+	$(MAGIC) designs/vref/layout.tcl </dev/null >build/vref/layout.log 2>&1 || { cat build/vref/layout.log; exit 1; }
+
 # REFERENCE STUDIES
 # Loop gain of x, r1, g, mn and the start-up ratio of ms1 to ms2, at the five
 # corners and three temperatures, on the schematic netlist.

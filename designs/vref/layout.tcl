@@ -14,6 +14,7 @@ namespace eval ::layout {
     variable strap_pitch 1.0
     variable cell_gap 2.0
     variable bundle_margin 1.0
+    variable via1 0.26
     variable via2 0.28
     variable via3 0.32
     variable via2_end 0.06
@@ -25,7 +26,6 @@ namespace eval ::layout {
 
     variable instances {}
     variable vias {}
-    variable straps {}
 }
 
 # CELL READERS
@@ -144,6 +144,68 @@ proc ::layout::link {x y1 y2 trunk net} {
     dict lappend vias $net $y
 }
 
+# The first height from start upward, in half pitches, that keeps a pitch
+# from every busy height.
+proc ::layout::free_height {start busy pitch} {
+    set height [::aegra::leaf::on_grid $start]
+    set clear 0
+    while {!$clear} {
+        set clear 1
+        foreach used $busy {
+            if {abs($used - $height) < $pitch - 1e-9} {
+                set clear 0
+                set height [::aegra::leaf::on_grid [expr {$height + $pitch / 2.0}]]
+                break
+            }
+        }
+    }
+    return $height
+}
+
+# CAPACITOR PLATES
+# The top plate is reached along its metal-4 strap, and the bottom plate by a
+# via3 in the corner of its metal 3, outside the MIM layer, under a metal-4
+# line low enough to keep the widespacing from the top plate (met4.5b).
+# Returns the heights of both lines.
+proc ::layout::plates {name top_trunk top_net bottom_trunk bottom_net} {
+    variable instances
+    variable via3
+    set inset 0.05
+    set cover 0.01
+    set overlap 0.5
+    lassign [dict get $instances $name outline] x1 y1 x2 y2
+    lassign [pin $name top] layer - top_low - top_high
+    link [expr {$x2 - $overlap}] $top_low $top_high $top_trunk $top_net
+
+    set x [expr {$x2 - $inset - $via3 / 2.0}]
+    set y [expr {$y1 + $inset + $via3 / 2.0}]
+    square $x $y $via3 via3
+    set half [expr {$via3 / 2.0 + $cover}]
+    link [expr {$x - $half}] [expr {$y - $half}] [expr {$y + $half}] $bottom_trunk $bottom_net
+    return [list [expr {($top_low + $top_high) / 2.0}] $y]
+}
+
+# RING TIE
+# A trunk runs on down to the ring's metal 1 through a via2, a metal-2 pad and a via1.
+proc ::layout::ring_tie {plan trunk net} {
+    variable vias
+    variable via1
+    variable via2
+    variable via2_end
+    variable trunk_width
+    set rise 0.6
+    set reach [expr {$via2 / 2.0 + $via2_end}]
+    lassign [dict get $plan outline] - bottom
+    set y [expr {$bottom + [dict get $plan width] / 2.0}]
+    set via2_y [expr {$y + $rise}]
+    lassign [dict get $vias $net] low
+    square $trunk $y $via1 via1
+    rect [expr {$trunk - $reach}] [expr {$y - $reach}] [expr {$trunk + $reach}] [expr {$via2_y + $reach}] m2
+    square $trunk $via2_y $via2 via2
+    rect [expr {$trunk - $trunk_width / 2.0}] [expr {$via2_y - $reach}] \
+        [expr {$trunk + $trunk_width / 2.0}] $low m3
+}
+
 # TRUNKS
 # One trunk per net and bundle, from its lowest via to its highest.
 proc ::layout::trunks {columns} {
@@ -181,6 +243,8 @@ proc ::layout::main {} {
     variable strap_width
     variable strap_pitch
     variable capacitor_clearance
+    variable via3
+    variable via3_end
     variable instances
     variable vias
 
@@ -302,7 +366,6 @@ proc ::layout::main {} {
 
     # STUBS
     set vias [dict create]
-    set trunk_columns [dict create]
     foreach name [concat $left_column $right_column] {
         set trunks [expr {$name in $left_column ? $left_trunks : $right_trunks}]
         set side [expr {$name in $left_column ? "left" : "right"}]
@@ -313,47 +376,36 @@ proc ::layout::main {} {
 
     # CAPACITORS
     # Both sit over the divider, cvref below cr1, right-aligned short of the
-    # trunks. The bottom plate is reached by a via3 in its corner, outside
-    # the MIM layer, and the top plate by its metal-4 strap.
+    # trunks.
     lassign [dict get $instances divider outline] dx1 dy1 dx2 dy2
     set right [expr {$dx2 - $capacitor_clearance}]
     set y [expr {$dy1 + $cell_gap}]
+    set taken {}
     foreach {name top bottom} {cvref vref vss cr1 g x} {
         lassign [dict get $read $name box] x1 y1 x2 y2
-        lassign [place $name [dict get $read $name] [expr {$right - ($x2 - $x1)}] $y 0] \
-            cx1 cy1 cx2 cy2
-        lassign [pin $name top] layer tx1 ty1 tx2 ty2
-        link [expr {$cx2 - 0.5}] $ty1 $ty2 [dict get $left_trunks $top] left/$top
-        set corner [expr {$cx2 - 0.21}]
-        square $corner [expr {$cy1 + 0.21}] 0.32 via3
-        link [expr {$cx2 - 0.38}] [expr {$cy1 + 0.04}] [expr {$cy1 + 0.38}] \
-            [dict get $left_trunks $bottom] left/$bottom
-        set y [expr {$cy2 + $cell_gap}]
+        place $name [dict get $read $name] [expr {$right - ($x2 - $x1)}] $y 0
+        lappend taken {*}[plates $name [dict get $left_trunks $top] left/$top \
+            [dict get $left_trunks $bottom] left/$bottom]
+        set y [expr {[lindex [dict get $instances $name outline] 3] + $cell_gap}]
     }
 
     # STRAPS
-    # A net in both bundles is joined low in the block, at a height clear of
-    # the vias on its two trunks.
-    set taken {}
+    # A net in both bundles is joined where its two trunks already overlap,
+    # or as near as can be, so that x and g keep short trunks. A strap keeps a
+    # pitch from every via on its trunks and from every other metal-4 line.
     foreach net $left_nets {
         if {$net ni $right_nets} {
             continue
         }
-        set busy [concat [dict get $vias left/$net] [dict get $vias right/$net] $taken]
-        set height 1.0
-        while {[llength [lmap used $busy {
-            if {abs($used - $height) >= $strap_pitch} continue
-            set used
-        }]]} {
-            set height [expr {$height + $strap_pitch / 2.0}]
-        }
+        set left_heights [dict get $vias left/$net]
+        set right_heights [dict get $vias right/$net]
+        set start [expr {max([tcl::mathfunc::min {*}$left_heights], [tcl::mathfunc::min {*}$right_heights])}]
+        set height [free_height $start [concat $left_heights $right_heights $taken] $strap_pitch]
         lappend taken $height
-        link [dict get $left_trunks $net] [expr {$height - $strap_width / 2.0}] \
-            [expr {$height + $strap_width / 2.0}] [dict get $right_trunks $net] right/$net
         set x [dict get $left_trunks $net]
-        square $x $height 0.32 via3
-        rect [expr {$x - 0.21}] [expr {$height - $strap_width / 2.0}] $x \
-            [expr {$height + $strap_width / 2.0}] m4
+        link [expr {$x - $via3 / 2.0 - $via3_end}] [expr {$height - $strap_width / 2.0}] \
+            [expr {$height + $strap_width / 2.0}] [dict get $right_trunks $net] right/$net
+        square $x $height $via3 via3
         dict lappend vias left/$net $height
     }
 
@@ -392,15 +444,7 @@ proc ::layout::main {} {
     ::aegra::guardring::draw $cells ptap $plan vss ""
     property aegra_ring [concat ptap $inner]
 
-    # The vss trunk runs down onto the ring's metal 1.
-    set x [dict get $right_trunks vss]
-    lassign [dict get $plan outline] ox1 oy1 ox2 oy2
-    set ring_y [expr {$oy1 + [dict get $plan width] / 2.0}]
-    lassign [dict get $vias right/vss] low high
-    square $x $ring_y 0.26 via1
-    rect [expr {$x - 0.215}] [expr {$ring_y - 0.185}] [expr {$x + 0.215}] [expr {$ring_y + 0.785}] m2
-    square $x [expr {$ring_y + 0.6}] 0.28 via2
-    rect [expr {$x - $trunk_width / 2.0}] [expr {$ring_y + 0.41}] [expr {$x + $trunk_width / 2.0}] $low m3
+    ring_tie $plan [dict get $right_trunks vss] right/vss
 
     snap $old_snap
     units $old_units

@@ -1,6 +1,6 @@
 # Voltage reference
 
-`vref` is the weighted difference of an NMOS and a PMOS gate-source voltage, `VREF = (1 + R1/R2) VGS,N - VSG,P` (Leung and Mok, JSSC 2003), on a cascoded beta-multiplier bias whose resistors are `res_high_po`. The sizes come from `doc/vref_sizing.md`, and the section Model sets holds the reference in the kit's binned model set as well. This page covers the schematic and every bench run on it. The layout is not drawn yet, so `signoff` holds each row to the schematic (items `ROW/schematic`), and the rows themselves stay on the pending list until the extracted netlist meets them.
+`vref` is the weighted difference of an NMOS and a PMOS gate-source voltage, `VREF = (1 + R1/R2) VGS,N - VSG,P` (Leung and Mok, JSSC 2003), on a cascoded beta-multiplier bias whose resistors are `res_high_po`. The sizes come from `doc/vref_sizing.md`, and the section Model sets holds the reference in the kit's binned model set as well. This page covers the schematic and every bench run on it, and the first layout. `signoff/vref.toml` does not name the layout yet, so `signoff` holds each row to the schematic (items `ROW/schematic`), and the rows themselves stay on the pending list until the extracted netlist meets them.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -15,9 +15,9 @@
 
 | Group | Device | Kind | W/L (um) | Units | Drain, gate, source, bulk |
 |---|---|---|---|---|---|
-| Bias | `m1` | `nfet_01v8` | 4/8 | 16 | `d1`, `nbias`, `s1`, `vss` |
-| | `m2` | `nfet_01v8` | 4/8 | 1 | `d2`, `nbias`, `vss`, `vss` |
-| | `mc1`, `mc2` | `nfet_01v8` | 4/8 | 1 each | `pbias`/`nbias`, `ncas`, `d1`/`d2`, `vss` |
+| Bias | `m1` | `nfet_01v8` | 2/8 | 32 | `d1`, `nbias`, `s1`, `vss` |
+| | `m2` | `nfet_01v8` | 2/8 | 2 | `d2`, `nbias`, `vss`, `vss` |
+| | `mc1`, `mc2` | `nfet_01v8` | 2/8 | 2 each | `pbias`/`nbias`, `ncas`, `d1`/`d2`, `vss` |
 | | `m3`, `m4` | `pfet_01v8` | 4/16 | 2 each | `pbias`/`ncas`, `pbias`, `vdd`, `vdd` |
 | | `rb`, `rc` | `res_high_po_0p69` | l = 55 | 6, 16 in series | `s1` to `vss`; `ncas` to `nbias` |
 | Core | `m5` | `pfet_01v8` | 4/16 | 12 | `x`, `pbias`, `vdd`, `vdd` |
@@ -25,16 +25,18 @@
 | | `r1`, `r2` | `res_xhigh_po_0p69` | l = 60 | 61, 40 in series | `x` to `g`; `g` to `vss` |
 | | `cr1` | `cap_mim_m3_1` | 13.5 x 13.5 | 1 | across `r1`, 0.37 pF |
 | | `mp` | `pfet_01v8` | 10/2 | 10 | `vref`, `vref`, `x`, well at `x` |
-| | `m6` | `nfet_01v8` | 4/8 | 1 | `vref`, `nbias`, `vss`, `vss` |
+| | `m6` | `nfet_01v8` | 2/8 | 2 | `vref`, `nbias`, `vss`, `vss` |
 | Start-up | `ms2` | `pfet_01v8` | 0.42/16 | 8 in series | `vdd` down to `ms2_8`, gates at `vss` |
 | | `ms2_cut` | `pfet_01v8` | 0.42/1 | 1 | `su`, `en_b`, `ms2_8`, `vdd` |
-| | `ms1` | `nfet_01v8` | 4/8 | 2 | `su`, `nbias`, `vss`, `vss` |
+| | `ms1` | `nfet_01v8` | 2/8 | 4 | `su`, `nbias`, `vss`, `vss` |
 | | `ms3` | `nfet_01v8` | 1/1 | 1 | `pbias`, `su`, `vss`, `vss` |
 | | `su_down` | `nfet_01v8` | 0.42/1 | 1 | `su`, `en_b`, `vss`, `vss` |
 | Enable | `en_inv_p`, `en_inv_n` | `pfet_01v8`, `nfet_01v8` | 1/0.5, 0.5/0.5 | 1 each | `en_b` from `en` |
 | | `pbias_up` | `pfet_01v8` | 0.42/1 | 1 | `pbias`, `en`, `vdd`, `vdd` |
 | | `nbias_down`, `ncas_down`, `vref_down` | `nfet_01v8` | 0.42/1 | 1 each | `nbias`, `ncas`, `vref` to `vss`, gates at `en_b` |
 | Output | `cvref` | `cap_mim_m3_1` | 24 x 24 | 2 | `vref` to `vss`, 2.3 pF |
+
+The sizing gives the nfets at L = 8 um in units of 4/8 (`doc/vref_sizing.md`). The schematic writes each of them as two units of 2/8, numbered again from 1 (`m2` as `m2_1` and `m2_2`), because the layout's `bias_nmos` holds them so: with `m2`, `mc1`, `mc2` and `m6` at one unit each, no tiling of 4/8 units shares a centroid. The total width and length of every device are those of the sizing. The figures below were measured before the split. After it, on the same benches, the narrower units give VREF 0.4069 V at tt, 27 C (0.4055 V before) and 5.73 uA of supply (5.62 uA); the worst TC is 57.3 ppm/C at sf, the spread 0.57% at sf, the rejection at 100 Hz 43.2 dB at fs, -40 C and 46.7 dB at ss, -40 C, and the start-up 11.2 us at sf, 125 C (`signoff sim signoff/vref.toml op|tc|psrr|startup --schematic`). `off` and `duty` were not run again.
 
 With `en` low, `pbias` is pulled to `vdd` and `nbias`, `ncas`, `vref` and `su` to ground, and the `ms2` stack is cut from `su`; `mp`'s gate is `vref`. `x` and `g` discharge through the divider. `ms2` is eight units in series because the kit's `pfet_01v8` stops at L = 20 um and its 0.42/20 bin fails the BSIM4 parameter check at ss.
 
@@ -140,7 +142,7 @@ With `mn` at 4/2 the capacitor across `r1` was swept on the netlist of the first
 
 The generator's value, C_g R2/R1 from the small-signal gate capacitance (13.5 um, 0.37 pF), lies within 2 us of the best and is kept. Making `ms3` weaker (0.5/1 to 0.5/4) moved the worst case by less than 1.2 us. What remains at 125 C is the bias loop recovering from the kick of `ms3`, which pulls `pbias` to about 30 mV. The sweep was not repeated for the present sizing, whose R1/R2 is 61/40 and whose formula gives the same 13.5 um; its worst start-up is 11.3 us. In the binned set the same capacitor gives 17.9 us at ss, -40 C (Model sets, above), and the sweep on the extracted netlist has to look at both sets.
 
-`ms1` must sink at least three times the `ms2` current at every corner and temperature. `tclsh designs/vref/kick.tcl` (part of `make studies`) runs an op at each corner at -40, 27 and 125 C and compares two `ms1` units' copy of `m2` with the `ms2` current:
+`ms1` must sink at least three times the `ms2` current at every corner and temperature. `tclsh designs/vref/kick.tcl` (part of `make studies`) runs an op at each corner at -40, 27 and 125 C and compares the `ms1` units' copy of `m2` with the `ms2` current:
 
 | Corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
@@ -150,7 +152,7 @@ The generator's value, C_g R2/R1 from the small-signal gate capacitance (13.5 um
 | sf | 15.3 | 18.9 | 23.2 |
 | fs | 11.9 | 14.9 | 18.7 |
 
-The least ratio is 11.9 at ff and fs, -40 C, and `ms3` then carries at most 14 pA. `ms2` draws 71 to 98 nA of the supply. `tests/vref_kick.test` compares the capability, two times I(`m2`), with both `ms1` units read directly while `su` is held at 0.25 V at tt, 27 C: 1386.7 against 1388.2 nA.
+The least ratio is 11.9 at ff and fs, -40 C, and `ms3` then carries at most 14 pA. `ms2` draws 71 to 98 nA of the supply. `tests/vref_kick.test` compares the capability, the `ms1` units times the current of one `m2` unit, with the `ms1` units read directly while `su` is held at 0.25 V at tt, 27 C: 1386.7 against 1388.2 nA.
 
 ### Planted fault `startup_removed`
 
@@ -202,8 +204,31 @@ The least margin is 109.9 degrees, at sf, 27 C. Without `cr1` the loop rang for 
 
 The hand checks of each bench's arithmetic are in `tests/vref_benches.test`: the box TC of a resistor divider with a known tc1 (493.2 and 508.7 ppm/C, falling and rising), the rejection of a filtered divider (6.02 dB at 100 Hz, 75.96 dB at 10 MHz), the settle cases above and the duty average (1.80 uA into 1 MOhm).
 
+## Layout
+
+`make layout` runs `designs/vref/layout.tcl` in Magic. It calls Aegra for every device group, writes the cells into `build/vref/cells` and the block into `build/vref/vref.mag`, and every transistor, resistor and capacitor of the schematic is a unit of one of these cells.
+
+| Cell | Call | Devices |
+|---|---|---|
+| `bias_nmos` | `aegra::devices`, nfet 2/8 in 4 rows, centroid | `m1`, `m2`, `m6`, `ms1`, `mc1`, `mc2` |
+| `bias_pmos` | `aegra::devices`, pfet 4/16 in 4 rows, centroid | `m3`, `m4`, `m5` |
+| `bias_res` | `aegra::resarray -dev res_high_po_0p69 -l 55 -units {rb 6 rc 16} -interdigitate` | `rb`, `rc` |
+| `core_n` | `aegra::devices`, nfet 4/2 in 2 rows | `mn` |
+| `core_p` | `aegra::devices`, pfet 10/2, its bulk pin on `x` | `mp` |
+| `divider` | `aegra::resarray -dev res_xhigh_po_0p69 -l 60 -units {R1 61 R2 40} -interdigitate` | `r1`, `r2` |
+| `cr1`, `cvref` | `aegra::capacitor`, one unit of 13.5 um and two of 24 um | `cr1`, `cvref` |
+| `startup_stack` | `aegra::devices -match none`, pfet 0.42/16 in 2 rows | `ms2` |
+| `switch_p`, `switch_n` | `aegra::devices -match none`, 0.42/1 | `ms2_cut`, `pbias_up`; `su_down`, `nbias_down`, `ncas_down`, `vref_down` |
+| `startup_kick` | `aegra::devices -match none`, nfet 1/1 | `ms3` |
+| `inverter_p`, `inverter_n` | `aegra::devices -match none`, pfet 1/0.5 and nfet 0.5/0.5 | `en_inv_p`, `en_inv_n` |
+
+The cells stand in two columns. The left one is flipped, so that its pins face right, and holds `startup_stack`, `bias_nmos`, `bias_pmos` and, at the top, the divider with `cvref` and `cr1` over it. The right one holds the enable and start-up switches, `bias_res`, `core_n` and `core_p`, the core beside the divider. Between the columns run two bundles of metal-3 trunks, one for each column, a trunk for each net, and every pin comes out on metal 2 to its trunk through a via2. A net in both bundles is joined by a metal-4 strap where its two trunks overlap, so `g` has 30 um of trunk on the divider's side and 15 um on the core's. The capacitors reach the trunks on metal 4, the top plate along its strap and the bottom plate, `vss` for `cvref`, through a via3 in the corner of its metal 3. The ptap ring is drawn with `aegra::guardring`'s plan and pieces, since the command would label it `b` and rewrite `build/vref/vref.spice`, the schematic's netlist; it is labelled `vss` and tied to the `vss` trunk. The ports `vdd`, `vss`, `en` and `vref` and the labels `x`, `g`, `pbias`, `nbias`, `ncas`, `su` and `en_b` sit on the tops of their trunks. The block is 209.5 by 151.6 um.
+
+The arrays keep their dummy units, transistors and segments shorted to the bulk, which `signoff`'s LVS drops. With a one-cell configuration `build/check/vref.toml` (the reference at tt, ss and ff, `layout = "build/vref/{cell}.mag"`, `mag_path = ["build/vref/cells"]`, `schematic = "build/vref/{cell}.spice"`), `signoff run build/check/vref.toml --only drc,lvs` passes both: no violation in Magic's full rules or in the KLayout deck, and 229 devices and 4 ports match. The centroid check passes on `bias_nmos`, `bias_pmos`, `divider` and `bias_res`, and the ring-closure and well-tie checks on the flattened block.
+
 ## Not done here
 
-- The layout, and every row after extraction: the `vref:spec:*` rows stay pending. With `layout = ""` the `drc`, `lvs`, `pex` and `lef` checks have no `vref` item, so their rows came off the list, as `signoff` requires of a row under which nothing fails.
+- Every row after extraction: the `vref:spec:*` rows stay pending, and `signoff/vref.toml` still has `layout = ""`. With `layout = ""` the `drc`, `lvs`, `pex` and `lef` checks have no `vref` item, so their rows came off the list, as `signoff` requires of a row under which nothing fails.
 - The `op` bench's three replica units are kit devices that no layout holds; `signoff` notes them.
-- The area stretch row waits for the layout.
+- The area stretch row: the first layout is 31,751 um2 against 20,000 um2.
+- The LEF, the layout half of `startup_removed` and the sweep of `cr1` on the extracted netlist.

@@ -6,7 +6,7 @@ namespace eval ::layout {
     variable dir [file join $::root build vref]
     variable cells [file join $dir cells]
 
-    # Top-level wiring in um: metal-3 trunks, metal-2 pin stubs, metal-4 straps.
+    # Wiring sizes in um
     variable trunk_width 0.5
     variable trunk_pitch 1.0
     variable stub_width 0.3
@@ -29,8 +29,7 @@ namespace eval ::layout {
 }
 
 # CELL READERS
-# Box and pins of a cell in um; a pin is {layer x1 y1 x2 y2}, read from the
-# port labels of its .mag file.
+# Box and port labels of a cell, in um
 proc ::layout::read_cell {name} {
     variable cells
     load $name -silent
@@ -80,7 +79,7 @@ proc ::layout::place {name cell x y flip} {
     return [dict get $cell outline]
 }
 
-# A pin of a placed instance as {layer x1 y1 x2 y2} in the top cell.
+# Pin in top-cell coordinates
 proc ::layout::pin {name net} {
     variable instances
     set cell [dict get $instances $name]
@@ -107,7 +106,7 @@ proc ::layout::square {x y size layer} {
     rect [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] $layer
 }
 
-# A metal-2 stub from a pin on a cell's edge to its trunk, with a via2 on the trunk.
+# Metal-2 stub with its via2
 proc ::layout::stub {pin trunk net} {
     variable stub_width
     variable via2
@@ -128,7 +127,7 @@ proc ::layout::stub {pin trunk net} {
     dict lappend vias $net $y
 }
 
-# A metal-4 line at height y from x to a trunk, with a via3 on the trunk.
+# Metal-4 line with its via3
 proc ::layout::link {x y1 y2 trunk net} {
     variable via3
     variable via3_end
@@ -144,8 +143,7 @@ proc ::layout::link {x y1 y2 trunk net} {
     dict lappend vias $net $y
 }
 
-# The first height from start upward, in half pitches, that keeps a pitch
-# from every busy height.
+# Lowest free height from start
 proc ::layout::free_height {start busy pitch} {
     set height [::aegra::leaf::on_grid $start]
     set clear 0
@@ -163,10 +161,9 @@ proc ::layout::free_height {start busy pitch} {
 }
 
 # CAPACITOR PLATES
-# The top plate is reached along its metal-4 strap, and the bottom plate by a
-# via3 in the corner of its metal 3, outside the MIM layer, under a metal-4
-# line low enough to keep the widespacing from the top plate (met4.5b).
-# Returns the heights of both lines.
+# The bottom plate is reached by a via3 in the corner of its metal 3, outside
+# the MIM layer, under a metal-4 line kept low so that it clears the top
+# plate by the widespacing of met4.5b.
 proc ::layout::plates {name top_trunk top_net bottom_trunk bottom_net} {
     variable instances
     variable via3
@@ -186,7 +183,7 @@ proc ::layout::plates {name top_trunk top_net bottom_trunk bottom_net} {
 }
 
 # RING TIE
-# A trunk runs on down to the ring's metal 1 through a via2, a metal-2 pad and a via1.
+# Trunk down onto the ring's metal 1
 proc ::layout::ring_tie {plan trunk net} {
     variable vias
     variable via1
@@ -207,7 +204,7 @@ proc ::layout::ring_tie {plan trunk net} {
 }
 
 # TRUNKS
-# One trunk per net and bundle, from its lowest via to its highest.
+# One trunk per net and bundle
 proc ::layout::trunks {columns} {
     variable trunk_width
     variable vias
@@ -375,8 +372,7 @@ proc ::layout::main {} {
     }
 
     # CAPACITORS
-    # Both sit over the divider, cvref below cr1, right-aligned short of the
-    # trunks.
+    # Over the divider, cvref below cr1
     lassign [dict get $instances divider outline] dx1 dy1 dx2 dy2
     set right [expr {$dx2 - $capacitor_clearance}]
     set y [expr {$dy1 + $cell_gap}]
@@ -420,8 +416,7 @@ proc ::layout::main {} {
     trunks $columns
 
     # LABELS
-    # The ports are numbered in the schematic's order; the inner nets that the
-    # benches reach are labelled on their trunks too.
+    # Ports in the schematic's order
     set index 0
     foreach net {vdd vss en vref x g pbias nbias ncas su en_b} {
         set x [dict get $right_trunks $net]

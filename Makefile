@@ -4,7 +4,7 @@ PACKAGE = $(wildcard aegra/*.tcl aegra/leaf/*.tcl aegra/check/*.tcl)
 
 .PHONY: all prims checks sizing netlists schematic studies models sweep test clean
 
-all: prims netlists
+all: prims netlists layout
 
 # PRIMITIVES
 prims: build/prims/.built

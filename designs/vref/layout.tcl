@@ -247,6 +247,8 @@ proc ::layout::main {} {
 
     file delete -force $cells
     file mkdir $cells
+    source [file join $::root designs vref sizing result.tcl]
+    set sizing $vref_sizing
 
     # BIAS
     aegra::devices -dev nfet_01v8 -w 2 -l 8 -rows 4 -name bias_nmos -dir $cells -groups {
@@ -262,8 +264,9 @@ proc ::layout::main {} {
     # CORE
     aegra::devices -dev nfet_01v8 -w 4 -l 2 -rows 2 -name core_n -dir $cells -groups {mn {x g vss} 16}
     aegra::devices -dev pfet_01v8 -w 10 -l 2 -name core_p -dir $cells -groups {mp {vref vref x} 10}
-    aegra::resarray -dev res_xhigh_po_0p69 -l 60 -units {R1 61 R2 40} -interdigitate -dummies 2 \
-        -name divider -dir $cells
+    aegra::resarray -dev res_xhigh_po_0p69 -l [dict get $sizing segment l] \
+        -units [list R1 [dict get $sizing r1_segments] R2 [dict get $sizing r2_segments]] \
+        -interdigitate -dummies 2 -name divider -dir $cells
     aegra::capacitor -dev cap_mim_m3_1 -w 13.5 -l 13.5 -name cr1 -dir $cells
     aegra::capacitor -dev cap_mim_m3_1 -w 24 -l 24 -units 2 -name cvref -dir $cells
 

@@ -13,7 +13,7 @@ ven en 0 dc {vdd} pwl(0 0 1u 0 1.001u {vdd} 31.001u {vdd} 31.002u 0
 
 * RUNNING POINT AND ZERO-CURRENT STATE
 .nodeset v(xdut.pbias)=0.57 v(xdut.nbias)=0.63 v(xdut.ncas)=0.92 v(xdut.x)=1.32
-.nodeset v(xdut.g)=0.52 v(xdut.su)=0 v(vref)=0.40
+.nodeset v(xdut.su)=0
 .ic v(xdut.pbias)={vdd} v(xdut.nbias)=0 v(xdut.ncas)=0 v(xdut.x)=0
 .ic v(xdut.g)=0 v(xdut.su)=0 v(vref)=0
 

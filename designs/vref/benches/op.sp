@@ -6,7 +6,7 @@ ven en 0 dc {vdd} pulse(0 {vdd} 1u 1n 1n 1 2)
 xdut vdd 0 en vref vref
 
 .nodeset v(xdut.pbias)=0.57 v(xdut.nbias)=0.63 v(xdut.ncas)=0.92 v(xdut.x)=1.32
-.nodeset v(xdut.g)=0.52 v(xdut.su)=0 v(vref)=0.40
+.nodeset v(xdut.su)=0
 
 * REPLICA UNITS
 * Two m3 units and one m5 unit copy the bias from their own supply through

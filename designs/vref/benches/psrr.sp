@@ -4,7 +4,7 @@ ven en 0 {vdd}
 xdut vdd 0 en vref vref
 
 .nodeset v(xdut.pbias)=0.57 v(xdut.nbias)=0.63 v(xdut.ncas)=0.92 v(xdut.x)=1.32
-.nodeset v(xdut.g)=0.52 v(xdut.su)=0 v(vref)=0.40
+.nodeset v(xdut.su)=0
 
 * A loop that carries no current passes supply ripple to nothing, so without
 * the supply current of a running loop the rejection is printed as 0 dB.

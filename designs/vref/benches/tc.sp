@@ -6,7 +6,9 @@ ven en 0 dc {vdd} pulse(0 {vdd} 1u 1n 1n 1 2)
 xdut vdd 0 en vref vref
 
 .nodeset v(xdut.pbias)=0.57 v(xdut.nbias)=0.63 v(xdut.ncas)=0.92 v(xdut.x)=1.32
-.nodeset v(xdut.g)=0.52 v(xdut.su)=0 v(vref)=0.40
+.nodeset v(xdut.su)=0
+* g and vref take no guess: the tt guess of g sent the binned set's op at fs,
+* -25 C into an overflow in the high_po model, and both follow x anyway.
 
 * Each op opens a plot of its own, so the extremes are carried in variables.
 * The deck sets its own temperatures and overrides the corner's.

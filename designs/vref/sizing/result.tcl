@@ -6,16 +6,16 @@ set vref_sizing {
     m6 {units 1}
     pmos_unit {w 4 l 16}
     nmos_unit {w 4 l 8}
-    segment {l 60 r2_segments 40}
+    segment {l 30 r2_segments 40}
     weight 2.5250
     r1_segments 61
     r2_segments 40
-    sigma_mv 1.945
+    sigma_mv 2.244
     corners {
-        tt {vref 0.40661 tc_ppm 46.832 x_cold 1.4521 headroom 0.34791 headroom_needed 0.19793 headroom_margin 0.14998}
-        ss {vref 0.43775 tc_ppm 34.183 x_cold 1.4951 headroom 0.30492 headroom_needed 0.20036 headroom_margin 0.10457}
-        ff {vref 0.37552 tc_ppm 67.446 x_cold 1.4091 headroom 0.39085 headroom_needed 0.19555 headroom_margin 0.1953}
-        sf {vref 0.29616 tc_ppm 64.972 x_cold 1.381 headroom 0.41896 headroom_needed 0.1983 headroom_margin 0.22066}
-        fs {vref 0.51709 tc_ppm 36.182 x_cold 1.5232 headroom 0.27678 headroom_needed 0.1976 headroom_margin 0.079176}
+        tt {vref 0.40436 tc_ppm 44.89 x_cold 1.4497 headroom 0.35031 headroom_needed 0.19793 headroom_margin 0.15239}
+        ss {vref 0.43547 tc_ppm 32.414 x_cold 1.4927 headroom 0.30735 headroom_needed 0.20036 headroom_margin 0.107}
+        ff {vref 0.3733 tc_ppm 62.034 x_cold 1.4068 headroom 0.39322 headroom_needed 0.19555 headroom_margin 0.19767}
+        sf {vref 0.29403 tc_ppm 62.31 x_cold 1.3788 headroom 0.42123 headroom_needed 0.1983 headroom_margin 0.22293}
+        fs {vref 0.51471 tc_ppm 34.677 x_cold 1.5207 headroom 0.2793 headroom_needed 0.1976 headroom_margin 0.081696}
     }
 }

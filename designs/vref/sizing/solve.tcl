@@ -17,7 +17,7 @@ namespace eval ::sizing::solve {
         pmos_unit {w 4 l 16}
         nmos_unit {w 4 l 8}
         bias {k 16 rb_segments 6 rb_length 55}
-        segment {l 60 r2_segments 40}
+        segment {l 30 r2_segments 40}
         headroom_extra 0.05
         sigma_limit 2.4e-3
     }

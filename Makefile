@@ -15,7 +15,7 @@ build/prims/.built: designs/prims/prims.tcl $(PACKAGE)
 	$(MAGIC) designs/prims/prims.tcl </dev/null >build/prims/magic.log 2>&1 || { cat build/prims/magic.log; exit 1; }
 	touch $@
 
-checks: build/prims/.built
+checks: build/prims/.built build/vref/vref.mag
 	$(MAGIC) designs/prims/checks.tcl </dev/null >build/prims/checks.log 2>&1; status=$$?; grep -E '^(centroid|ring|well|checks)' build/prims/checks.log; exit $$status
 
 # REFERENCE SIZING
@@ -78,9 +78,10 @@ models:
 
 # CR1 SWEEP
 # The start-up bench at every corner and temperature, with cr1 resized in
-# copies of NETLIST.
+# copies of NETLIST, in both model sets.
 sweep:
-	tclsh designs/vref/sweep.tcl $(NETLIST) $(if $(JOBS),-jobs $(JOBS))
+	tclsh designs/vref/sweep.tcl $(NETLIST) -set continuous $(if $(JOBS),-jobs $(JOBS))
+	tclsh designs/vref/sweep.tcl $(NETLIST) -set binned $(if $(JOBS),-jobs $(JOBS))
 
 # TESTS
 # The bench and study tests run on the schematic netlist. TESTS picks files,

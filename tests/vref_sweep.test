@@ -30,6 +30,14 @@ test sweep-resize-schematic {the schematic's cr1, plates in the other order and 
     ::sweep::resize "Xcr1 g x sky130_fd_pr__cap_mim_m3_1 W=13.5 L=13.5 MF=1 m=1" 16
 } -result {Xcr1 g x sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=1}
 
+test sweep-resize-pieces {cr1 between pieces of x and g, as an extraction with resistance names them} -body {
+    ::sweep::resize "X117 g__label1xt2 x__label0xt21 sky130_fd_pr__cap_mim_m3_1 l=13.5 w=13.5\nX2 vref__label10xt24 vss__label8xt193 sky130_fd_pr__cap_mim_m3_1 l=24 w=24" 11
+} -result "X117 g__label1xt2 x__label0xt21 sky130_fd_pr__cap_mim_m3_1 l=11 w=11\nX2 vref__label10xt24 vss__label8xt193 sky130_fd_pr__cap_mim_m3_1 l=24 w=24"
+
+test sweep-resize-other-net {a MIM device on a net that only begins with x is not cr1} -body {
+    ::sweep::resize "X1 g xb sky130_fd_pr__cap_mim_m3_1 l=13.5 w=13.5" 11
+} -returnCodes error -result {sweep: 0 MIM devices between x and g, where cr1 should be the one}
+
 test sweep-resize-none {a netlist without cr1 is an error} -body {
     ::sweep::resize "X1 vref vss sky130_fd_pr__cap_mim_m3_1 l=24 w=24" 12
 } -returnCodes error -result {sweep: 0 MIM devices between x and g, where cr1 should be the one}

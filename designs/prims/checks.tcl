@@ -12,17 +12,29 @@ proc report {check cell problems passed} {
     return 1
 }
 
-# Magic ends a script that raised an error with status 0, so every error is caught here.
-if {[catch {
-    lappend auto_path $root
-    package require aegra
-    set dir [file join $root build prims]
+# Drops every cell from memory. The primitives and the reference share cell
+# names (divider, bias_nmos, startup_stack), and Magic would reuse a loaded
+# cell of the same name instead of reading the other folder's file.
+proc forget {} {
+    load aegra_checks_scratch -silent
+    foreach cell [cellname list allcells] {
+        if {$cell ni {aegra_checks_scratch (UNNAMED)}} {
+            catch {cellname delete $cell -noprompt}
+        }
+    }
+}
+
+# Runs the checks on every generated cell of a folder and returns
+# {failures rings}.
+proc check_folder {dir} {
+    forget
+    set failed 0
+    set ringed 0
     set cells [lmap path [lsort [glob -directory $dir {[a-z]*.mag}]] {
         set cell [file rootname [file tail $path]]
         if {[string match aegra_* $cell]} continue
         set cell
     }]
-    set ringed 0
     foreach cell $cells {
         # CENTROID
         ::aegra::check::load_cell $cell $dir
@@ -51,8 +63,31 @@ if {[catch {
         # WELLS
         incr failed [report well $cell [::aegra::check::well_ties $layout] "every pfet well is tied"]
     }
+    return [list $failed $ringed]
+}
+
+# Magic ends a script that raised an error with status 0, so every error is caught here.
+if {[catch {
+    lappend auto_path $root
+    package require aegra
+
+    # PRIMITIVES
+    lassign [check_folder [file join $root build prims]] count ringed
+    incr failed $count
     if {!$ringed} {
-        puts "ring: fail, no primitive in $dir has a guard ring"
+        puts "ring: fail, no primitive in build/prims has a guard ring"
+        incr failed
+    }
+
+    # REFERENCE
+    # The block's cells, then the block with its ring, its cells on the path.
+    lassign [check_folder [file join $root build vref cells]] count -
+    incr failed $count
+    path search +[file join $root build vref cells]
+    lassign [check_folder [file join $root build vref]] count ringed
+    incr failed $count
+    if {!$ringed} {
+        puts "ring: fail, the reference in build/vref has no guard ring"
         incr failed
     }
 } message]} {

@@ -1,13 +1,13 @@
 namespace eval ::floorplan {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable pixels 3.0
-    variable colours {metal2 #4a7fd4 metal3 #3aa35a}
+    variable colours {metal3 #3aa35a metal4 #c0504d}
 }
 
 # LAYOUT
 # Returns a dict: unit (um), uses {instance cell {x1 y1 x2 y2}} placed in the
 # top cell's units, and rects {layer {x1 y1 x2 y2} ...} of the top cell's own
-# metal 2 and metal 3.
+# metal 3 and metal 4.
 proc ::floorplan::read_top {path} {
     if {![file exists $path]} {
         error "floorplan: no layout at $path"
@@ -40,7 +40,7 @@ proc ::floorplan::read_top {path} {
                 set unit [expr {0.01 * $up / $down}]
             }
             rect {
-                if {$layer in {metal2 metal3}} {
+                if {$layer in {metal3 metal4}} {
                     dict lappend rects $layer [numbers $where [lrange $fields 1 end] 4]
                 }
             }
@@ -140,10 +140,17 @@ proc ::floorplan::svg {layout source} {
         "<rect width=\"$width\" height=\"$height\" fill=\"white\"/>"]
     foreach {instance cell box} [dict get $layout uses] {
         lassign $box x1 y1 x2 y2
-        lappend lines [format {<rect x="%s" y="%s" width="%.1f" height="%.1f" fill="#f2efe6" stroke="#555" stroke-width="1"/>} \
-            [{*}$x $x1 $left $scale $margin] [{*}$y $y2 $top $scale $margin] [expr {($x2 - $x1) * $scale}] [expr {($y2 - $y1) * $scale}]]
-        lappend lines [format {<text x="%s" y="%s">%s</text>} [{*}$x $x1 $left $scale $margin] \
-            [format %.1f [expr {[{*}$y $y2 $top $scale $margin] + 12}]] $instance]
+        set place [list [{*}$x $x1 $left $scale $margin] [{*}$y $y2 $top $scale $margin] \
+            [expr {($x2 - $x1) * $scale}] [expr {($y2 - $y1) * $scale}]]
+
+        # Ring tiles and other leaves placed in the top cell go unnamed
+        if {[string match aegra_* $cell]} {
+            lappend lines [format {<rect x="%s" y="%s" width="%.1f" height="%.1f" fill="#999"/>} {*}$place]
+            continue
+        }
+        lappend lines [format {<rect x="%s" y="%s" width="%.1f" height="%.1f" fill="#f2efe6" stroke="#555" stroke-width="1"/>} {*}$place]
+        lappend lines [format {<text x="%.1f" y="%.1f">%s</text>} [expr {[lindex $place 0] + 3}] \
+            [expr {[lindex $place 1] + 13}] $instance]
     }
     dict for {layer boxes} [dict get $layout rects] {
         foreach box $boxes {

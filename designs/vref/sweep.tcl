@@ -8,15 +8,16 @@ namespace eval ::sweep {
 }
 
 # NETLIST
-# cr1 is the one MIM device between x and g. Only its size changes; the
-# extracted coupling between its plates stays that of the drawn side.
+# cr1 is the one MIM device between x and g, or pieces of them (x__N) in an
+# extraction with resistance. Only its size changes; the extracted coupling
+# between its plates stays that of the drawn side.
 proc ::sweep::resize {netlist side} {
     set lines [split $netlist \n]
     set found {}
     set index 0
     foreach line $lines {
         if {[regexp -nocase {^x\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\M} $line - first second]
-                && [lsort [string tolower [list $first $second]]] eq {g x}} {
+                && [lsort [lmap node [list $first $second] {net $node}]] eq {g x}} {
             lappend found $index
         }
         incr index
@@ -32,9 +33,13 @@ proc ::sweep::resize {netlist side} {
     return [join [lreplace $lines $index $index $line] \n]
 }
 
+proc ::sweep::net {node} {
+    return [regsub {__.*$} [string tolower $node] {}]
+}
+
 # DECKS
-proc ::sweep::deck {corner temp netlist circuit control} {
-    return [join [list "cr1 sweep, start-up at $corner, $temp C" [::sizing::library $corner] \
+proc ::sweep::deck {corner temp netlist circuit control {modelset continuous}} {
+    return [join [list "cr1 sweep, start-up at $corner, $temp C" [::sizing::library $corner $modelset] \
         ".temp $temp" ".param vdd=1.8" ".include \"$netlist\"" {*}$circuit \
         .control "set num_threads=1" {*}$control .endc .end] \n]
 }
@@ -81,23 +86,25 @@ proc ::sweep::main {arguments} {
     variable sides
     variable temps
     set netlist ""
+    set modelset continuous
     set jobs [expr {[catch {exec nproc} count] ? 1 : [string trim $count]}]
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
         switch -- $word {
             -sides {set arguments [lassign $arguments sides]}
             -jobs {set arguments [lassign $arguments jobs]}
+            -set {set arguments [lassign $arguments modelset]}
             default {set netlist $word}
         }
     }
     if {$netlist eq ""} {
-        error "sweep: usage: sweep.tcl NETLIST ?-sides {S ...}? ?-jobs N?"
+        error "sweep: usage: sweep.tcl NETLIST ?-sides {S ...}? ?-set continuous|binned? ?-jobs N?"
     }
     set text [::sizing::read_text $netlist "sweep: no netlist at $netlist"]
     set bench [file join $root designs vref benches startup.sp]
     lassign [::models::bench_parts startup [::sizing::read_text $bench "sweep: no bench at $bench"]] circuit control
 
-    set out [file join $root build vref sweep]
+    set out [file join $root build vref sweep $modelset]
     file delete -force $out
     set runs {}
     foreach side $sides {
@@ -107,11 +114,11 @@ proc ::sweep::main {arguments} {
         foreach corner $::sizing::corners {
             foreach temp $temps {
                 set name ${side}/${corner}_$temp
-                lappend runs [list $name [file join $out $side ${corner}_$temp] [deck $corner $temp $copy $circuit $control]]
+                lappend runs [list $name [file join $out $side ${corner}_$temp] [deck $corner $temp $copy $circuit $control $modelset]]
             }
         }
     }
-    puts "[llength $runs] start-up runs on $jobs workers"
+    puts "[llength $runs] start-up runs in the $modelset set on $jobs workers"
     set results [::models::run_all $runs $jobs]
 
     set table [dict create]

@@ -2,7 +2,7 @@ magic
 tech sky130A
 magscale 1 2
 timestamp 1
-<< metal2 >>
+<< metal4 >>
 rect 0 0 200 28
 << metal3 >>
 rect 100 -100 130 400

@@ -1,6 +1,6 @@
 # Voltage reference
 
-`vref` is the weighted difference of an NMOS and a PMOS gate-source voltage, `VREF = (1 + R1/R2) VGS,N - VSG,P` (Leung and Mok, JSSC 2003), on a cascoded beta-multiplier bias whose resistors are `res_high_po`. The sizes come from `doc/vref_sizing.md`, and the section Model sets holds the reference in the kit's binned model set as well. This page covers the schematic and every bench run on it, and the first layout. `signoff/vref.toml` does not name the layout yet, so `signoff` holds each row to the schematic (items `ROW/schematic`), and the rows themselves stay on the pending list until the extracted netlist meets them.
+`vref` is the weighted difference of an NMOS and a PMOS gate-source voltage, `VREF = (1 + R1/R2) VGS,N - VSG,P` (Leung and Mok, JSSC 2003), on a cascoded beta-multiplier bias whose resistors are `res_high_po`. The sizes come from `doc/vref_sizing.md`, and the section Model sets holds the reference in the kit's binned model set as well. This page covers the schematic, the layout and every bench run on both. `signoff run signoff/vref.toml` passes `drc`, `lvs`, `pex` and `lef` on the layout, and every binding row is met on the extracted netlist at the five corners (Results after extraction).
 
 | Port | Direction | Function |
 |---|---|---|
@@ -22,7 +22,7 @@
 | | `rb`, `rc` | `res_high_po_0p69` | l = 55 | 6, 16 in series | `s1` to `vss`; `ncas` to `nbias` |
 | Core | `m5` | `pfet_01v8` | 4/16 | 12 | `x`, `pbias`, `vdd`, `vdd` |
 | | `mn` | `nfet_01v8` | 4/2 | 16 | `x`, `g`, `vss`, `vss` |
-| | `r1`, `r2` | `res_xhigh_po_0p69` | l = 60 | 61, 40 in series | `x` to `g`; `g` to `vss` |
+| | `r1`, `r2` | `res_xhigh_po_0p69` | l = 30 | 61, 40 in series | `x` to `g`; `g` to `vss` |
 | | `cr1` | `cap_mim_m3_1` | 13.5 x 13.5 | 1 | across `r1`, 0.37 pF |
 | | `mp` | `pfet_01v8` | 10/2 | 10 | `vref`, `vref`, `x`, well at `x` |
 | | `m6` | `nfet_01v8` | 2/8 | 2 | `vref`, `nbias`, `vss`, `vss` |
@@ -36,56 +36,54 @@
 | | `nbias_down`, `ncas_down`, `vref_down` | `nfet_01v8` | 0.42/1 | 1 each | `nbias`, `ncas`, `vref` to `vss`, gates at `en_b` |
 | Output | `cvref` | `cap_mim_m3_1` | 24 x 24 | 2 | `vref` to `vss`, 2.3 pF |
 
-The sizing gives the nfets at L = 8 um in units of 4/8 (`doc/vref_sizing.md`). The schematic writes each of them as two units of 2/8, numbered again from 1 (`m2` as `m2_1` and `m2_2`), because the layout's `bias_nmos` holds them so: with `m2`, `mc1`, `mc2` and `m6` at one unit each, no tiling of 4/8 units shares a centroid. The total width and length of every device are those of the sizing. The figures below were measured before the split. After it, on the same benches, the narrower units give VREF 0.4069 V at tt, 27 C (0.4055 V before) and 5.73 uA of supply (5.62 uA); the worst TC is 57.3 ppm/C at sf, the spread 0.57% at sf, the rejection at 100 Hz 43.2 dB at fs, -40 C and 46.7 dB at ss, -40 C, and the start-up 11.2 us at sf, 125 C (`signoff sim signoff/vref.toml op|tc|psrr|startup --schematic`). `off` and `duty` were not run again.
+The sizing gives the nfets at L = 8 um in units of 4/8 (`doc/vref_sizing.md`). The schematic writes each of them as two units of 2/8, numbered again from 1 (`m2` as `m2_1` and `m2_2`), because the layout's `bias_nmos` holds them so: with `m2`, `mc1`, `mc2` and `m6` at one unit each, no tiling of 4/8 units shares a centroid. The total width and length of every device are those of the sizing. The divider's segments are 30 um long, half the length of the first layout's, for the start-up after extraction (Start-up).
 
 With `en` low, `pbias` is pulled to `vdd` and `nbias`, `ncas`, `vref` and `su` to ground, and the `ms2` stack is cut from `su`; `mp`'s gate is `vref`. `x` and `g` discharge through the divider. `ms2` is eight units in series because the kit's `pfet_01v8` stops at L = 20 um and its 0.42/20 bin fails the BSIM4 parameter check at ss.
 
 ## Results on the schematic
 
-Every figure below is from `signoff sim signoff/vref.toml BENCH --schematic`, one command a bench over all corners, on the schematic of this sizing; the `duty` figures are from `signoff run signoff/vref.toml` on the same schematic, with the bench's short form (Case 14, below).
+Every figure below is from `signoff sim signoff/vref.toml BENCH --schematic` at commit 308290a, one command a bench over all corners (`op` with `--samples 40`).
 
 | Row | Limit | Worst on the schematic | At |
 |---|---|---|---|
-| `idd` | at most 10 uA | 6.98 uA | ss, 125 C |
-| `tc` | at most 150 ppm/C | 60.4 ppm/C | sf |
-| `psrr_100hz` | at least 40 dB | 43.8 dB | fs, -40 C |
-| `startup` | at most 20 us | 11.3 us | sf, 125 C |
-| `idd_off` | at most 100 nA | 1.07 nA | ss |
-| `spread` | sigma/mean at most 1% | 0.62% (1.84 mV) | sf, 40 samples |
-| `duty_settle` | at most 20 us | 11.3 us | sf, 125 C |
+| `idd` | at most 10 uA | 7.10 uA | ss, 125 C |
+| `tc` | at most 150 ppm/C | 52.2 ppm/C | ff |
+| `psrr_100hz` | at least 40 dB | 43.4 dB | fs, -40 C |
+| `startup` | at most 20 us | 9.6 us | sf, -40 C |
+| `idd_off` | at most 100 nA | 1.14 nA | ss |
+| `spread` | sigma/mean at most 1% | 0.68% (2.0 mV) | sf, 40 samples |
+| `duty_settle` | at most 20 us | 9.6 us | sf, -40 C |
 
-| Corner | VREF -40 C (V) | VREF 27 C (V) | VREF 125 C (V) | Supply -40 / 27 / 125 C (uA) | `vdd - V(x)` -40 C (V) | Box TC (ppm/C) |
+| Corner | VREF -40 / 27 / 125 C (V) | Supply -40 / 27 / 125 C (uA) | Box TC (ppm/C) | Spread, sigma/mean (%) |
+|---|---|---|---|---|
+| tt | 0.4042 / 0.4047 / 0.4028 | 4.85 / 5.73 / 6.95 | 36.4 | 0.51 |
+| ss | 0.4346 / 0.4357 / 0.4351 | 4.96 / 5.86 / 7.10 | 34.0 | 0.48 |
+| ff | 0.3738 / 0.3740 / 0.3707 | 4.75 / 5.60 / 6.79 | 52.2 | 0.54 |
+| sf | 0.2945 / 0.2949 / 0.2931 | 4.84 / 5.72 / 6.93 | 46.6 | 0.68 |
+| fs | 0.5138 / 0.5146 / 0.5129 | 4.86 / 5.74 / 6.96 | 24.7 | 0.42 |
+
+| Corner | PSRR 100 Hz -40 / 27 / 125 C (dB) | PSRR 10 MHz -40 / 27 / 125 C (dB) | Start-up -40 / 27 / 125 C (us) | Duty, worst window -40 / 27 / 125 C (us) | Duty average (uA) | Disabled (nA) |
 |---|---|---|---|---|---|---|
-| tt | 0.4052 | 0.4055 | 0.4035 | 4.74 / 5.62 / 6.85 | 0.348 | 37.0 |
-| ss | 0.4356 | 0.4366 | 0.4355 | 4.83 / 5.73 / 6.98 | 0.306 | 27.3 |
-| ff | 0.3748 | 0.3749 | 0.3716 | 4.65 / 5.51 / 6.71 | 0.391 | 54.5 |
-| sf | 0.2953 | 0.2958 | 0.2934 | 4.73 / 5.61 / 6.84 | 0.419 | 60.4 |
-| fs | 0.5151 | 0.5160 | 0.5134 | 4.74 / 5.63 / 6.86 | 0.278 | 30.7 |
+| tt | 52.1 / 58.6 / 63.3 | 38.5 / 42.8 / 45.2 | 9.0 / 8.6 / 7.5 | 9.0 / 8.5 / 7.6 | 0.757 | 1.04 |
+| ss | 46.8 / 55.2 / 61.3 | 35.3 / 41.1 / 44.4 | 8.9 / 8.4 / 7.6 | 8.9 / 8.4 / 7.5 | 0.762 | 1.14 |
+| ff | 56.2 / 61.3 / 64.9 | 41.1 / 44.2 / 46.1 | 9.1 / 8.9 / 7.7 | 9.1 / 8.8 / 7.8 | 0.749 | 0.96 |
+| sf | 58.0 / 62.4 / 65.4 | 41.4 / 43.9 / 45.4 | 9.6 / 9.1 / 8.3 | 9.6 / 9.1 / 8.2 | 0.751 | 1.10 |
+| fs | 43.4 / 53.3 / 60.4 | 33.5 / 40.7 / 44.8 | 8.6 / 8.1 / 7.1 | 8.6 / 8.1 / 7.2 | 0.754 | 0.96 |
 
-| Corner | PSRR 100 Hz -40 / 27 / 125 C (dB) | PSRR 10 MHz -40 / 27 / 125 C (dB) | Start-up -40 / 27 / 125 C (us) | Duty, worst window -40 / 27 / 125 C (us) | Duty average, 27 C (uA) | Disabled, 27 C (nA) |
-|---|---|---|---|---|---|---|
-| tt | 52.4 / 58.8 / 63.5 | 38.6 / 42.8 / 45.2 | 6.0 / 7.9 / 9.9 | 5.9 / 7.9 / 10.0 | 0.734 | 1.00 |
-| ss | 47.3 / 55.6 / 61.5 | 35.5 / 41.2 / 44.3 | 6.1 / 7.7 / 10.0 | 6.1 / 7.7 / 10.0 | 0.737 | 1.07 |
-| ff | 56.5 / 61.5 / 65.1 | 41.1 / 44.3 / 46.1 | 5.9 / 7.8 / 9.9 | 5.9 / 7.7 / 10.0 | 0.731 | 0.93 |
-| sf | 58.4 / 62.7 / 65.6 | 41.5 / 43.9 / 45.4 | 6.4 / 9.1 / 11.3 | 6.4 / 8.8 / 11.3 | 0.734 | 1.05 |
-| fs | 43.8 / 53.6 / 60.6 | 33.6 / 40.8 / 44.8 | 5.9 / 7.1 / 9.2 | 5.8 / 7.1 / 9.4 | 0.727 | 0.92 |
-
-Spread, 40 mismatch samples at each corner, 27 C (`op`): sigma 1.90, 1.91, 1.87, 1.84 and 1.94 mV at tt, ss, ff, sf and fs, which is 0.47%, 0.44%, 0.50%, 0.62% and 0.38% of the mean.
-
-With the passives at their extremes (stretch corners): `ss_rhigh` gives 79.4 ppm/C, at most 6.01 uA and at most 9.8 us of start-up; `ff_rlow` 61.8 ppm/C, at most 8.10 uA and at most 8.3 us.
+With the passives at their extremes (stretch corners): `ss_rhigh` gives 70.2 ppm/C, at most 6.11 uA and at most 11.6 us of start-up; `ff_rlow` 70.7 ppm/C, at most 8.20 uA and at most 6.8 us.
 
 ### Margins before layout
 
 | Figure | Required on the schematic | Schematic |
 |---|---|---|
-| PSRR 100 Hz at ss, -40 C | 46 dB | 47.3 dB |
-| PSRR 100 Hz at ff, 125 C | 46 dB | 65.1 dB |
-| Sigma of VREF at sf, the lowest corner | 2.4 mV | 1.84 mV |
-| VREF at every corner | above 0.25 V | 0.2934 V at sf, 125 C |
-| Start-up at ss, -40 C | 20 us | 6.1 us (17.9 us in the binned set) |
-| Supply at ff, 125 C | 10 uA | 6.71 uA |
+| PSRR 100 Hz at ss, -40 C | 46 dB | 46.8 dB |
+| PSRR 100 Hz at ff, 125 C | 46 dB | 64.9 dB |
+| Sigma of VREF at sf, the lowest corner | 2.4 mV | 2.0 mV |
+| VREF at every corner | above 0.25 V | 0.2931 V at sf, 125 C |
+| Start-up at ss, -40 C | 20 us | 8.9 us |
+| Supply at ff, 125 C | 10 uA | 6.79 uA |
 
-Every binding row holds on the schematic, and the TC stays within the 75 ppm/C that we aimed for. Against the budgets of the architecture one target at tt, 27 C is missed, though no row is: start-up takes 7.9 us against the 5 us target. The lowest rejection at 100 Hz is 43.8 dB at fs, -40 C, the corner with the least `m5` headroom (0.278 V); it meets the 40 dB row by 3.8 dB and misses the 50 dB stretch row, as do ss and tt at -40 C. The first sizing had 48.5 dB there with 0.336 V of headroom; the larger bias current of this one lifts `V(x)` by about 60 mV. The stretch rows `psrr_100hz_stretch` and `tc_stretch` (60.4 ppm/C at sf against 50) are printed as missed.
+Every binding row holds on the schematic. Against the budgets of the architecture one target at tt, 27 C is missed, though no row is: start-up takes 8.6 us against the 5 us target. The lowest rejection at 100 Hz is 43.4 dB at fs, -40 C, the corner with the least `m5` headroom; it meets the 40 dB row by 3.4 dB and misses the 50 dB stretch row, as do ss and tt at -40 C. The stretch rows `psrr_100hz_stretch` and `tc_stretch` (52.2 ppm/C at ff against 50) are printed as missed.
 
 ## Model sets
 
@@ -95,21 +93,23 @@ The sign-off holds the reference in the kit's continuous model set, in which ngs
 
 ### Rows in the binned set
 
-`make models JOBS=5` on the schematic of this sizing, the same figures as the earlier single runs:
+`make models NETLIST=build/extracted/vref.spice JOBS=2` on the extracted netlist of commit 308290a, which `signoff extract signoff/vref.toml vref` writes (`.ci/run` runs both):
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| `idd`, worst of -40, 27, 125 C (uA) | at most 10 | 6.55 | 6.56 | 6.57 | 6.56 | 6.56 |
-| `tc` (ppm/C) | at most 150 | 61.9 | 104.1 | 32.7 | 536.2 | 186.2 |
-| `startup`, worst of -40, 27, 125 C (us) | at most 20 | 17.27 | 17.86 | 16.83 | 17.36 | 17.73 |
+| `idd`, worst of -40, 27, 125 C (uA) | at most 10 | 6.58 | 6.60 | 6.58 | 6.57 | 6.61 |
+| `tc` (ppm/C) | at most 150 | 67.2 | 107.2 | 33.3 | 544.9 | 189.4 |
+| `startup`, worst of -40, 27, 125 C (us) | at most 20 | 9.07 | 9.78 | 8.54 | 9.90 | 9.22 |
 
 Every row holds at tt, ss and ff. The TC misses at sf and fs, where the pfet models differ, and both items stand on the pending list as `models:vref_binned:tc/sf` and `models:vref_binned:tc/fs`.
 
-The start-up in the binned set is slower than in the continuous one (17.9 us against 6.1 us at ss, -40 C), and its worst case is always at -40 C. In the binned set VREF overshoots by about 60% after the start-up kick and stays high while `pbias` creeps to its final value over some 10 us, and the time depends on `cr1` in a different way than in the continuous set (15.8 us at a 12.5 um side, 20.9 us at 15 um, against 12.0 and 18.4 us). These runs were made on edited copies of the netlist outside the project and are not kept. The row holds with 2.1 us to spare before extraction. Wiring capacitance will move it, so `make models` on the extracted netlist is where this is settled.
+The start-up in the binned set was the row that the first layout lost. With 60 um divider segments the extracted netlist took 20.5 to 22.6 us at -40 C at every corner (ss worst), against 17.9 us on the schematic, and no side of `cr1` from 8 to 20 um brought every corner under 20 us in both sets (Start-up). With 30 um segments the worst is 9.9 us. In the binned set VREF overshoots after the start-up kick, and `x` and VREF then fall back at the pace of the divider's slow mode, which the shorter segments halve.
+
+`tc` at fs once failed in this check on the extracted netlist: the operating point at -25 C stopped on an overflow in the `res_high_po` model (`Error: ... out of range for ^`) before gmin stepping recovered, and the check voids any run that prints an error. The benches then guessed 0.52 V for `g`, the tt value, where fs runs near 0.6 V. They now give no guess for `g` and VREF, which follow `x`, and the error is gone.
 
 ### Attempts at sf and fs
 
-The three attempts are printed by `tclsh designs/vref/sizing/sets.tcl` after its table of gate-source voltages, each at tt, sf and fs in both sets. Its TC is the box over -40, 27 and 125 C only, so it reads a little below the `tc` bench's 13 temperatures.
+The three attempts are printed by `tclsh designs/vref/sizing/sets.tcl` after its table of gate-source voltages, each at tt, sf and fs in both sets. They were run on the sizing with 60 um divider segments and not again; the segment length leaves the weight and the ratio 61/40 as they were. Its TC is the box over -40, 27 and 125 C only, so it reads a little below the `tc` bench's 13 temperatures.
 
 | Attempt | Continuous tt, sf, fs (ppm/C) | Binned tt, sf, fs (ppm/C) | VREF at sf, 27 C (V) |
 |---|---|---|---|
@@ -128,7 +128,7 @@ The three attempts are printed by `tclsh designs/vref/sizing/sets.tcl` after its
 
 A pfet of another bin does not help either. The same two-set comparison on one pfet at the core's current density, in widths from 1 to 10 um and lengths from 0.5 to 8 um, moved the difference only between 18 and 38 mV over the range (exploratory decks, not kept). Strong inversion brings it down to about 7 mV, which would need VREF above 0.5 V at sf to meet the row, and the headroom of `m5` leaves no room for that.
 
-The sf and fs items therefore stand as unmet after three recorded attempts, with the best figures of the chosen point: 536 ppm/C at sf and 186 ppm/C at fs in `make models`. The continuous set, which `signoff` holds, meets the row at every corner (60.4 ppm/C at worst, above).
+The sf and fs items therefore stand as unmet after three recorded attempts, with the best figures of the chosen point: 545 ppm/C at sf and 189 ppm/C at fs in `make models` on the extracted netlist. The continuous set, which `signoff` holds, meets the row at every corner (53.0 ppm/C at worst after extraction).
 
 ## Start-up
 
@@ -140,23 +140,41 @@ With `mn` at 4/2 the capacitor across `r1` was swept on the netlist of the first
 |---|---|---|---|---|---|---|---|
 | Worst start-up (us) | 10.4 | 12.0 | 13.2 | 12.2 | 11.7 | 24.4 | 34.1 |
 
-The generator's value, C_g R2/R1 from the small-signal gate capacitance (13.5 um, 0.37 pF), lies within 2 us of the best and is kept. Making `ms3` weaker (0.5/1 to 0.5/4) moved the worst case by less than 1.2 us. What remains at 125 C is the bias loop recovering from the kick of `ms3`, which pulls `pbias` to about 30 mV. The sweep was not repeated for the present sizing, whose R1/R2 is 61/40 and whose formula gives the same 13.5 um; its worst start-up is 11.3 us. In the binned set the same capacitor gives 17.9 us at ss, -40 C (Model sets, above), and the sweep on the extracted netlist has to look at both sets.
+The generator's value, C_g R2/R1 from the small-signal gate capacitance (13.5 um, 0.37 pF), lies within 2 us of the best and was kept. Making `ms3` weaker (0.5/1 to 0.5/4) moved the worst case by less than 1.2 us. What remains at 125 C is the bias loop recovering from the kick of `ms3`, which pulls `pbias` to about 30 mV.
+
+### After extraction
+
+The first layout, with 60 um divider segments, lost the `startup` and `duty_settle` rows after extraction: 20.75 and 20.65 us at sf, -40 C in `signoff run signoff/vref.toml`, against 11.3 us on its schematic. `x` had 279 fF of wiring and `g` 103 fF, so the divider's capacitive ratio no longer matches its resistive one. `make sweep` (`designs/vref/sweep.tcl`) runs the whole `startup` bench at the five corners and three temperatures with `cr1` resized in copies of the extracted netlist, in both model sets. Only the device's size changes; Magic's coupling between the plates (about 17 fF at 13.5 um) stays that of the drawn side. At 13.5 um the sweep reads 20.75 us at sf, -40 C, as `signoff` does.
+
+| `cr1` side (um), 60 um segments | 8 | 9 | 10 | 11 | 12 | 13.5 | 15 | 16 | 18 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Worst start-up, continuous set (us) | 15.8 | 14.4 | 15.6 | 17.3 | 19.1 | 20.8 | 18.9 | 18.0 | 33.4 | 40.0 |
+| Worst start-up, binned set (us) | 26.7 | 24.2 | 24.9 | 24.9 | 23.4 | 22.6 | 26.3 | 29.0 | 32.0 | 16.9 |
+
+No side serves both sets: the continuous set wants 9 to 16 um and the binned set fails everywhere but at 20 um, where the continuous set never settles. The slow part is the tail in which `x` and VREF fall back to their final values at the pace of the divider's slow mode, whose time constant is (R1 || R2) (C_r1 + C_g). Segments of 30 um halve R1 and R2 at the same ratio, so the sizing was solved again with them (`make sizing`, ratio 61/40 and weight 2.525 as before, sigma of VREF at sf 2.24 mV against 1.95 mV), and the layout and schematic redrawn. The divider then draws about 165 nA in place of about 82 nA. The sweep on the new extracted netlist, `make sweep NETLIST=build/extracted/vref.spice` at commit 308290a:
+
+| `cr1` side (um), 30 um segments | 11 | 12 | 13.5 | 15 | 16 |
+|---|---|---|---|---|---|
+| Worst start-up, continuous set (us) | 9.2 | 6.9 | 9.3 | 12.8 | 15.2 |
+| Worst start-up, binned set (us) | 11.1 | 10.7 | 9.9 | 9.1 | 7.0 |
+
+13.5 um gives the least worst case over both sets (9.9 us), so the drawn side stays. 12 um would be best for the continuous set alone and 16 um for the binned set alone.
 
 `ms1` must sink at least three times the `ms2` current at every corner and temperature. `tclsh designs/vref/kick.tcl` (part of `make studies`) runs an op at each corner at -40, 27 and 125 C and compares the `ms1` units' copy of `m2` with the `ms2` current:
 
 | Corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
-| tt | 13.5 | 16.7 | 20.8 |
-| ss | 15.2 | 19.4 | 24.4 |
-| ff | 11.9 | 14.6 | 18.0 |
-| sf | 15.3 | 18.9 | 23.2 |
-| fs | 11.9 | 14.9 | 18.7 |
+| tt | 13.8 | 17.1 | 21.1 |
+| ss | 15.8 | 19.8 | 24.8 |
+| ff | 12.1 | 14.8 | 18.2 |
+| sf | 15.7 | 19.2 | 23.6 |
+| fs | 12.2 | 15.2 | 19.0 |
 
-The least ratio is 11.9 at ff and fs, -40 C, and `ms3` then carries at most 14 pA. `ms2` draws 71 to 98 nA of the supply. `tests/vref_kick.test` compares the capability, the `ms1` units times the current of one `m2` unit, with the `ms1` units read directly while `su` is held at 0.25 V at tt, 27 C: 1386.7 against 1388.2 nA.
+The least ratio is 12.1 at ff, -40 C, and `ms3` then carries at most 14 pA. `ms2` draws 71 to 98 nA of the supply. The table is from `make studies` at commit 308290a, on the schematic. `tests/vref_kick.test` compares the capability, the `ms1` units times the current of one `m2` unit, with the `ms1` units read directly while `su` is held at 0.25 V at tt, 27 C: 1386.7 against 1388.2 nA.
 
 ### Planted fault `startup_removed`
 
-`tests/faults/startup_removed.patch` leaves `ms3` out of the generator. The `[[fault]]` entry in `signoff/vref.toml` rebuilds the schematic and runs the `startup` row alone; every corner then prints 40 us, the window's end, and the row fails without voiding the run. `signoff run signoff/vref.toml` reports the fault caught. The layout half of this fault comes with the layout.
+`tests/faults/startup_removed.patch` leaves `ms3` out of the schematic generator and out of the layout script, so LVS still matches under it. The `[[fault]]` entry in `signoff/vref.toml` rebuilds the schematic and the layout and runs the `startup` row alone on the extracted netlist; every corner then prints 40 us, the window's end, and the row fails without voiding the run. `signoff run signoff/vref.toml` reports the fault caught.
 
 ## Design review cases 12 and 14
 
@@ -183,13 +201,13 @@ Both `review:` rows are off the pending list.
 
 | Corner | DC gain (dB) | Unity gain (MHz) | Phase margin -40 / 27 / 125 C (degrees) |
 |---|---|---|---|
-| tt | 33.9 to 34.3 | 5.1 to 5.4 | 110.9 / 110.3 / 112.9 |
-| ss | 33.1 to 34.2 | 5.0 to 5.4 | 111.8 / 110.5 / 112.8 |
-| ff | 34.0 to 34.3 | 5.1 to 5.4 | 110.5 / 110.3 / 113.0 |
-| sf | 33.7 to 34.3 | 5.2 to 5.5 | 110.1 / 109.9 / 112.6 |
-| fs | 32.3 to 34.2 | 4.7 to 5.3 | 113.0 / 110.9 / 113.2 |
+| tt | 33.2 to 33.6 | 5.0 to 5.4 | 111.9 / 111.1 / 113.6 |
+| ss | 32.5 to 33.5 | 4.9 to 5.3 | 112.8 / 111.2 / 113.5 |
+| ff | 33.3 to 33.6 | 5.0 to 5.3 | 111.4 / 111.0 / 113.7 |
+| sf | 32.9 to 33.6 | 5.1 to 5.5 | 110.9 / 110.6 / 113.3 |
+| fs | 31.6 to 33.4 | 4.6 to 5.2 | 114.0 / 111.7 / 113.9 |
 
-The least margin is 109.9 degrees, at sf, 27 C. Without `cr1` the loop rang for more than 30 us after start-up at tt, 27 C, in the first sizing.
+The least margin is 110.6 degrees, at sf, 27 C (`make studies` at commit 308290a, on the schematic with 30 um segments). Without `cr1` the loop rang for more than 30 us after start-up at tt, 27 C, in the first sizing.
 
 ## Benches
 
@@ -206,7 +224,7 @@ The hand checks of each bench's arithmetic are in `tests/vref_benches.test`: the
 
 ## Layout
 
-`make layout` runs `designs/vref/layout.tcl` in Magic. It calls Aegra for every device group, writes the cells into `build/vref/cells` and the block into `build/vref/vref.mag`, and every transistor, resistor and capacitor of the schematic is a unit of one of these cells.
+`make layout` runs `designs/vref/layout.tcl` in Magic. It calls Aegra for every device group, writes the cells into `build/vref/cells` and the block into `build/vref/vref.mag`, and every transistor, resistor and capacitor of the schematic is a unit of one of these cells. It then writes `designs/vref/views/vref.lef` with Magic's `lef write -hide`: the four ports as pins on metal 3 and everything else as obstruction. The LEF is committed and says that it is generated.
 
 | Cell | Call | Devices |
 |---|---|---|
@@ -215,20 +233,76 @@ The hand checks of each bench's arithmetic are in `tests/vref_benches.test`: the
 | `bias_res` | `aegra::resarray -dev res_high_po_0p69 -l 55 -units {rb 6 rc 16} -interdigitate` | `rb`, `rc` |
 | `core_n` | `aegra::devices`, nfet 4/2 in 2 rows | `mn` |
 | `core_p` | `aegra::devices`, pfet 10/2, its bulk pin on `x` | `mp` |
-| `divider` | `aegra::resarray -dev res_xhigh_po_0p69 -l 60 -units {R1 61 R2 40} -interdigitate` | `r1`, `r2` |
+| `divider` | `aegra::resarray -dev res_xhigh_po_0p69 -l 30 -units {R1 61 R2 40} -interdigitate`, from the sizing result | `r1`, `r2` |
 | `cr1`, `cvref` | `aegra::capacitor`, one unit of 13.5 um and two of 24 um | `cr1`, `cvref` |
 | `startup_stack` | `aegra::devices -match none`, pfet 0.42/16 in 2 rows | `ms2` |
 | `switch_p`, `switch_n` | `aegra::devices -match none`, 0.42/1 | `ms2_cut`, `pbias_up`; `su_down`, `nbias_down`, `ncas_down`, `vref_down` |
 | `startup_kick` | `aegra::devices -match none`, nfet 1/1 | `ms3` |
 | `inverter_p`, `inverter_n` | `aegra::devices -match none`, pfet 1/0.5 and nfet 0.5/0.5 | `en_inv_p`, `en_inv_n` |
 
-The cells stand in two columns. The left one is flipped, so that its pins face right, and holds `startup_stack`, `bias_nmos`, `bias_pmos` and, at the top, the divider with `cvref` and `cr1` over it. The right one holds the enable and start-up switches, `bias_res`, `core_n` and `core_p`, the core beside the divider. Between the columns run two bundles of metal-3 trunks, one for each column, a trunk for each net, and every pin comes out on metal 2 to its trunk through a via2. A net in both bundles is joined by a metal-4 strap where its two trunks overlap, so `g` has 30 um of trunk on the divider's side and 15 um on the core's. The capacitors reach the trunks on metal 4, the top plate along its strap and the bottom plate, `vss` for `cvref`, through a via3 in the corner of its metal 3. The ptap ring is drawn with `aegra::guardring`'s plan and pieces, since the command would label it `b` and rewrite `build/vref/vref.spice`, the schematic's netlist; it is labelled `vss` and tied to the `vss` trunk. The ports `vdd`, `vss`, `en` and `vref` and the labels `x`, `g`, `pbias`, `nbias`, `ncas`, `su` and `en_b` sit on the tops of their trunks. The block is 209.5 by 151.6 um.
+![Floorplan](vref_floorplan.svg)
 
-The arrays keep their dummy units, transistors and segments shorted to the bulk, which `signoff`'s LVS drops. With a one-cell configuration `build/check/vref.toml` (the reference at tt, ss and ff, `layout = "build/vref/{cell}.mag"`, `mag_path = ["build/vref/cells"]`, `schematic = "build/vref/{cell}.spice"`), `signoff run build/check/vref.toml --only drc,lvs` passes both: no violation in Magic's full rules or in the KLayout deck, and 229 devices and 4 ports match. The centroid check passes on `bias_nmos`, `bias_pmos`, `divider` and `bias_res`, and the ring-closure and well-tie checks on the flattened block.
+The floorplan above is written by `tclsh designs/vref/floorplan.tcl` from `build/vref/vref.mag`: the cells as boxes, the ring's tiles in grey, the top cell's metal-3 trunks in green and metal-4 straps in red. The cells stand in two columns. The left one is flipped, so that its pins face right, and holds `startup_stack`, `bias_nmos`, `bias_pmos` and, at the top, the divider with `cvref` and `cr1` over it. The right one holds the enable and start-up switches, `bias_res`, `core_n` and `core_p`, the core beside the divider. Between the columns run two bundles of metal-3 trunks, one for each column, a trunk for each net, and every pin comes out on metal 2 to its trunk through a via2. A net in both bundles is joined by a metal-4 strap where its two trunks overlap. The capacitors reach the trunks on metal 4, the top plate along its strap and the bottom plate, `vss` for `cvref`, through a via3 in the corner of its metal 3. The ptap ring is drawn with `aegra::guardring`'s plan and pieces, since the command would label it `b` and rewrite `build/vref/vref.spice`, the schematic's netlist; it is labelled `vss` and tied to the `vss` trunk. The ports `vdd`, `vss`, `en` and `vref` and the labels `x`, `g`, `pbias`, `nbias`, `ncas`, `su` and `en_b` sit on the tops of their trunks.
+
+The block is 209.3 by 130.8 um, 27,377 um2 (`vref.area_um2` in `signoff run signoff/vref.toml`), against the 20,000 um2 of the `area_stretch` row. The cells cover about 18,900 um2, the capacitors lying over the divider, and the divider, `bias_nmos` and `bias_pmos` take 14,200 um2 of it; the rest is the trunks between the columns and the ring.
+
+The arrays keep their dummy units, transistors and segments shorted to the bulk, which `signoff`'s LVS drops. `signoff run signoff/vref.toml` passes `drc` (Magic's full rules and the KLayout deck), `lvs` (229 devices and 4 ports), `pex` and `lef`. `make checks` runs the centroid check on every cell of the block that declares matched groups (`bias_nmos`, `bias_pmos`, `bias_res`, `divider`), the well-tie check on every cell and the ring-closure check on the block's ptap ring, and all pass; `.ci/run` runs it.
+
+### Wiring capacitance
+
+From `tclsh designs/prims/wiring.tcl build/extracted/vref.spice -nets x g vref pbias` on the extracted netlist of commit 308290a, every capacitor on a net or one of its pieces:
+
+| Net | Wiring (fF) | Against |
+|---|---|---|
+| `x` | 276.5 | `cr1` 0.37 pF, `mp`'s well and 28 drains |
+| `g` | 98.9 | `mn`'s gate, about 0.56 pF |
+| `vref` | 212.8 | `cvref`, 2.3 pF |
+| `pbias` | 191.5 | 16 gates of 4/16 |
+
+The whole netlist holds 2,449.6 fF by the same script (`wiring_total_ff`), and `signoff`'s own sum, `vref.wiring_fF`, is 2,449.6 fF.
+
+## Results after extraction
+
+Every figure below is from `signoff run signoff/vref.toml` at commit 308290a, on the netlist that `signoff` extracts with resistance and capacitance.
+
+| Row | Limit | Schematic | Extracted | At, extracted |
+|---|---|---|---|---|
+| `idd` | at most 10 uA | 7.10 uA | 7.09 uA | ss, 125 C |
+| `tc` | at most 150 ppm/C | 52.2 ppm/C | 53.0 ppm/C | ff |
+| `psrr_100hz` | at least 40 dB | 43.4 dB | 43.4 dB | fs, -40 C |
+| `startup` | at most 20 us | 9.6 us | 9.3 us | sf, -40 C |
+| `idd_off` | at most 100 nA | 1.14 nA | 4.39 nA | ss |
+| `spread` | sigma/mean at most 1% | 0.68% | 0.80% | sf, 40 samples |
+| `duty_settle` | at most 20 us | 9.6 us | 9.4 us | sf, -40 C |
+
+| Corner | VREF -40 / 27 / 125 C (V) | Supply -40 / 27 / 125 C (uA) | Box TC (ppm/C) | Spread, sigma/mean (%) |
+|---|---|---|---|---|
+| tt | 0.4041 / 0.4046 / 0.4027 | 4.84 / 5.71 / 6.93 | 37.0 | 0.61 |
+| ss | 0.4345 / 0.4356 / 0.4350 | 4.94 / 5.84 / 7.09 | 33.7 | 0.57 |
+| ff | 0.3737 / 0.3739 / 0.3706 | 4.74 / 5.59 / 6.78 | 53.0 | 0.64 |
+| sf | 0.2944 / 0.2948 / 0.2929 | 4.83 / 5.70 / 6.92 | 47.3 | 0.80 |
+| fs | 0.5137 / 0.5145 / 0.5127 | 4.84 / 5.72 / 6.94 | 25.0 | 0.50 |
+
+| Corner | PSRR 100 Hz -40 / 27 / 125 C (dB) | PSRR 10 MHz -40 / 27 / 125 C (dB) | Start-up -40 / 27 / 125 C (us) | Duty, worst window -40 / 27 / 125 C (us) | Duty average (uA) | Disabled (nA) |
+|---|---|---|---|---|---|---|
+| tt | 52.1 / 58.6 / 63.3 | 32.7 / 34.1 / 34.6 | 8.2 / 4.9 / 5.7 | 8.2 / 4.9 / 5.7 | 0.751 | 4.28 |
+| ss | 46.8 / 55.2 / 61.3 | 31.3 / 33.6 / 34.5 | 7.7 / 5.0 / 5.8 | 7.7 / 5.1 / 5.8 | 0.751 | 4.39 |
+| ff | 56.2 / 61.3 / 64.9 | 33.5 / 34.5 / 34.8 | 8.4 / 4.8 / 5.6 | 8.5 / 4.8 / 5.6 | 0.748 | 4.13 |
+| sf | 58.0 / 62.4 / 65.4 | 33.6 / 34.4 / 34.6 | 9.3 / 5.2 / 6.0 | 9.4 / 5.2 / 6.0 | 0.749 | 4.35 |
+| fs | 43.4 / 53.3 / 60.4 | 30.4 / 33.5 / 34.6 | 4.3 / 4.7 / 5.4 | 4.3 / 4.8 / 5.5 | 0.746 | 4.06 |
+
+With the passives at their extremes: `ss_rhigh` gives 70.9 ppm/C, at most 6.09 uA and at most 11.3 us of start-up; `ff_rlow` 70.0 ppm/C, at most 8.17 uA and at most 5.3 us. The stretch rows `tc_stretch` (53.0 ppm/C at ff against 50), `psrr_100hz_stretch` (43.4 dB at fs, -40 C against 50) and `area_stretch` are missed and stand on the pending list.
+
+What moved, and why:
+
+- VREF, the supply current and the TC moved by less than 1 mV, 0.02 uA and 0.8 ppm/C: the wiring carries no DC current that matters.
+- Start-up at 27 and 125 C became faster, 4.7 to 6.0 us against 7.1 to 9.1 us. We read this as the wiring on `g` bringing the divider's capacitive ratio nearer its resistive one; the runs do not separate it from the other wiring. At -40 C it moved by at most 1.2 us, except at fs, where it halved.
+- The rejection at 10 MHz fell by 3 to 11 dB, to 30.4 dB at fs, -40 C, most likely through the wiring's coupling from `vdd` to `vref` and the nets that drive it. The 25 dB stretch row still holds.
+- The disabled current rose from about 1 nA to about 4.3 nA. The extraction gives each unit's drawn junction areas in place of the schematic's estimate, and we attribute the rise to their leakage. The row allows 100 nA.
+- The spread rose from 0.68% to 0.80% at sf. `signoff` renumbers the extracted devices, so the 40 fixed-seed samples most likely draw different values for each unit, and with 40 samples the estimate of a sigma is itself uncertain by about 11%.
 
 ## Not done here
 
-- Every row after extraction: the `vref:spec:*` rows stay pending, and `signoff/vref.toml` still has `layout = ""`. With `layout = ""` the `drc`, `lvs`, `pex` and `lef` checks have no `vref` item, so their rows came off the list, as `signoff` requires of a row under which nothing fails.
 - The `op` bench's three replica units are kit devices that no layout holds; `signoff` notes them.
-- The area stretch row: the first layout is 31,751 um2 against 20,000 um2.
-- The LEF, the layout half of `startup_removed` and the sweep of `cr1` on the extracted netlist.
+- The area stretch row: 27,377 um2 against 20,000 um2.
+- The other planted faults and the corner crossings (`faults:vref_*`, `study:crossings_vref`), and the views (`views:vref_*`).

@@ -112,12 +112,4 @@ test schematic-chain {a chain of three runs from one end to the other through nu
     lmap segment [::schematic::chain r1 x g 3 20] {dict get $segment pins}
 } -result {{P x M r1_1 B vss} {P r1_1 M r1_2 B vss} {P r1_2 M g B vss}}
 
-# Hand: 0.3827 pF at 2 fF/um2 is a square of 13.83 um, less 0.15 um of
-# growth, 13.68 um, and 13.5 to the half micron; the drawn square gives back
-# 2e-15 x 13.65^2 = 0.3726 pF.
-test schematic-mim-side {the capacitor across r1 against the hand figure} -body {
-    set side [::schematic::mim_side 0.3827e-12]
-    list $side [format %.4g [::schematic::mim_value $side $side]]
-} -result {13.5 3.726e-13}
-
 cleanupTests

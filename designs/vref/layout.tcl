@@ -255,9 +255,8 @@ proc ::layout::main {} {
         m2 {d2 nbias vss} 2  m1 {d1 nbias s1} 32  m6 {vref nbias vss} 2  ms1 {su nbias vss} 4
         mc1 {pbias ncas d1} 2  mc2 {nbias ncas d2} 2
     }
-    aegra::devices -dev pfet_01v8 -w 4 -l 16 -rows 4 -name bias_pmos -dir $cells -groups {
-        m3 {pbias pbias vdd} 2  m4 {ncas pbias vdd} 2  m5 {x pbias vdd} 12
-    }
+    aegra::devices -dev pfet_01v8 -w 4 -l 16 -rows 4 -name bias_pmos -dir $cells -groups [list \
+        m3 {pbias pbias vdd} 2  m4 {ncas pbias vdd} 2  m5 {x pbias vdd} [dict get $sizing m5 units]]
     aegra::resarray -dev res_high_po_0p69 -l 55 -units {rb 6 rc 16} -interdigitate -dummies 2 \
         -name bias_res -dir $cells
 

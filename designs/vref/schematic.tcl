@@ -17,20 +17,17 @@ namespace eval ::schematic {
         cvref {w 24 l 24 units 2}
     }
 
-    # Gate capacitance of mn per um2 of gate, from cgg of one 4/2 unit (35.2 fF,
-    # of which cgs 28.0 fF) at tt, 27 C, VGS 0.51 V, 158 nA, in the running
-    # reference. The compensated divider needs R1 C = R2 C_g: 16 units give C_g
-    # 0.56 pF and with R2/R1 = 40/59 a capacitor of 0.38 pF across r1.
-    variable gate_density 4.41e-15
+    # Side of cr1 in um. The compensated divider needs R1 C = R2 C_g; the gate
+    # of mn (cgg 35.2 fF a 4/2 unit at tt, 27 C, 158 nA) gives C_g 0.56 pF
+    # and 0.37 pF across r1, a square of 13.5 um. The start-up sweep on the
+    # extracted netlist in both model sets kept it, so it is drawn as a fixed
+    # size and no longer follows R2/R1.
+    variable cr1_side 13.5
 
     # The nfets at the bias length are drawn in bias_nmos as units of half the
     # width, two for each sized unit, so that m2, mc1, mc2 and m6, one unit
     # each, can share the array's centroid in mirrored rows.
     variable halved {}
-
-    # Kit MIM: 2 fF/um2 on each side grown by 0.15 um.
-    variable mim_density 2e-15
-    variable mim_growth 0.15
 
     variable symbols {
         nfet {path sky130_fd_pr/nfet_01v8.sym pins {D {20 -30} G {-20 0} S {20 30} B {20 0}}}
@@ -238,23 +235,9 @@ proc ::schematic::halve {rows length} {
     return $result
 }
 
-# Square MIM side for a capacitance, to 0.5 um.
-proc ::schematic::mim_side {capacitance} {
-    variable mim_density
-    variable mim_growth
-    set side [expr {sqrt($capacitance / $mim_density) - $mim_growth}]
-    return [format %g [expr {round($side * 2) / 2.0}]]
-}
-
-proc ::schematic::mim_value {w l} {
-    variable mim_density
-    variable mim_growth
-    return [expr {$mim_density * ($w + $mim_growth) * ($l + $mim_growth)}]
-}
-
 # GROUPS
 proc ::schematic::core {sizing} {
-    variable gate_density
+    variable cr1_side
     dict with sizing {}
     set mos_p [list pfet [dict get $pmos_unit w] [dict get $pmos_unit l]]
     set mos_n [list nfet [dict get $nmos_unit w] [dict get $nmos_unit l]]
@@ -271,14 +254,12 @@ proc ::schematic::core {sizing} {
         ::schematic::mos nfet m6_$unit vref nbias vss vss $w $l
     }} {*}[lrange $mos_n 1 2]]]
 
-    set gate [expr {$gate_density * [dict get $mn w] * [dict get $mn l] * [dict get $mn units]}]
-    set side [mim_side [expr {$gate * $r2_segments / double($r1_segments)}]]
     set length [dict get $segment l]
 
     set result {}
     lappend result {*}[rows $m5_units 8] {*}[rows $mn_units 8]
     lappend result {*}[rows [chain r1 x g $r1_segments $length] 16]
-    lappend result [list [mim cr1 g x $side $side]]
+    lappend result [list [mim cr1 g x $cr1_side $cr1_side]]
     lappend result {*}[rows [chain r2 g vss $r2_segments $length] 16]
     lappend result {*}[rows $mp_units 10] {*}[rows $m6_units 8]
     return $result

@@ -106,10 +106,10 @@ proc ::sweep::main {arguments} {
 
     set out [file join $root build vref sweep $modelset]
     file delete -force $out
+    file mkdir $out
     set runs {}
     foreach side $sides {
         set copy [file join $out cr1_$side.spice]
-        file mkdir $out
         ::models::write $copy [resize $text $side]
         foreach corner $::sizing::corners {
             foreach temp $temps {

@@ -33,6 +33,24 @@ Each figure is user plus system time from `/usr/bin/time`, for one run's deck ru
 
 The kit's binned set takes about 12 s of CPU to load, so `make models` fell from about 490 CPU seconds to about 110. The continuous set that `signoff` loads takes under half a second. `duty` now steps finely only in its three windows (about 1,870 points against 6,300 to 7,200), and its 20 runs fell from about 430 to 190 CPU seconds. The `mim` bench runs since the primitives' limits gained the `mim_cap` stretch row. Differences of a few tenths between before and after in the unchanged benches are the spread between runs.
 
+## After extraction
+
+With the reference laid out, `signoff` runs every bench on the extracted netlist (6,522 resistors and 2,450 fF of wiring), and `.ci/run` extracts the reference and runs `make models` on that netlist. CPU time a run, measured as above on the runs of `signoff run signoff/vref.toml` at commit 308290a, at tt and 27 C:
+
+| Bench | Runs | CPU s a run, schematic at dc81329 | CPU s a run, extracted at 308290a |
+|---|---|---|---|
+| `op` | 221 | 0.51 | 1.18 |
+| `tc` | 7 | 0.90 | 4.46 |
+| `psrr` | 15 | 0.56 | 1.44 |
+| `startup`, with the 15 of the `startup_removed` fault | 36 | 2.00 | 9.92 |
+| `off` | 5 | 4.84 | 22.1 |
+| `duty` | 20 | 9.7 | 48.6 |
+| `make models`, one run a corner | 5 | 21.8 | about 80 |
+
+`duty` is now half of the reference's CPU time, about 970 of 1,750 s. `make models` took 271 s on 2 workers on the extracted netlist (`make models NETLIST=build/extracted/vref.spice JOBS=2`, under `taskset -c 0,1`).
+
+CI_AFTER_EXTRACTION
+
 ## Earlier measurements
 
 Times were measured on the development machine (8 cores) with `/usr/bin/time -f %e` around each command, from a clean `build/`, before the change above. Their rows for `make models` and for the whole CI are replaced by the tables above.

@@ -54,7 +54,7 @@ build/vref/vref.spice: designs/vref/vref.sch
 .PHONY: layout
 layout: build/vref/vref.mag
 
-build/vref/vref.mag: designs/vref/layout.tcl $(PACKAGE)
+build/vref/vref.mag: designs/vref/layout.tcl designs/vref/sizing/result.tcl $(PACKAGE)
 	mkdir -p build/vref
 	$(MAGIC) designs/vref/layout.tcl </dev/null >build/vref/layout.log 2>&1 || { cat build/vref/layout.log; exit 1; }
 

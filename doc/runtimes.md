@@ -49,7 +49,7 @@ With the reference laid out, `signoff` runs every bench on the extracted netlist
 
 `duty` is now half of the reference's CPU time, about 970 of 1,750 s. `make models` took 271 s on 2 workers on the extracted netlist (`make models NETLIST=build/extracted/vref.spice JOBS=2`, under `taskset -c 0,1`).
 
-CI_AFTER_EXTRACTION
+The whole `.ci/run` on a fresh clone of commit 06d7e65, with the reference laid out and signed off on its extracted netlist, took 1,873 s (31 min 13 s) under `taskset -c 0,1` with an empty HOME, while other work ran on the other six cores. Within it `make models` took 212 s, the `prims` spec group 116 s and its faults 138 s, and the `vref` spec group 1,123 s and its fault 118 s. The `prims` faults run `make checks`, which now builds and checks the reference's layout as well, so they take about a minute each in place of a few seconds. The 50 minutes that CI stays under on 2 cores leave about 19 minutes for the reference's other faults and the converter.
 
 ## Earlier measurements
 

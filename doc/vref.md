@@ -172,9 +172,18 @@ No side serves both sets: the continuous set wants 9 to 16 um and the binned set
 
 The least ratio is 12.1 at ff, -40 C, and `ms3` then carries at most 14 pA. `ms2` draws 71 to 98 nA of the supply. The table is from `make studies` at commit 308290a, on the schematic. `tests/vref_kick.test` compares the capability, the `ms1` units times the current of one `m2` unit, with the `ms1` units read directly while `su` is held at 0.25 V at tt, 27 C: 1386.7 against 1388.2 nA.
 
-### Planted fault `startup_removed`
+### Planted faults
 
-`tests/faults/startup_removed.patch` leaves `ms3` out of the schematic generator and out of the layout script, so LVS still matches under it. The `[[fault]]` entry in `signoff/vref.toml` rebuilds the schematic and the layout and runs the `startup` row alone on the extracted netlist; every corner then prints 40 us, the window's end, and the row fails without voiding the run. `signoff run signoff/vref.toml` reports the fault caught.
+Each fault is a patch in `tests/faults/` and a `[[fault]]` of `signoff/vref.toml`, which applies it to a copy, rebuilds, and runs only the check that it names. A fault that changes the circuit changes the schematic and the layout together, so LVS passes under it.
+
+| Fault | Patch | Fails | Under the fault |
+|---|---|---|---|
+| `startup_removed` | `ms3` left out of the schematic generator and the layout script | `spec:startup` | every corner prints 40 us, the window's end |
+| `r2_missized` | `r2_segments` 38 in place of 40 in the sizing result, which both scripts read | `spec:tc` | 206.5 ppm/C at sf, from a weight of 2.605 |
+| `mirror_ratio` | `m5` with 20 units in place of 12, in the sizing result | `spec:idd` | 10.58 uA at ss, 125 C |
+| `resistor_spacing` | one divider segment moved 0.45 um toward its neighbour after the array is drawn | `drc` | the bodies 0.15 um apart against poly.2's 0.21 um, and li and metal-1 spacing errors from its heads |
+
+The figures under the faults are from `signoff sim signoff/vref.toml tc` and `op` on the extracted netlist of the patched copies, and from `signoff run --only drc` on the moved segment. `signoff run signoff/vref.toml` reports every fault caught.
 
 ## Design review cases 12 and 14
 
@@ -305,4 +314,4 @@ What moved, and why:
 
 - The `op` bench's three replica units are kit devices that no layout holds; `signoff` notes them.
 - The area stretch row: 27,377 um2 against 20,000 um2.
-- The other planted faults and the corner crossings (`faults:vref_*`, `study:crossings_vref`), and the views (`views:vref_*`).
+- The views (`views:vref_*`).

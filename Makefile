@@ -2,7 +2,7 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 PACKAGE = $(wildcard aegra/*.tcl aegra/leaf/*.tcl aegra/check/*.tcl)
 
-.PHONY: all prims checks sizing netlists schematic studies models sweep test clean
+.PHONY: all prims checks sizing netlists schematic studies models sweep crossings test clean
 
 all: prims netlists layout
 
@@ -82,6 +82,12 @@ models:
 sweep:
 	tclsh designs/vref/sweep.tcl $(NETLIST) -set continuous $(if $(JOBS),-jobs $(JOBS))
 	tclsh designs/vref/sweep.tcl $(NETLIST) -set binned $(if $(JOBS),-jobs $(JOBS))
+
+# CORNER CROSSINGS
+# op, startup, psrr and tc at the crossings of the specification's ranges, in
+# both model sets, on NETLIST; about 40 CPU minutes on the extracted netlist.
+crossings:
+	tclsh designs/vref/crossings.tcl $(NETLIST) $(JOBS)
 
 # TESTS
 # The bench and study tests run on the schematic netlist. TESTS picks files,

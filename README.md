@@ -32,6 +32,7 @@ make schematic  # writes designs/vref/vref.sch from the sizing result
 make studies  # loop gain and start-up ratio of the reference at every corner (about 3 minutes)
 make models   # the reference's op, tc and start-up rows in the kit's binned models, one run a corner (NETLIST=..., JOBS=...)
 make sweep    # the start-up bench with cr1 resized, in both model sets (NETLIST=..., JOBS=...)
+make crossings  # op, start-up, rejection and TC at the corner crossings, both model sets (NETLIST=..., JOBS=...)
 signoff extract signoff/vref.toml vref   # the extracted netlist into build/extracted/vref.spice
 tclsh designs/vref/sizing/sets.tcl   # gate-source voltages in both model sets, and the attempts at sf and fs (11 minutes)
 signoff sim signoff/vref.toml startup --schematic   # one bench on the schematic netlist
@@ -185,7 +186,7 @@ Design rules live once in `aegra/leaf/rules.tcl`, each named after what it space
 |---|---|
 | `aegra/` | the package: `leaf/` (rules and leaf drawing), `place.tcl`, `route.tcl`, `spice.tcl`, `options.tcl`, `array.tcl`, `mirror.tcl`, `pair.tcl`, `resarray.tcl`, `devices.tcl`, `capacitor.tcl`, `guardring.tcl`, `check/` (the extraction and layout readers and the centroid, ring, well and cell checks) |
 | `designs/prims/` | the script of example calls, the layout checks run, the primitive benches and the wiring-capacitance sum `wiring.tcl` |
-| `designs/vref/` | the schematic generator `schematic.tcl` and its `vref.sch`, the layout script `layout.tcl` and the LEF it writes in `views/`, the floorplan picture `floorplan.tcl`, the loop-gain and start-up studies, the `cr1` sweep `sweep.tcl`, the binned-model check `models.tcl`, `benches/` |
+| `designs/vref/` | the schematic generator `schematic.tcl` and its `vref.sch`, the layout script `layout.tcl` and the LEF it writes in `views/`, the floorplan picture `floorplan.tcl`, the loop-gain and start-up studies, the `cr1` sweep `sweep.tcl`, the corner crossings `crossings.tcl`, the binned-model check `models.tcl`, `benches/` |
 | `designs/vref/sizing/` | the reference's sizing study: coefficients, bias (`bias.sp`), solve, confirmation, the two model sets (`sets.tcl`) and `result.tcl` |
 | `signoff/` | configurations, the locked limits, `pending` |
 | `tests/` | tcltest suite; `cases/` holds inputs that the project writes, `faults/` the planted faults |

@@ -179,20 +179,20 @@ The sizes, as units of one W/L repeated:
 | `mp` | `pfet_01v8` | 10/2 | 10 | `I6`, 0.69 uA |
 | `m5` | `pfet_01v8` | 4/16 | 12 | `I5`, six times `ib`, 4.2 uA |
 | `m6` | `nfet_01v8` | 4/8 | 1 | `I6`, one copy of `ib` |
-| `r1` | `res_xhigh_po_0p69` | l = 60 | 61 in series | |
-| `r2` | `res_xhigh_po_0p69` | l = 60 | 40 in series | |
+| `r1` | `res_xhigh_po_0p69` | l = 30 | 61 in series | |
+| `r2` | `res_xhigh_po_0p69` | l = 30 | 40 in series | |
 
-From `make sizing` (bias 2 min, solve 2.5 min, confirm 0.5 min). The ideal divider gives slopes of -0.7573 mV/K for `VGS,N` and -1.8966 mV/K for `VSG,P` at tt, so the weight is 2.504. `mn` runs near weak inversion on a current that rises 45% over the range, which lifts its overdrive as it warms, while `mp` at a fifth of that density is deeper in weak inversion, where the source-gate voltage falls with the thermal term added to the threshold's. The textbook weight, `bvth,P / bvth,N`, would be 1.43 from the model thresholds and 2.17 from the extrapolated ones (from the table above). At 1.43, `1.43 VTH,N - VTH,P` is about -0.26 V, which is why the architecture chose a larger weight.
+From `make sizing` at commit 59421ab (about 4 min), solved with 30 um divider segments, half the length of the first layout's, for the start-up after extraction (`doc/vref.md`, Start-up). The ideal divider gives slopes of -0.7573 mV/K for `VGS,N` and -1.8966 mV/K for `VSG,P` at tt, so the weight is 2.504. `mn` runs near weak inversion on a current that rises 45% over the range, which lifts its overdrive as it warms, while `mp` at a fifth of that density is deeper in weak inversion, where the source-gate voltage falls with the thermal term added to the threshold's. The textbook weight, `bvth,P / bvth,N`, would be 1.43 from the model thresholds and 2.17 from the extrapolated ones (from the table above). At 1.43, `1.43 VTH,N - VTH,P` is about -0.26 V, which is why the architecture chose a larger weight.
 
-On the real bias with `n2` = 40 segments the slopes at tt were +0.0299, +0.0114 and -0.0070 mV/K for `n1` = 59, 60 and 61, so R1/R2 = 61/40 and the weight is 2.525. One 60 um segment is 189 kOhm, so R2 is 7.57 MOhm and R1 11.5 MOhm, and the divider draws about 70 nA.
+On the real bias with `n2` = 40 segments the slopes at tt were +0.0319, +0.0135 and -0.0049 mV/K for `n1` = 59, 60 and 61, so R1/R2 = 61/40 and the weight is 2.525, as with 60 um segments. A 30 um segment is about half the 189 kOhm of a 60 um one, so the divider draws about 165 nA in place of 82 nA.
 
 | Corner | VREF at 27 C (V) | Box TC on the law (ppm/C) | `V(x)` at -40 C (V) | Headroom (V) | Needed (V) |
 |---|---|---|---|---|---|
-| tt | 0.4066 | 46.8 | 1.4521 | 0.348 | 0.198 |
-| ss | 0.4378 | 34.2 | 1.4951 | 0.305 | 0.200 |
-| ff | 0.3755 | 67.4 | 1.4091 | 0.391 | 0.196 |
-| sf | 0.2962 | 65.0 | 1.3810 | 0.419 | 0.198 |
-| fs | 0.5171 | 36.2 | 1.5232 | 0.277 | 0.198 |
+| tt | 0.4044 | 44.9 | 1.4497 | 0.350 | 0.198 |
+| ss | 0.4355 | 32.4 | 1.4927 | 0.307 | 0.200 |
+| ff | 0.3733 | 62.0 | 1.4068 | 0.393 | 0.196 |
+| sf | 0.2940 | 62.3 | 1.3788 | 0.421 | 0.198 |
+| fs | 0.5147 | 34.7 | 1.5207 | 0.279 | 0.198 |
 
 Spread at sf, the lowest corner, 27 C, by device:
 
@@ -200,13 +200,13 @@ Spread at sf, the lowest corner, 27 C, by device:
 |---|---|
 | `mn` | 0.792 |
 | `mp` | 0.414 |
-| `m5` against `m3` | 0.690 |
-| `m6` against `m2` | 1.078 |
-| R1/R2 | 1.106 |
-| bias (`ib`) | 0.348 |
-| total | 1.945 |
+| `m5` against `m3` | 0.703 |
+| `m6` against `m2` | 1.084 |
+| R1/R2 | 1.562 |
+| bias (`ib`) | 0.361 |
+| total | 2.244 |
 
-All three constraints hold. The first sizing, on the `xhigh_po` bias with K = 8 and six 4/16 units in `m5`, gave R1/R2 = 59/40 and a sigma of 2.053 mV; its history (segment length, the `mn` size that start-up forced) is unchanged and kept here in short. Segments of 50 um with R1/R2 = 13/8 gave 3.23 mV at sf, of which the ratio alone was 2.66 mV; 40 segments of 60 um keep the same area and spread with four times finer steps of the weight. `mn` was first 16 units of 8/4; on the schematic that point never started within the start-up row, because the divider holds a slow mode of time constant R2 C_g, and a quarter of the gate area at the same W/L cut it by four (`doc/vref.md`).
+All three constraints hold. With 60 um segments the ratio term was 1.106 mV and the total 1.945 mV; the shorter segments cost the spread 0.3 mV. The first sizing, on the `xhigh_po` bias with K = 8 and six 4/16 units in `m5`, gave R1/R2 = 59/40 and a sigma of 2.053 mV; its history (segment length, the `mn` size that start-up forced) is unchanged and kept here in short. Segments of 50 um with R1/R2 = 13/8 gave 3.23 mV at sf, of which the ratio alone was 2.66 mV; 40 segments of 60 um keep the same area and spread with four times finer steps of the weight. `mn` was first 16 units of 8/4; on the schematic that point never started within the start-up row, because the divider holds a slow mode of time constant R2 C_g, and a quarter of the gate area at the same W/L cut it by four (`doc/vref.md`).
 
 `m6` and the ratio are the largest terms. `m6` copies `m2`, which runs only about 90 mV above threshold, so its gm per unit current is high.
 
@@ -216,12 +216,12 @@ All three constraints hold. The first sizing, on the `xhigh_po` bias with K = 8 
 
 | Corner | VREF -40 C (V) | VREF 27 C (V) | VREF 125 C (V) | Slope (mV/K) | Box TC (ppm/C) | Solve's TC (ppm/C) | VREF - solve (mV) | `V(x)` at -40 C (V) | Headroom margin (V) | Supply at 125 C (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.4053 | 0.4057 | 0.4033 | -0.0070 | 40.8 | 46.8 | -0.89 | 1.4515 | 0.150 | 6.75 |
-| ss | 0.4359 | 0.4367 | 0.4351 | +0.0010 | 28.4 | 34.2 | -1.04 | 1.4943 | 0.105 | 6.89 |
-| ff | 0.3748 | 0.3748 | 0.3715 | -0.0147 | 55.0 | 67.4 | -0.73 | 1.4087 | 0.196 | 6.60 |
-| sf | 0.2955 | 0.2958 | 0.2934 | -0.0074 | 55.3 | 65.0 | -0.34 | 1.3807 | 0.221 | 6.75 |
-| fs | 0.5151 | 0.5157 | 0.5134 | -0.0049 | 30.9 | 36.2 | -1.39 | 1.5223 | 0.080 | 6.75 |
+| tt | 0.4029 | 0.4035 | 0.4012 | -0.0049 | 38.8 | 44.9 | -0.88 | 1.4491 | 0.153 | 6.75 |
+| ss | 0.4334 | 0.4344 | 0.4331 | +0.0030 | 27.2 | 32.4 | -1.04 | 1.4919 | 0.108 | 6.89 |
+| ff | 0.3724 | 0.3726 | 0.3695 | -0.0125 | 52.8 | 62.0 | -0.73 | 1.4063 | 0.198 | 6.60 |
+| sf | 0.2932 | 0.2937 | 0.2915 | -0.0052 | 52.5 | 62.3 | -0.33 | 1.3785 | 0.223 | 6.75 |
+| fs | 0.5125 | 0.5133 | 0.5112 | -0.0028 | 29.4 | 34.7 | -1.39 | 1.5197 | 0.083 | 6.75 |
 
 VREF lands within 1.4 mV of the solve at every corner, and the box TC within 13 ppm/C of it. The box TC is now mostly the bow of VREF over temperature (2 to 3 mV), which is larger than with the first bias because the law is less steep. The supply current is 6.9 uA at 125 C without the start-up branch and enable switches.
 
-The spread budget was checked against mismatch runs of the first sizing's core: `tclsh designs/vref/sizing/confirm.tcl mismatch sf 40`, 40 samples at 27 C on the kit's `sf_mm` library, seeds 1 to 40, gave a sigma of 1.703 mV against the 2.053 mV of its budget. The budget adds its terms as if independent and takes each pair's gm per unit current at the law's current, so it overstated the spread by about a fifth. That run was not repeated for this sizing; `signoff`'s 40 samples on the schematic (`doc/vref.md`) give 1.84 mV at sf against the 1.945 mV of the budget.
+The spread budget was checked against mismatch runs of the first sizing's core: `tclsh designs/vref/sizing/confirm.tcl mismatch sf 40`, 40 samples at 27 C on the kit's `sf_mm` library, seeds 1 to 40, gave a sigma of 1.703 mV against the 2.053 mV of its budget. The budget adds its terms as if independent and takes each pair's gm per unit current at the law's current, so it overstated the spread by about a fifth. That run was not repeated for this sizing; `signoff`'s 40 samples on the schematic (`doc/vref.md`) give 2.0 mV at sf against the 2.244 mV of the budget.

@@ -103,7 +103,7 @@ The sign-off holds the reference in the kit's continuous model set, in which ngs
 
 Every row holds at tt, ss and ff. The TC misses at sf and fs, where the pfet models differ, and both items stand on the pending list as `models:vref_binned:tc/sf` and `models:vref_binned:tc/fs`.
 
-The start-up in the binned set was the row that the first layout lost. With 60 um divider segments the extracted netlist took 20.5 to 22.6 us at -40 C at every corner (ss worst), against 17.9 us on the schematic, and no side of `cr1` from 8 to 20 um brought every corner under 20 us in both sets (Start-up). With 30 um segments the worst is 9.9 us. In the binned set VREF overshoots after the start-up kick, and `x` and VREF then fall back at the pace of the divider's slow mode, which the shorter segments halve.
+The start-up in the binned set was the row that the first layout lost. With 60 um divider segments the extracted netlist took 20.5 to 22.6 us at -40 C at every corner (ss worst), against 17.9 us on the schematic before the layout, and no side of `cr1` from 8 to 20 um brought every corner under 20 us in both sets (Start-up). With 30 um segments the worst is 9.9 us. In the binned set VREF overshoots after the start-up kick, and `x` and VREF then fall back at the pace of the divider's slow mode, which the shorter segments halve.
 
 `tc` at fs once failed in this check on the extracted netlist: the operating point at -25 C stopped on an overflow in the `res_high_po` model (`Error: ... out of range for ^`) before gmin stepping recovered, and the check voids any run that prints an error. The benches then guessed 0.52 V for `g`, the tt value, where fs runs near 0.6 V. They now give no guess for `g` and VREF, which follow `x`, and the error is gone.
 
@@ -144,7 +144,7 @@ The generator's value, C_g R2/R1 from the small-signal gate capacitance (13.5 um
 
 ### After extraction
 
-The first layout, with 60 um divider segments, lost the `startup` and `duty_settle` rows after extraction: 20.75 and 20.65 us at sf, -40 C in `signoff run signoff/vref.toml`, against 11.3 us on its schematic. `x` had 279 fF of wiring and `g` 103 fF, so the divider's capacitive ratio no longer matches its resistive one. `make sweep` (`designs/vref/sweep.tcl`) runs the whole `startup` bench at the five corners and three temperatures with `cr1` resized in copies of the extracted netlist, in both model sets. Only the device's size changes; Magic's coupling between the plates (about 17 fF at 13.5 um) stays that of the drawn side. At 13.5 um the sweep reads 20.75 us at sf, -40 C, as `signoff` does.
+The first layout, with 60 um divider segments, lost the `startup` and `duty_settle` rows after extraction: 20.75 and 20.65 us at sf, -40 C in `signoff run signoff/vref.toml`, against 11.2 us on its schematic. `x` had 279 fF of wiring and `g` 103 fF, so the divider's capacitive ratio no longer matches its resistive one. `make sweep` (`designs/vref/sweep.tcl`) runs the whole `startup` bench at the five corners and three temperatures with `cr1` resized in copies of the extracted netlist, in both model sets. Only the device's size changes; Magic's coupling between the plates (about 17 fF at 13.5 um) stays that of the drawn side. At 13.5 um the sweep reads 20.75 us at sf, -40 C, as `signoff` does.
 
 | `cr1` side (um), 60 um segments | 8 | 9 | 10 | 11 | 12 | 13.5 | 15 | 16 | 18 | 20 |
 |---|---|---|---|---|---|---|---|---|---|---|

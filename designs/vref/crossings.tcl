@@ -100,19 +100,7 @@ proc ::crossings::runs {netlist out texts} {
 
 # The figures of one run as a dict, or an error naming the run.
 proc ::crossings::figures_of {name result names} {
-    dict with result {}
-    set log [file join $dir run.log]
-    if {![file exists $log]} {
-        error "crossings: $name wrote no log"
-    }
-    set text [::sizing::read_text $log "crossings: $name wrote no log"]
-    set found [::models::errors $text\n$output]
-    if {[llength $found]} {
-        error "crossings: $name: [lindex $found 0]"
-    }
-    if {$status != 0} {
-        error "crossings: $name: ngspice exited with status $status"
-    }
+    set text [::models::clean_log crossings $name $result]
     set values [dict create]
     dict for {figure list} [::sizing::values $text $names] {
         dict set values $figure [lindex $list 0]

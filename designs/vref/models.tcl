@@ -585,6 +585,25 @@ proc ::models::outcome {corner result names} {
     return [list $failures $logs]
 }
 
+# The log of a single-section run from run_all, or an error naming the run,
+# for the study scripts; tool starts each message.
+proc ::models::clean_log {tool name result} {
+    dict with result {}
+    set log [file join $dir run.log]
+    if {![file exists $log]} {
+        error "$tool: $name wrote no log"
+    }
+    set text [::sizing::read_text $log "$tool: $name wrote no log"]
+    set found [errors $text\n$output]
+    if {[llength $found]} {
+        error "$tool: $name: [lindex $found 0]"
+    }
+    if {$status != 0} {
+        error "$tool: $name: ngspice exited with status $status"
+    }
+    return $text
+}
+
 # A figure is printed once, as a number.
 proc ::models::figure {text name} {
     set values {}

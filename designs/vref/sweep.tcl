@@ -47,19 +47,7 @@ proc ::sweep::deck {corner temp netlist circuit control {modelset continuous}} {
 # FIGURES
 # The start-up time of one run, or an error naming the run.
 proc ::sweep::settle {name result} {
-    dict with result {}
-    set log [file join $dir run.log]
-    if {![file exists $log]} {
-        error "sweep: $name wrote no log"
-    }
-    set text [::sizing::read_text $log "sweep: $name wrote no log"]
-    set found [::models::errors $text\n$output]
-    if {[llength $found]} {
-        error "sweep: $name: [lindex $found 0]"
-    }
-    if {$status != 0} {
-        error "sweep: $name: ngspice exited with status $status"
-    }
+    set text [::models::clean_log sweep $name $result]
     return [lindex [dict get [::sizing::values $text settle_us] settle_us] 0]
 }
 

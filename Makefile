@@ -2,9 +2,9 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 PACKAGE = $(wildcard aegra/*.tcl aegra/leaf/*.tcl aegra/check/*.tcl)
 
-.PHONY: all prims checks sizing netlists schematic studies models sweep crossings test clean
+.PHONY: all prims checks sizing netlists schematic studies models sweep crossings datasheet tables tables-check test clean
 
-all: prims netlists layout
+all: prims netlists layout build/vref/datasheet/vref_datasheet.md
 
 # PRIMITIVES
 prims: build/prims/.built
@@ -88,6 +88,28 @@ sweep:
 # both model sets, on NETLIST; about 40 CPU minutes on the extracted netlist.
 crossings:
 	tclsh designs/vref/crossings.tcl $(NETLIST) $(JOBS)
+
+# DATASHEET
+# Written from the tables in designs/vref/measured, which make tables copies
+# from a sign-off run and a make models run on the extracted netlist. CI runs
+# both again, and make tables-check compares them with the committed tables.
+MEASURED = designs/vref/measured
+
+build/vref/datasheet/vref_datasheet.md: designs/vref/datasheet.tcl designs/vref/models.tcl $(MEASURED)/spec.csv $(MEASURED)/models.csv $(MEASURED)/run.txt signoff/vref.toml signoff/vref.limits.toml designs/vref/views/vref.lef
+	tclsh designs/vref/datasheet.tcl -out build/vref/datasheet
+
+datasheet: build/vref/datasheet/vref_datasheet.md
+	cp build/vref/datasheet/vref_datasheet.md build/vref/datasheet/vref_temperature.svg doc/
+
+tables:
+	test -f build/signoff/vref/spec/values.csv || { echo "tables: no sign-off run of vref in build/signoff"; exit 1; }
+	test -f build/models/values.csv || { echo "tables: no make models run in build/models"; exit 1; }
+	cp build/signoff/vref/spec/values.csv $(MEASURED)/spec.csv
+	cp build/models/values.csv $(MEASURED)/models.csv
+	printf 'commit %s\nspec signoff run signoff/vref.toml\nmodels make models NETLIST=build/extracted/vref.spice\n' "$$(git rev-parse --short HEAD)" >$(MEASURED)/run.txt
+
+tables-check:
+	tclsh designs/vref/datasheet.tcl -check "build/signoff/vref/spec/values.csv build/models/values.csv"
 
 # TESTS
 # The bench and study tests run on the schematic netlist. TESTS picks files,

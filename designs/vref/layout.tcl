@@ -419,14 +419,18 @@ proc ::layout::main {} {
 
     # LABELS
     # Ports in the schematic's order
+    set directions {vdd {inout power} vss {inout ground} en {input signal} vref {output signal}}
     set index 0
     foreach net {vdd vss en vref x g pbias nbias ncas su en_b} {
         set x [dict get $right_trunks $net]
         lassign [dict get $vias right/$net] low high
         rect [expr {$x - $trunk_width / 2.0}] [expr {$high - 0.5}] [expr {$x + $trunk_width / 2.0}] $high m3
         label $net c m3
-        if {$net in {vdd vss en vref}} {
+        if {[dict exists $directions $net]} {
             port make [incr index]
+            lassign [dict get $directions $net] class use
+            port class $class
+            port use $use
         }
     }
 

@@ -1,0 +1,33 @@
+// Behavioural model of the voltage reference and its start-up after enable.
+`timescale 1ns / 1ps
+
+module vref (
+    inout  vdd,
+    inout  vss,
+    input  en,
+    output vref
+);
+
+    // Worst start-up after extraction, 9.2542 us at sf and -40 C in the continuous models, sign-off run of commit 907fc32
+    parameter STARTUP_NS = 9260;
+
+    // ENABLE
+    // The wait also restarts when the supplies return, since the bias then
+    // starts again from its zero-current state.
+    wire on = en === 1'b1 && vdd === 1'b1 && vss === 1'b0;
+
+    // START-UP
+    // Each rise sends its own number ahead by STARTUP_NS. Only the number of
+    // the latest rise matches on arrival, so a short pulse or a second rise
+    // never ends the wait early.
+    integer rises = 0;
+    integer arrived = -1;
+
+    always @(posedge on) begin
+        rises = rises + 1;
+        arrived <= #(STARTUP_NS) rises;
+    end
+
+    assign vref = (on && arrived == rises) ? 1'b1 : 1'bx;
+
+endmodule

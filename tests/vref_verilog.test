@@ -1,0 +1,154 @@
+package require tcltest
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root designs vref verilog.tcl]
+set model [file join $root designs vref views vref.v]
+set bench [file join $root designs vref benches vref_tb.v]
+set cases [file join $root tests cases]
+set scratch [file join [temporaryDirectory] verilog]
+file mkdir $scratch
+testConstraint icarus [expr {[auto_execok iverilog] ne "" && [auto_execok vvp] ne ""}]
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# A copy of the model with another STARTUP_NS, in the run's folder.
+proc model_with {name startup} {
+    set text [::verilog::read_text $::model]
+    if {[regsub {(\mparameter\s+STARTUP_NS\s*=\s*)[^;]+;} $text "\\1$startup;" text] != 1} {
+        error "no STARTUP_NS line to replace in $::model"
+    }
+    set path [file join $::scratch $name.v]
+    write_text $path $text
+    return $path
+}
+
+proc bench_errors {name model} {
+    ::verilog::errors [::verilog::simulate [file join $::scratch $name] $::bench $model]
+}
+
+# TESTBENCH
+test verilog-bench {the model passes its testbench} -constraints icarus -body {
+    set output [::verilog::simulate [file join $scratch bench] $bench $model]
+    regexp -inline -line {^vref_tb: .*$} $output
+} -result {{vref_tb: 0 errors}}
+
+test verilog-bench-parameter {the testbench follows the model's STARTUP_NS, not a number of its own} -constraints icarus -body {
+    bench_errors parameter [model_with parameter 5000]
+} -result 0
+
+test verilog-bench-no-wait {a model that drives 1 at once on enable fails the testbench} -constraints icarus -body {
+    expr {[bench_errors no_wait [file join $cases vref_no_wait.v]] > 0}
+} -result 1
+
+test verilog-bench-no-fall {a model that keeps 1 after en falls fails the testbench} -constraints icarus -body {
+    expr {[bench_errors no_fall [file join $cases vref_no_fall.v]] > 0}
+} -result 1
+
+test verilog-bench-one-wait {a model whose first rise ends the wait after a short pulse fails the testbench} -constraints icarus -body {
+    expr {[bench_errors one_wait [file join $cases vref_one_wait.v]] > 0}
+} -result 1
+
+test verilog-bench-missing {a missing model is an error} -constraints icarus -body {
+    bench_errors missing [file join $scratch no_such_model.v]
+} -returnCodes error -match glob -result {verilog: no file *no_such_model.v}
+
+test verilog-bench-syntax {a model that does not compile is an error} -constraints icarus -body {
+    bench_errors syntax [file join $cases vref_syntax.v]
+} -returnCodes error -match glob -result {verilog: iverilog failed on *vref_syntax.v: *syntax error*}
+
+test verilog-bench-no-result {output without the result line is an error} -body {
+    ::verilog::errors "VCD info: dumpfile opened\nvref_tb.v:97: \$finish called at 0 (1ps)\n"
+} -returnCodes error -match glob -result {verilog: no single result line from the testbench: *}
+
+test verilog-bench-two-results {output with two result lines is an error} -body {
+    ::verilog::errors "vref_tb: 0 errors\nvref_tb: 3 errors\n"
+} -returnCodes error -match glob -result {verilog: no single result line from the testbench: *}
+
+# START-UP PARAMETER
+test verilog-startup-model {the model's STARTUP_NS covers the worst start-up of its table} -body {
+    ::verilog::check_startup $model [file join $cases verilog_signoff.csv]
+} -match glob -result {STARTUP_NS = * against 9.2542 us at sf temp=-40}
+
+test verilog-startup-equal {a STARTUP_NS equal to the worst start-up passes} -body {
+    ::verilog::check_startup [model_with equal 9254.2] [file join $cases verilog_signoff.csv]
+} -result {STARTUP_NS = 9254.2 against 9.2542 us at sf temp=-40}
+
+test verilog-startup-below {a STARTUP_NS 1 ps below the worst start-up fails} -body {
+    ::verilog::check_startup [model_with below 9254.199] [file join $cases verilog_signoff.csv]
+} -returnCodes error -match glob -result {verilog: STARTUP_NS = 9254.199 is below the worst start-up, 9.2542 us at sf temp=-40 in *}
+
+test verilog-startup-above {a STARTUP_NS 1 ps above the worst start-up passes} -body {
+    ::verilog::check_startup [model_with above 9254.201] [file join $cases verilog_signoff.csv]
+} -result {STARTUP_NS = 9254.201 against 9.2542 us at sf temp=-40}
+
+test verilog-startup-headroom {a STARTUP_NS at 10% above the worst start-up passes} -body {
+    ::verilog::check_startup [model_with headroom 10179.62] [file join $cases verilog_signoff.csv]
+} -result {STARTUP_NS = 10179.62 against 9.2542 us at sf temp=-40}
+
+test verilog-startup-too-long {a STARTUP_NS 1 ps past 10% above the worst start-up fails} -body {
+    ::verilog::check_startup [model_with too_long 10179.621] [file join $cases verilog_signoff.csv]
+} -returnCodes error -match glob -result {verilog: STARTUP_NS = 10179.621 is more than 10% above the worst start-up, 9.2542 us at sf temp=-40 in *}
+
+test verilog-startup-no-parameter {a model without a complete STARTUP_NS line is an error} -body {
+    ::verilog::startup_ns [file join $cases vref_syntax.v]
+} -returnCodes error -match glob -result {verilog: 0 STARTUP_NS parameters in *vref_syntax.v, not one}
+
+test verilog-startup-real {a real STARTUP_NS is read} -body {
+    set path [file join $scratch real.v]
+    write_text $path "module vref;\n    parameter real STARTUP_NS = 9.926e3;\nendmodule\n"
+    ::verilog::startup_ns $path
+} -result 9.926e3
+
+# TABLES
+test verilog-table-signoff {signoff's table gives its greatest startup row, not startup_passives} -body {
+    ::verilog::worst_startup [file join $cases verilog_signoff.csv]
+} -result {9.2542 {sf temp=-40}}
+
+test verilog-table-models {the binned-model table gives its greatest startup row} -body {
+    ::verilog::worst_startup [file join $cases verilog_models.csv]
+} -result {9.9 {sf temp=-40}}
+
+test verilog-table-first {the greatest is picked when it comes first} -body {
+    ::verilog::worst_startup [file join $cases verilog_greatest_first.csv]
+} -result {9.2542 {sf temp=-40}}
+
+test verilog-table-last {the greatest is picked when it comes last} -body {
+    ::verilog::worst_startup [file join $cases verilog_greatest_last.csv]
+} -result {9.2542 {sf temp=-40}}
+
+test verilog-table-models-check {STARTUP_NS below the binned table's worst fails} -body {
+    ::verilog::check_startup [model_with binned 9260] [file join $cases verilog_models.csv]
+} -returnCodes error -match glob -result {verilog: STARTUP_NS = 9260 is below the worst start-up, 9.9 us at sf temp=-40 in *}
+
+test verilog-table-missing {a missing table is an error} -body {
+    ::verilog::worst_startup [file join $cases no_such_table.csv]
+} -returnCodes error -match glob -result {verilog: no file *no_such_table.csv}
+
+test verilog-table-garbled {a start-up that is not a number is an error} -body {
+    ::verilog::worst_startup [file join $cases verilog_garbled.csv]
+} -returnCodes error -match glob -result {verilog: *verilog_garbled.csv has a start-up that is not a positive number: startup,sf temp=-40,9.25.42,us,layout}
+
+test verilog-table-short-row {a row with a field missing is an error} -body {
+    ::verilog::worst_startup [file join $cases verilog_short_row.csv]
+} -returnCodes error -match glob -result {verilog: *verilog_short_row.csv has a row of 4 fields: startup,sf,-40,9.9}
+
+test verilog-table-unknown {a table with another header is an error} -body {
+    ::verilog::worst_startup [file join $cases verilog_unknown.csv]
+} -returnCodes error -match glob -result {verilog: *verilog_unknown.csv has an unknown header: corner;temp;startup}
+
+test verilog-table-no-startup {a table without startup rows is an error} -body {
+    ::verilog::worst_startup [file join $cases verilog_no_startup.csv]
+} -returnCodes error -match glob -result {verilog: *verilog_no_startup.csv has no startup rows}
+
+test verilog-table-empty {an empty table is an error} -body {
+    set path [file join $scratch empty.csv]
+    write_text $path ""
+    ::verilog::worst_startup $path
+} -returnCodes error -match glob -result {verilog: *empty.csv has an unknown header: }
+
+file delete -force $scratch
+cleanupTests

@@ -13,6 +13,7 @@ The package is complete: the current mirror (`aegra::mirror`), the differential 
 | ngspice | benches |
 | KLayout with the kit's sky130 deck | second DRC pass |
 | xschem | schematics of the blocks |
+| Icarus Verilog (`iverilog`, `vvp`) | the testbench of the reference's behavioural model |
 | tclsh 8.6 with tcltest and tcllib | the test suite, run inside Magic; tcllib's `json` |
 | Python 3.11 or later | its `tomllib` reads the limits file for `make models` |
 | `signoff` | the sign-off command, installed on the machine |
@@ -33,6 +34,7 @@ make studies  # loop gain and start-up ratio of the reference at every corner (a
 make models   # the reference's op, tc and start-up rows in the kit's binned models, one run a corner (NETLIST=..., JOBS=...)
 make sweep    # the start-up bench with cr1 resized, in both model sets (NETLIST=..., JOBS=...)
 make crossings  # op, start-up, rejection and TC at the corner crossings, both model sets (NETLIST=..., JOBS=...)
+tclsh designs/vref/verilog.tcl [TABLE ...]   # the reference's Verilog model in its testbench, and STARTUP_NS against each start-up table
 signoff extract signoff/vref.toml vref   # the extracted netlist into build/extracted/vref.spice
 tclsh designs/vref/sizing/sets.tcl   # gate-source voltages in both model sets, and the attempts at sf and fs (11 minutes)
 signoff sim signoff/vref.toml startup --schematic   # one bench on the schematic netlist
@@ -186,7 +188,7 @@ Design rules live once in `aegra/leaf/rules.tcl`, each named after what it space
 |---|---|
 | `aegra/` | the package: `leaf/` (rules and leaf drawing), `place.tcl`, `route.tcl`, `spice.tcl`, `options.tcl`, `array.tcl`, `mirror.tcl`, `pair.tcl`, `resarray.tcl`, `devices.tcl`, `capacitor.tcl`, `guardring.tcl`, `check/` (the extraction and layout readers and the centroid, ring, well and cell checks) |
 | `designs/prims/` | the script of example calls, the layout checks run, the primitive benches and the wiring-capacitance sum `wiring.tcl` |
-| `designs/vref/` | the schematic generator `schematic.tcl` and its `vref.sch`, the layout script `layout.tcl` and the LEF it writes in `views/`, the floorplan picture `floorplan.tcl`, the loop-gain and start-up studies, the `cr1` sweep `sweep.tcl`, the corner crossings `crossings.tcl`, the binned-model check `models.tcl`, `benches/` |
+| `designs/vref/` | the schematic generator `schematic.tcl` and its `vref.sch`, the layout script `layout.tcl` and the LEF it writes and the behavioural model `vref.v` in `views/`, the model's check `verilog.tcl`, the floorplan picture `floorplan.tcl`, the loop-gain and start-up studies, the `cr1` sweep `sweep.tcl`, the corner crossings `crossings.tcl`, the binned-model check `models.tcl`, `benches/` |
 | `designs/vref/sizing/` | the reference's sizing study: coefficients, bias (`bias.sp`), solve, confirmation, the two model sets (`sets.tcl`) and `result.tcl` |
 | `signoff/` | configurations, the locked limits, `pending` |
 | `tests/` | tcltest suite; `cases/` holds inputs that the project writes, `faults/` the planted faults |

@@ -5,6 +5,7 @@ source [file join $root designs vref verilog.tcl]
 set model [file join $root designs vref views vref.v]
 set bench [file join $root designs vref benches vref_tb.v]
 set cases [file join $root tests cases]
+set measured [file join $root designs vref measured]
 set scratch [file join [temporaryDirectory] verilog]
 file mkdir $scratch
 testConstraint icarus [expr {[auto_execok iverilog] ne "" && [auto_execok vvp] ne ""}]
@@ -69,29 +70,41 @@ test verilog-bench-two-results {output with two result lines is an error} -body 
 } -returnCodes error -match glob -result {verilog: no single result line from the testbench: *}
 
 # START-UP PARAMETER
-test verilog-startup-model {the model's STARTUP_NS covers the worst start-up of its table} -body {
-    ::verilog::check_startup $model [file join $cases verilog_signoff.csv]
-} -match glob -result {STARTUP_NS = * against 9.2542 us at sf temp=-40}
+test verilog-startup-model {the model's STARTUP_NS covers the worst start-up of the committed tables} -body {
+    ::verilog::check_startup $model [list [file join $measured spec.csv] [file join $measured models.csv]]
+} -match glob -result {STARTUP_NS = * against * us at *}
 
 test verilog-startup-equal {a STARTUP_NS equal to the worst start-up passes} -body {
-    ::verilog::check_startup [model_with equal 9254.2] [file join $cases verilog_signoff.csv]
-} -result {STARTUP_NS = 9254.2 against 9.2542 us at sf temp=-40}
+    ::verilog::check_startup [model_with equal 11318.7] [list [file join $cases verilog_signoff.csv]]
+} -result {STARTUP_NS = 11318.7 against 11.3187 us at startup_passives, ss_rhigh temp=-40}
 
 test verilog-startup-below {a STARTUP_NS 1 ps below the worst start-up fails} -body {
-    ::verilog::check_startup [model_with below 9254.199] [file join $cases verilog_signoff.csv]
-} -returnCodes error -match glob -result {verilog: STARTUP_NS = 9254.199 is below the worst start-up, 9.2542 us at sf temp=-40 in *}
+    ::verilog::check_startup [model_with below 11318.699] [list [file join $cases verilog_signoff.csv]]
+} -returnCodes error -match glob -result {verilog: STARTUP_NS = 11318.699 is below the worst start-up, 11.3187 us at startup_passives, ss_rhigh temp=-40 in *}
 
 test verilog-startup-above {a STARTUP_NS 1 ps above the worst start-up passes} -body {
-    ::verilog::check_startup [model_with above 9254.201] [file join $cases verilog_signoff.csv]
-} -result {STARTUP_NS = 9254.201 against 9.2542 us at sf temp=-40}
+    ::verilog::check_startup [model_with above 11318.701] [list [file join $cases verilog_signoff.csv]]
+} -result {STARTUP_NS = 11318.701 against 11.3187 us at startup_passives, ss_rhigh temp=-40}
 
 test verilog-startup-headroom {a STARTUP_NS at 10% above the worst start-up passes} -body {
-    ::verilog::check_startup [model_with headroom 10179.62] [file join $cases verilog_signoff.csv]
-} -result {STARTUP_NS = 10179.62 against 9.2542 us at sf temp=-40}
+    ::verilog::check_startup [model_with headroom 12450.57] [list [file join $cases verilog_signoff.csv]]
+} -result {STARTUP_NS = 12450.57 against 11.3187 us at startup_passives, ss_rhigh temp=-40}
 
 test verilog-startup-too-long {a STARTUP_NS 1 ps past 10% above the worst start-up fails} -body {
-    ::verilog::check_startup [model_with too_long 10179.621] [file join $cases verilog_signoff.csv]
-} -returnCodes error -match glob -result {verilog: STARTUP_NS = 10179.621 is more than 10% above the worst start-up, 9.2542 us at sf temp=-40 in *}
+    ::verilog::check_startup [model_with too_long 12450.571] [list [file join $cases verilog_signoff.csv]]
+} -returnCodes error -match glob -result {verilog: STARTUP_NS = 12450.571 is more than 10% above the worst start-up, 11.3187 us at startup_passives, ss_rhigh temp=-40 in *}
+
+test verilog-startup-tables-first {the table with the greater start-up wins when it comes first} -body {
+    ::verilog::check_startup [model_with tables_first 10000] [list [file join $cases verilog_models.csv] [file join $cases verilog_greatest_first.csv]]
+} -result {STARTUP_NS = 10000 against 9.9 us at startup, sf temp=-40}
+
+test verilog-startup-tables-second {the table with the greater start-up wins when it comes second} -body {
+    ::verilog::check_startup [model_with tables_second 10000] [list [file join $cases verilog_greatest_first.csv] [file join $cases verilog_models.csv]]
+} -result {STARTUP_NS = 10000 against 9.9 us at startup, sf temp=-40}
+
+test verilog-startup-no-tables {no table is an error} -body {
+    ::verilog::check_startup $model {}
+} -returnCodes error -result {verilog: no start-up table to check STARTUP_NS against}
 
 test verilog-startup-no-parameter {a model without a complete STARTUP_NS line is an error} -body {
     ::verilog::startup_ns [file join $cases vref_syntax.v]
@@ -104,25 +117,25 @@ test verilog-startup-real {a real STARTUP_NS is read} -body {
 } -result 9.926e3
 
 # TABLES
-test verilog-table-signoff {signoff's table gives its greatest startup row, not startup_passives} -body {
+test verilog-table-signoff {signoff's table gives its greatest row of startup, startup_passives and duty_settle} -body {
     ::verilog::worst_startup [file join $cases verilog_signoff.csv]
-} -result {9.2542 {sf temp=-40}}
+} -result {11.3187 {startup_passives, ss_rhigh temp=-40}}
 
 test verilog-table-models {the binned-model table gives its greatest startup row} -body {
     ::verilog::worst_startup [file join $cases verilog_models.csv]
-} -result {9.9 {sf temp=-40}}
+} -result {9.9 {startup, sf temp=-40}}
 
 test verilog-table-first {the greatest is picked when it comes first} -body {
     ::verilog::worst_startup [file join $cases verilog_greatest_first.csv]
-} -result {9.2542 {sf temp=-40}}
+} -result {9.2542 {startup, sf temp=-40}}
 
 test verilog-table-last {the greatest is picked when it comes last} -body {
     ::verilog::worst_startup [file join $cases verilog_greatest_last.csv]
-} -result {9.2542 {sf temp=-40}}
+} -result {9.2542 {startup, sf temp=-40}}
 
 test verilog-table-models-check {STARTUP_NS below the binned table's worst fails} -body {
-    ::verilog::check_startup [model_with binned 9260] [file join $cases verilog_models.csv]
-} -returnCodes error -match glob -result {verilog: STARTUP_NS = 9260 is below the worst start-up, 9.9 us at sf temp=-40 in *}
+    ::verilog::check_startup [model_with binned 9260] [list [file join $cases verilog_models.csv]]
+} -returnCodes error -match glob -result {verilog: STARTUP_NS = 9260 is below the worst start-up, 9.9 us at startup, sf temp=-40 in *}
 
 test verilog-table-missing {a missing table is an error} -body {
     ::verilog::worst_startup [file join $cases no_such_table.csv]
@@ -140,9 +153,9 @@ test verilog-table-unknown {a table with another header is an error} -body {
     ::verilog::worst_startup [file join $cases verilog_unknown.csv]
 } -returnCodes error -match glob -result {verilog: *verilog_unknown.csv has an unknown header: corner;temp;startup}
 
-test verilog-table-no-startup {a table without startup rows is an error} -body {
+test verilog-table-no-startup {a table without start-up rows is an error} -body {
     ::verilog::worst_startup [file join $cases verilog_no_startup.csv]
-} -returnCodes error -match glob -result {verilog: *verilog_no_startup.csv has no startup rows}
+} -returnCodes error -match glob -result {verilog: *verilog_no_startup.csv has no start-up rows}
 
 test verilog-table-empty {an empty table is an error} -body {
     set path [file join $scratch empty.csv]

@@ -3,6 +3,9 @@ package require csv
 namespace eval ::verilog {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable headroom 0.10  ;# STARTUP_NS may exceed the worst start-up by this fraction
+
+    # Rows that time the enable edge to a settled VREF
+    variable rows {startup startup_passives duty_settle}
 }
 
 proc ::verilog::read_text {path} {
@@ -32,9 +35,10 @@ proc ::verilog::startup_ns {path} {
 
 # TABLES
 # Both tables give start-up in us: signoff's spec/values.csv with a unit
-# column, and make models' values.csv with the figure startup.settle_us.
-# Returns {value where} of the greatest startup row.
+# column, and make models' values.csv with a figure ending in settle_us.
+# Returns {value where} of the greatest start-up row.
 proc ::verilog::worst_startup {path} {
+    variable rows
     set lines [lmap line [split [read_text $path] \n] {
         if {[string trim $line] eq ""} continue
         set line
@@ -52,7 +56,8 @@ proc ::verilog::worst_startup {path} {
         if {[llength $fields] != 5} {
             error "verilog: $path has a row of [llength $fields] fields: $line"
         }
-        if {[lindex $fields 0] ne "startup"} {
+        set row [lindex $fields 0]
+        if {$row ni $rows} {
             continue
         }
         if {$format eq "signoff"} {
@@ -62,8 +67,8 @@ proc ::verilog::worst_startup {path} {
             }
         } else {
             lassign $fields - corner temp figure value
-            if {$figure ne "startup.settle_us"} {
-                error "verilog: $path gives start-up as $figure, not startup.settle_us: $line"
+            if {![string match *.settle_us $figure]} {
+                error "verilog: $path gives start-up as $figure, not in settle_us: $line"
             }
             set where "$corner temp=$temp"
         }
@@ -71,22 +76,33 @@ proc ::verilog::worst_startup {path} {
             error "verilog: $path has a start-up that is not a positive number: $line"
         }
         if {$worst eq "" || $value > [lindex $worst 0]} {
-            set worst [list $value $where]
+            set worst [list $value "$row, $where"]
         }
     }
     if {$worst eq ""} {
-        error "verilog: $path has no startup rows"
+        error "verilog: $path has no start-up rows"
     }
     return $worst
 }
 
 # CHECK
-# Compared in whole picoseconds, the testbench's precision, so that a figure
-# equal to the parameter passes however the decimals round.
-proc ::verilog::check_startup {model table} {
+# Against the greatest start-up of all the tables, compared in whole
+# picoseconds, the testbench's precision, so that a figure equal to the
+# parameter passes however the decimals round.
+proc ::verilog::check_startup {model tables} {
     variable headroom
     set startup [startup_ns $model]
-    lassign [worst_startup $table] worst where
+    set worst {}
+    foreach table $tables {
+        lassign [worst_startup $table] value where
+        if {$worst eq "" || $value > [lindex $worst 0]} {
+            set worst [list $value $where $table]
+        }
+    }
+    if {$worst eq ""} {
+        error "verilog: no start-up table to check STARTUP_NS against"
+    }
+    lassign $worst worst where table
     set startup_ps [expr {round($startup * 1e3)}]
     set worst_ps [expr {round($worst * 1e6)}]
     set limit_ps [expr {round($worst_ps * (1 + $headroom))}]
@@ -143,8 +159,8 @@ proc ::verilog::main {tables} {
     set output [simulate [file join $root build vref verilog] $bench $model]
     set count [errors $output]
     puts [string trim $output]
-    foreach table $tables {
-        puts [check_startup $model $table]
+    if {[llength $tables]} {
+        puts [check_startup $model $tables]
     }
     if {$count != 0} {
         error "verilog: the testbench found $count errors"

@@ -8,8 +8,9 @@ module vref (
     output vref
 );
 
-    // Worst start-up after extraction, 9.2542 us at sf and -40 C in the continuous models, sign-off run of commit 907fc32
-    parameter STARTUP_NS = 9260;
+    // Worst start-up after extraction, 11.3187 us at ss with high resistors and capacitors and -40 C
+    // (startup_passives), in the tables of designs/vref/measured from commit 377877c
+    parameter STARTUP_NS = 11320;
 
     // ENABLE
     // The wait also restarts when the supplies return, since the bias then

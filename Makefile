@@ -2,7 +2,7 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 PACKAGE = $(wildcard aegra/*.tcl aegra/leaf/*.tcl aegra/check/*.tcl)
 
-.PHONY: all prims checks sizing netlists schematic studies models sweep crossings test clean
+.PHONY: all prims checks sizing netlists schematic views studies models sweep crossings test clean
 
 all: prims netlists layout
 
@@ -35,28 +35,53 @@ XSCHEM = xschem -n -s -q -x -r --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1'
 schematic:
 	tclsh designs/vref/schematic.tcl
 
-netlists: build/vref/vref.spice
+netlists: build/vref/vref.spice build/vref/op_tb.spice
 
 # xschem exits 0 with a missing symbol and leaves a comment in its place, so
-# the log and the netlist are checked before the netlist is kept.
-build/vref/vref.spice: designs/vref/vref.sch
+# the log and the netlist are checked before the netlist is kept. The ports of
+# the .subckt line follow the pin order of vref.sym, not that of vref.sch.
+build/vref/vref.spice: designs/vref/vref.sch designs/vref/vref.sym
 	mkdir -p build/vref
 	rm -f $@ $@.new
 	$(XSCHEM) -o build/vref -N vref.spice.new designs/vref/vref.sch </dev/null >build/vref/xschem.log 2>&1 || { cat build/vref/xschem.log; exit 1; }
 	! grep -E 'not found|IS MISSING|rror' build/vref/xschem.log $@.new
-	grep -q '^\.subckt vref vdd vss en vref$$' $@.new
+	grep -q '^\.subckt vref vdd vss en vref$$' $@.new || { grep '^\.subckt' $@.new; echo "$@: the ports are not vdd vss en vref"; exit 1; }
 	grep -q '^\.ends' $@.new
 	mv $@.new $@
 
+# REFERENCE TESTBENCH
+# op_tb.sch holds the op bench's sources around vref.sym. Its own rc file puts
+# designs/vref on the library path. xschem writes the vref subcircuit into the
+# netlist as well, and the absolute sch_path and sym_path lines are dropped so
+# that the netlist is the same in every clone.
+XSCHEM_BENCH = xschem -n -s -q -x -r --rcfile designs/vref/xschemrc
+
+build/vref/op_tb.spice: designs/vref/benches/op_tb.sch designs/vref/vref.sym designs/vref/vref.sch designs/vref/xschemrc
+	mkdir -p build/vref
+	rm -f $@ $@.new
+	$(XSCHEM_BENCH) -o build/vref -N op_tb.spice.new designs/vref/benches/op_tb.sch </dev/null >build/vref/op_tb.log 2>&1 || { cat build/vref/op_tb.log; exit 1; }
+	! grep -E 'not found|IS MISSING|rror' build/vref/op_tb.log $@.new
+	grep -q '^xdut ' $@.new
+	grep -q '^\.end$$' $@.new
+	sed -i -E '/^\*\* s(ch|ym)_path: \//d' $@.new
+	! grep -F '$(CURDIR)' $@.new
+	mv $@.new $@
+
 # REFERENCE LAYOUT
-# layout.tcl writes the Aegra cells into build/vref/cells and the block into
-# build/vref/vref.mag.
+# layout.tcl writes the Aegra cells into build/vref/cells, the block into
+# build/vref/vref.mag and its abstract into build/vref/vref.lef.
 .PHONY: layout
 layout: build/vref/vref.mag
 
 build/vref/vref.mag: designs/vref/layout.tcl designs/vref/sizing/result.tcl $(PACKAGE)
 	mkdir -p build/vref
 	$(MAGIC) designs/vref/layout.tcl </dev/null >build/vref/layout.log 2>&1 || { cat build/vref/layout.log; exit 1; }
+
+# VIEWS
+# The LEF and the testbench netlist are committed in designs/vref/views, and
+# signoff compares them with fresh ones in build/vref.
+views: build/vref/vref.mag build/vref/op_tb.spice
+	cp build/vref/vref.lef build/vref/op_tb.spice designs/vref/views/
 
 # REFERENCE STUDIES
 # Loop gain of x, r1, g, mn and the start-up ratio of ms1 to ms2, at the five
@@ -94,7 +119,7 @@ crossings:
 # as in make test TESTS="mirror.test pair.test".
 TESTS ?=
 
-test: build/vref/vref.spice
+test: build/vref/vref.spice build/vref/op_tb.spice
 	env TESTS='$(TESTS)' $(MAGIC) tests/all.tcl </dev/null
 
 clean:

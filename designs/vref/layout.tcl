@@ -446,7 +446,7 @@ proc ::layout::main {} {
     snap $old_snap
     units $old_units
     ::aegra::save_cell vref $dir
-    lef_view vref [file join $::root designs vref views]
+    lef_view vref $dir
 }
 
 # LEF

@@ -1,0 +1,7 @@
+**.subckt op_tb
+vdd vdd GND {vdd}
+ven en GND dc {vdd} pulse(0 {vdd} 1u 1n 1n 1 2)
+xdut vdd en GND vref vref
+**.ends
+.GLOBAL GND
+.end

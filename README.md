@@ -2,7 +2,7 @@
 
 Aegra is a Tcl package for Magic 8.3 on sky130A. It tiles a small set of hand-drawn leaf cells (unit transistor, dummy, tap, unit poly-resistor segment, MIM capacitor unit, and the corner and edge pieces of a ring) into matched layout primitives and writes, for each primitive, a `.mag` layout and the SPICE subcircuit that the call describes. The package will carry two blocks built with it: a CMOS-only voltage reference (the weighted gate-source voltage difference of an NMOS and a PMOS) and a 3-bit flash ADC that uses it.
 
-The package is complete: the current mirror (`aegra::mirror`), the differential pair (`aegra::pair`), the resistor array (`aegra::resarray`), the general device array (`aegra::devices`), the MIM capacitor array (`aegra::capacitor`), the guard ring (`aegra::guardring`) and the layout checks (`aegra::centroid`, `aegra::check`). Its ten example cells pass DRC, LVS and extraction in `signoff`. The reference is sized (`doc/vref_sizing.md`), drawn as a schematic and laid out with Aegra (`make layout`), and `signoff run signoff/vref.toml` passes DRC, LVS, extraction and its LEF, with every binding row met on the extracted netlist at the five corners (`doc/vref.md`). In the kit's binned model set, on the extracted netlist, it meets its rows at tt, ss and ff, and misses the TC row at sf and fs (`doc/vref.md`, Model sets). The converter is not built. `signoff/pending` lists every item that is still open.
+The package is complete: the current mirror (`aegra::mirror`), the differential pair (`aegra::pair`), the resistor array (`aegra::resarray`), the general device array (`aegra::devices`), the MIM capacitor array (`aegra::capacitor`), the guard ring (`aegra::guardring`) and the layout checks (`aegra::centroid`, `aegra::check`). Its ten example cells pass DRC, LVS and extraction in `signoff`. The reference is sized (`doc/vref_sizing.md`), drawn as a schematic and laid out with Aegra (`make layout`), has an xschem symbol whose testbench runs the `op` bench (`doc/vref.md`, Views), and `signoff run signoff/vref.toml` passes DRC, LVS, extraction and its LEF, with every binding row met on the extracted netlist at the five corners (`doc/vref.md`). In the kit's binned model set, on the extracted netlist, it meets its rows at tt, ss and ff, and misses the TC row at sf and fs (`doc/vref.md`, Model sets). The converter is not built. `signoff/pending` lists every item that is still open.
 
 ## Tools
 
@@ -22,11 +22,12 @@ The package is complete: the current mirror (`aegra::mirror`), the differential 
 ## Commands
 
 ```
-make          # builds every layout and netlist from source into build/ (the reference's netlist with xschem)
+make          # builds every layout and netlist from source into build/ (the reference's netlist and its testbench's with xschem)
 make test     # runs the tcltest suite inside Magic; the last line is "N passed, N failed"
 make test TESTS="route.test devices.test"   # some test files only; every run has its own folder under build/tests
 make checks   # runs the centroid, ring-closure and well-tie checks on every built primitive and on the reference's cells and ring
-make layout   # the reference's layout into build/vref/vref.mag, its Aegra cells into build/vref/cells
+make layout   # the reference's layout into build/vref/vref.mag, its LEF into build/vref/vref.lef, its Aegra cells into build/vref/cells
+make views    # rebuilds the reference's LEF and testbench netlist and copies them to designs/vref/views/ for committing
 make sizing   # measures the coefficients and the bias law, sizes the reference and confirms it (a few minutes)
 make schematic  # writes designs/vref/vref.sch from the sizing result
 make studies  # loop gain and start-up ratio of the reference at every corner (about 3 minutes)
@@ -186,7 +187,7 @@ Design rules live once in `aegra/leaf/rules.tcl`, each named after what it space
 |---|---|
 | `aegra/` | the package: `leaf/` (rules and leaf drawing), `place.tcl`, `route.tcl`, `spice.tcl`, `options.tcl`, `array.tcl`, `mirror.tcl`, `pair.tcl`, `resarray.tcl`, `devices.tcl`, `capacitor.tcl`, `guardring.tcl`, `check/` (the extraction and layout readers and the centroid, ring, well and cell checks) |
 | `designs/prims/` | the script of example calls, the layout checks run, the primitive benches and the wiring-capacitance sum `wiring.tcl` |
-| `designs/vref/` | the schematic generator `schematic.tcl` and its `vref.sch`, the layout script `layout.tcl` and the LEF it writes in `views/`, the floorplan picture `floorplan.tcl`, the loop-gain and start-up studies, the `cr1` sweep `sweep.tcl`, the corner crossings `crossings.tcl`, the binned-model check `models.tcl`, `benches/` |
+| `designs/vref/` | the schematic generator `schematic.tcl` and its `vref.sch`, the symbol `vref.sym` and the xschem rc file `xschemrc`, the layout script `layout.tcl`, the committed LEF and testbench netlist in `views/`, the floorplan picture `floorplan.tcl`, the loop-gain and start-up studies, the `cr1` sweep `sweep.tcl`, the corner crossings `crossings.tcl`, the binned-model check `models.tcl`, `benches/` with the sign-off decks and the testbench schematic `op_tb.sch` |
 | `designs/vref/sizing/` | the reference's sizing study: coefficients, bias (`bias.sp`), solve, confirmation, the two model sets (`sets.tcl`) and `result.tcl` |
 | `signoff/` | configurations, the locked limits, `pending` |
 | `tests/` | tcltest suite; `cases/` holds inputs that the project writes, `faults/` the planted faults |

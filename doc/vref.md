@@ -174,7 +174,7 @@ The least ratio is 12.1 at ff, -40 C, and `ms3` then carries at most 14 pA. `ms2
 
 ### Planted faults
 
-Each fault is a patch in `tests/faults/` and a `[[fault]]` of `signoff/vref.toml`, which applies it to a copy, rebuilds, and runs only the check that it names. A fault that changes the circuit changes the schematic and the layout together, so LVS passes under it.
+Each fault is a patch in `tests/faults/` and a `[[fault]]` of `signoff/vref.toml`, which applies it to a copy, rebuilds, and runs only the check that it names, or the project's own command. A fault that changes the circuit changes the schematic and the layout together, so LVS passes under it.
 
 | Fault | Patch | Fails | Under the fault |
 |---|---|---|---|
@@ -182,6 +182,7 @@ Each fault is a patch in `tests/faults/` and a `[[fault]]` of `signoff/vref.toml
 | `r2_missized` | `r2_segments` 38 in place of 40 in the sizing result, which both scripts read | `spec:tc` | 206.5 ppm/C at sf, from a weight of 2.605 |
 | `mirror_ratio` | `m5` with 20 units in place of 12, in the sizing result | `spec:idd` | 10.58 uA at ss, 125 C |
 | `resistor_spacing` | one divider segment moved 0.45 um toward its neighbour after the array is drawn | `drc` | the bodies 0.15 um apart against poly.2's 0.21 um, and li and metal-1 spacing errors from its heads |
+| `symbol_pin_order` | `en` and `vss` swapped in the pin order of `vref.sym` | `make -B netlists && make test TESTS=vref_views.test` | the netlist rule stops at `.subckt vref vdd en vss vref` |
 
 The figures under the faults are from `signoff sim signoff/vref.toml tc` and `op` on the extracted netlist of the patched copies, and from `signoff run --only drc` on the moved segment. `signoff run signoff/vref.toml` reports every fault caught.
 
@@ -233,7 +234,7 @@ The hand checks of each bench's arithmetic are in `tests/vref_benches.test`: the
 
 ## Layout
 
-`make layout` runs `designs/vref/layout.tcl` in Magic. It calls Aegra for every device group, writes the cells into `build/vref/cells` and the block into `build/vref/vref.mag`, and every transistor, resistor and capacitor of the schematic is a unit of one of these cells. It then writes `designs/vref/views/vref.lef` with Magic's `lef write -hide`: the four ports as pins on metal 3 and everything else as obstruction. The LEF is committed and says that it is generated.
+`make layout` runs `designs/vref/layout.tcl` in Magic. It calls Aegra for every device group, writes the cells into `build/vref/cells` and the block into `build/vref/vref.mag`, and every transistor, resistor and capacitor of the schematic is a unit of one of these cells. It then writes `build/vref/vref.lef` with Magic's `lef write -hide`, with the four ports as pins on metal 3 and everything else as obstruction. The LEF says that it is generated, and `make views` copies it to `designs/vref/views/vref.lef` for committing (Views).
 
 | Cell | Call | Devices |
 |---|---|---|
@@ -310,8 +311,28 @@ What moved, and why:
 - The disabled current rose from about 1 nA to about 4.3 nA. The extraction gives each unit's drawn junction areas in place of the schematic's estimate, and we attribute the rise to their leakage. The row allows 100 nA.
 - The spread rose from 0.68% to 0.80% at sf. `signoff` renumbers the extracted devices, so the 40 fixed-seed samples most likely draw different values for each unit, and with 40 samples the estimate of a sigma is itself uncertain by about 11%.
 
+## Views
+
+`designs/vref/vref.sym` is the reference's xschem symbol, with `vdd` on top, `vss` below, `en` on the left and `vref` on the right. Its pins carry the directions of the port table (`inout`, `inout`, `in`, `out`) and stand in the file in the order of the subcircuit, `vdd vss en vref`.
+
+xschem takes the ports of the `.subckt` line from the symbol beside `vref.sch`, not from the schematic's pins. With the pins of `vref.sym` reversed, `build/vref/vref.spice` reads `.subckt vref vref en vss vdd`, while its `*.PININFO` line keeps the schematic's order. The symbol's pins are taken in the order of the file, or by `sim_pinnumber` where every pin has one (`pinnumber` plays no part). The netlist rule therefore rejects any `.subckt` line other than `vdd vss en vref`, and the netlist is rebuilt when the symbol changes.
+
+`designs/vref/benches/op_tb.sch` is the `op` bench's circuit drawn around the symbol, using the library's `vsource.sym`, `gnd.sym` and `lab_pin.sym`:
+
+| Instance | Symbol | Connections | Value |
+|---|---|---|---|
+| `vdd` | `vsource.sym` | `vdd` to `GND` | `{vdd}` |
+| `ven` | `vsource.sym` | `en` to `GND` | `dc {vdd} pulse(0 {vdd} 1u 1n 1n 1 2)` |
+| `xdut` | `vref.sym` | `vdd`, `GND`, `en`, `vref` | |
+
+Ground is xschem's `GND`, which ngspice reads as node 0. The kit's rc file does not search `designs/vref`, so the testbench is netlisted with `designs/vref/xschemrc`, which loads the kit's file and then adds `designs/vref` to the library path. `make` writes the netlist to `build/vref/op_tb.spice` with the same checks of the log as for `vref.spice`. xschem descends into `vref.sch`, so the netlist holds the `vref` subcircuit as well. The rule drops the `sch_path` and `sym_path` comments, which hold absolute paths, so that every clone writes the same file.
+
+`make views` copies `build/vref/vref.lef` and `build/vref/op_tb.spice` to `designs/vref/views/`. Both are `[[rebuilt]]` views in `signoff/vref.toml`, so a committed copy that differs from a fresh build fails the run. Run `make views` and commit the result after any change to the layout, the schematic, the symbol or the testbench.
+
+`tests/vref_views.test` compares the symbol's pins and directions with the `.subckt` and `*.PININFO` lines of `build/vref/vref.spice`. It then runs the `op` bench on that netlist at tt, 27 C and 1.8 V in the continuous models, once as it stands and once with its `vdd`, `ven` and `xdut` lines replaced by those of the testbench netlist. Both must print the same `vref` and `idd_ua` to the last digit (0.404663 V and 5.72651 uA). A testbench with `en` and `vss` swapped at the instance reads 1.8 V and 5.4 fA and fails, as does one netlisted without the symbol, which has no `xdut` line.
+
 ## Not done here
 
 - The `op` bench's three replica units are kit devices that no layout holds; `signoff` notes them.
 - The area stretch row: 27,377 um2 against 20,000 um2.
-- The views (`views:vref_*`).
+- The behavioural Verilog model and the datasheet (`views:vref_verilog`, `views:vref_datasheet`).

@@ -29,6 +29,9 @@ make test TESTS="route.test devices.test"   # some test files only; every run ha
 make checks   # runs the centroid, ring-closure and well-tie checks on every built primitive and on the reference's cells and ring
 make layout   # the reference's layout into build/vref/vref.mag, its LEF into build/vref/vref.lef, its Aegra cells into build/vref/cells
 make views    # rebuilds the reference's LEF and testbench netlist and copies them to designs/vref/views/ for committing
+make datasheet  # writes doc/vref_datasheet.md and its plot from the tables in designs/vref/measured
+make tables   # copies the last sign-off and make models tables of the reference into designs/vref/measured
+make tables-check  # compares this clone's sign-off and make models tables with the committed ones, within 1%
 make sizing   # measures the coefficients and the bias law, sizes the reference and confirms it (a few minutes)
 make schematic  # writes designs/vref/vref.sch from the sizing result
 make studies  # loop gain and start-up ratio of the reference at every corner (about 3 minutes)
@@ -42,7 +45,7 @@ signoff sim signoff/vref.toml startup --schematic   # one bench on the schematic
 signoff run signoff/prims.toml
 ```
 
-CI runs `bash .ci/run`, which installs what is missing, runs `make test`, `make` and `make checks`, extracts the reference and runs `make models` on its extracted netlist, then `signoff run` on `prims`, `vref` and `adc`, and prints `signoff/pending`.
+CI runs `bash .ci/run`, which installs what is missing, runs `make test`, `make` and `make checks`, extracts the reference and runs `make models` on its extracted netlist, then `signoff run` on `prims`, `vref` and `adc`, compares the reference's tables with the committed ones (`make tables-check`), and prints `signoff/pending`.
 
 ## Use in Magic
 

@@ -195,7 +195,7 @@ test datasheet-document-missing-row {a table without a binding row is refused} -
 } -cleanup {file delete -force $dir} -returnCodes error -result {datasheet: the table has no figures for row idd}
 
 # The spread in mV is sigma/mean times VREF at 27 C: 0.007993 x 0.2948 V at sf.
-test datasheet-spread-by-hand {the spread in mV agrees with sigma/mean times VREF by hand} -body {
+test datasheet-spread-in-millivolts {the spread in mV equals sigma/mean times VREF at 27 C} -body {
     set text [::datasheet::document $config [file join $measured spec.csv] [file join $measured models.csv] \
         [file join $measured run.txt] $lef vref_temperature.svg]
     set sigma [dict get [lindex [::datasheet::of_corner [::datasheet::of_row \

@@ -27,6 +27,15 @@ proc model_with {name startup} {
     return $path
 }
 
+# A copy of the model with a planted bug from tests/cases.
+proc model_patched {name} {
+    set dir [file join $::scratch $name]
+    file mkdir [file join $dir designs vref views]
+    file copy -force $::model [file join $dir designs vref views vref.v]
+    exec patch -s -p1 -d $dir < [file join $::cases vref_$name.patch]
+    return [file join $dir designs vref views vref.v]
+}
+
 proc bench_errors {name model} {
     ::verilog::errors [::verilog::simulate [file join $::scratch $name] $::bench $model]
 }
@@ -42,15 +51,15 @@ test verilog-bench-parameter {the testbench follows the model's STARTUP_NS, not 
 } -result 0
 
 test verilog-bench-no-wait {a model that drives 1 at once on enable fails the testbench} -constraints icarus -body {
-    expr {[bench_errors no_wait [file join $cases vref_no_wait.v]] > 0}
+    expr {[bench_errors no_wait [model_patched no_wait]] > 0}
 } -result 1
 
 test verilog-bench-no-fall {a model that keeps 1 after en falls fails the testbench} -constraints icarus -body {
-    expr {[bench_errors no_fall [file join $cases vref_no_fall.v]] > 0}
+    expr {[bench_errors no_fall [model_patched no_fall]] > 0}
 } -result 1
 
 test verilog-bench-one-wait {a model whose first rise ends the wait after a short pulse fails the testbench} -constraints icarus -body {
-    expr {[bench_errors one_wait [file join $cases vref_one_wait.v]] > 0}
+    expr {[bench_errors one_wait [model_patched one_wait]] > 0}
 } -result 1
 
 test verilog-bench-missing {a missing model is an error} -constraints icarus -body {

@@ -67,8 +67,8 @@ test verilog-bench-missing {a missing model is an error} -constraints icarus -bo
 } -returnCodes error -match glob -result {verilog: no file *no_such_model.v}
 
 test verilog-bench-syntax {a model that does not compile is an error} -constraints icarus -body {
-    bench_errors syntax [file join $cases vref_syntax.v]
-} -returnCodes error -match glob -result {verilog: iverilog failed on *vref_syntax.v: *syntax error*}
+    bench_errors syntax [model_patched syntax]
+} -returnCodes error -match glob -result {verilog: iverilog failed on *syntax*vref.v: *syntax error*}
 
 test verilog-bench-no-result {output without the result line is an error} -body {
     ::verilog::errors "VCD info: dumpfile opened\nvref_tb.v:97: \$finish called at 0 (1ps)\n"
@@ -116,8 +116,8 @@ test verilog-startup-no-tables {no table is an error} -body {
 } -returnCodes error -result {verilog: no start-up table to check STARTUP_NS against}
 
 test verilog-startup-no-parameter {a model without a complete STARTUP_NS line is an error} -body {
-    ::verilog::startup_ns [file join $cases vref_syntax.v]
-} -returnCodes error -match glob -result {verilog: 0 STARTUP_NS parameters in *vref_syntax.v, not one}
+    ::verilog::startup_ns [model_patched syntax]
+} -returnCodes error -match glob -result {verilog: 0 STARTUP_NS parameters in *syntax*vref.v, not one}
 
 test verilog-startup-real {a real STARTUP_NS is read} -body {
     set path [file join $scratch real.v]

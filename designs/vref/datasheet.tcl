@@ -143,6 +143,11 @@ proc ::datasheet::configuration {path} {
     return [list $rows $corners]
 }
 
+# Corners with typical passives
+proc ::datasheet::process_corners {corners} {
+    return [lmap {name corner} $corners {expr {[dict exists $corner res] ? [continue] : $name}}]
+}
+
 proc ::datasheet::sense {row} {
     if {[dict exists $row max]} {
         return max
@@ -185,24 +190,28 @@ proc ::datasheet::status {row value} {
     return [expr {$met ? "met" : "missed"}]
 }
 
-proc ::datasheet::of_row {records name} {
+# The records whose field holds the value
+proc ::datasheet::having {records field value} {
     set found {}
     foreach record $records {
-        if {[dict get $record row] eq $name} {
+        if {[dict get $record $field] eq $value} {
             lappend found $record
         }
     }
     return $found
 }
 
+proc ::datasheet::of_row {records name} {
+    return [having $records row $name]
+}
+
 proc ::datasheet::of_corner {records corner} {
-    set found {}
-    foreach record $records {
-        if {[dict get $record corner] eq $corner} {
-            lappend found $record
-        }
-    }
-    return $found
+    return [having $records corner $corner]
+}
+
+# The values at one temperature
+proc ::datasheet::values_at {records temp} {
+    return [lmap record $records {expr {[dict get $record temp] == $temp ? [dict get $record value] : [continue]}}]
 }
 
 # FORMATS
@@ -393,16 +402,11 @@ proc ::datasheet::document {config spec_path models_path run_path lef_path plot_
             error "datasheet: the configuration has no row $name"
         }
     }
-    set process [lmap {name corner} $corners {expr {[dict exists $corner res] ? [continue] : $name}}]
-    set passives [lmap {name corner} $corners {expr {[dict exists $corner res] ? $name : [continue]}}]
+    set process [process_corners $corners]
+    set passives [lmap name [dict keys $corners] {expr {$name in $process ? [continue] : $name}}]
 
     # Design
-    set values [lmap record [of_row $spec vref_value] {dict get $record value}]
-    if {![llength $values]} {
-        error "datasheet: the table has no figures for row vref_value"
-    }
-    set typical [of_row [of_corner [of_row $spec vref_value] tt] vref_value]
-    set typical [lmap record $typical {expr {[dict get $record temp] == 27 ? [dict get $record value] : [continue]}}]
+    set typical [values_at [of_corner [of_row $spec vref_value] tt] 27]
     if {[llength $typical] != 1} {
         error "datasheet: the table has no VREF at tt, 27 C"
     }
@@ -480,7 +484,7 @@ proc ::datasheet::document {config spec_path models_path run_path lef_path plot_
         }
         set line [list $corner]
         foreach temp $curve_temps {
-            set found [lmap record $here {expr {[dict get $record temp] == $temp ? [dict get $record value] : [continue]}}]
+            set found [values_at $here $temp]
             lappend line [expr {[llength $found] == 1 ? [format %.4f $found] : "-"}]
         }
         lappend lines $line
@@ -494,7 +498,7 @@ proc ::datasheet::document {config spec_path models_path run_path lef_path plot_
     foreach record [of_row $spec spread] {
         set corner [dict get $record corner]
         set ratio [dict get $record value]
-        set nominal [lmap item [of_corner [of_row $spec vref_value] $corner] {expr {[dict get $item temp] == 27 ? [dict get $item value] : [continue]}}]
+        set nominal [values_at [of_corner [of_row $spec vref_value] $corner] 27]
         if {[llength $nominal] != 1} {
             error "datasheet: the table has no VREF at $corner, 27 C for the spread"
         }
@@ -512,7 +516,7 @@ proc ::datasheet::document {config spec_path models_path run_path lef_path plot_
         set here [of_corner $settle $corner]
         set line [list $corner]
         foreach temp $duty_temps {
-            set found [lmap record $here {expr {[dict get $record temp] == $temp ? [dict get $record value] : [continue]}}]
+            set found [values_at $here $temp]
             lappend line [expr {[llength $found] == 1 ? [show $found] : "-"}]
         }
         set current [of_corner [of_row $spec duty_current] $corner]
@@ -649,7 +653,7 @@ proc ::datasheet::main {arguments} {
         [file join $measured models.csv] [file join $measured run.txt] [dict get $paths lef] $plot_name]
     set spec [spec_table [file join $measured spec.csv] [dict keys $corners]]
     set curve [of_row $spec vref_curve]
-    set process [lmap {name corner} $corners {expr {[dict exists $corner res] ? [continue] : $name}}]
+    set process [process_corners $corners]
     set nominals [dict create]
     foreach record [of_row $spec vref_value] {
         if {[dict get $record temp] == 27} {

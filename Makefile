@@ -34,8 +34,9 @@ XSCHEM = xschem -n -s -q -x -r --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1'
 
 schematic:
 	tclsh designs/vref/schematic.tcl
+	tclsh designs/adc/schematic.tcl
 
-netlists: build/vref/vref.spice build/vref/op_tb.spice
+netlists: build/vref/vref.spice build/vref/op_tb.spice build/adc/cmp.spice
 
 # xschem exits 0 with a missing symbol and leaves a comment in its place, so
 # the log and the netlist are checked before the netlist is kept. The ports of
@@ -46,6 +47,18 @@ build/vref/vref.spice: designs/vref/vref.sch designs/vref/vref.sym
 	$(XSCHEM) -o build/vref -N vref.spice.new designs/vref/vref.sch </dev/null >build/vref/xschem.log 2>&1 || { cat build/vref/xschem.log; exit 1; }
 	! grep -E 'not found|IS MISSING|rror' build/vref/xschem.log $@.new
 	grep -q '^\.subckt vref vdd vss en vref$$' $@.new || { grep '^\.subckt' $@.new; echo "$@: the ports are not vdd vss en vref"; exit 1; }
+	grep -q '^\.ends' $@.new
+	mv $@.new $@
+
+# COMPARATOR SCHEMATIC
+# cmp.sch is written by designs/adc/schematic.tcl and committed. The ports
+# follow the pin order of cmp.sym, and the same guards hold as for vref.spice.
+build/adc/cmp.spice: designs/adc/cmp.sch designs/adc/cmp.sym
+	mkdir -p build/adc
+	rm -f $@ $@.new
+	$(XSCHEM) -o build/adc -N cmp.spice.new designs/adc/cmp.sch </dev/null >build/adc/xschem.log 2>&1 || { cat build/adc/xschem.log; exit 1; }
+	! grep -E 'not found|IS MISSING|rror' build/adc/xschem.log $@.new
+	grep -q '^\.subckt cmp vdd vss vin vtap clk en bp q$$' $@.new || { grep '^\.subckt' $@.new; echo "$@: the ports are not vdd vss vin vtap clk en bp q"; exit 1; }
 	grep -q '^\.ends' $@.new
 	mv $@.new $@
 

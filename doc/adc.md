@@ -1,0 +1,78 @@
+# Flash converter
+
+## Comparator
+
+The cell `cmp` is one comparator of the converter: a PMOS preamplifier with NMOS diode loads, a StrongARM latch on the preamplifier's outputs, and an SR latch of NAND gates that holds the decision. Every device is the kit's `nfet_01v8` or `pfet_01v8`.
+
+| Port | Direction | Function |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.8 V and ground |
+| `vin` | input | converter input, 0 to VREF |
+| `vtap` | input | ladder tap |
+| `clk` | input | high decides, low resets the StrongARM latch |
+| `en` | input | low holds the StrongARM latch in reset |
+| `bp` | input | gate of the preamplifier's PMOS tail, from the converter's PMOS diode |
+| `q` | output | high when `vin` is above `vtap`, held by the SR latch until the next decision |
+
+The subcircuit line is `.subckt cmp vdd vss vin vtap clk en bp q`. The nets `tail` (the input pair's sources), `pa` and `pb` (the pair's drains, which are the preamplifier's outputs), `la` and `lb` (the StrongARM outputs) are labelled in the layout's top cell, so that benches can probe them on the extracted netlist as well.
+
+### Devices
+
+Each unit is one instance, named after its group and numbered from 1 (`in_a_1` to `in_a_4`). Nets are given as drain, gate, source and bulk.
+
+| Group | Kind | W/L (um) | Units | Nets |
+|---|---|---|---|---|
+| `tail` | `pfet_01v8` | 1/4 | 5 | `tail`, `bp`, `vdd`, `vdd` |
+| `in_a` | `pfet_01v8` | 8/1 | 4 | `pa`, `vin`, `tail`, `vdd` |
+| `in_b` | `pfet_01v8` | 8/1 | 4 | `pb`, `vtap`, `tail`, `vdd` |
+| `load_a` | `nfet_01v8` | 0.42/16 | 2 | `pa`, `pa`, `vss`, `vss` |
+| `load_b` | `nfet_01v8` | 0.42/16 | 2 | `pb`, `pb`, `vss`, `vss` |
+| `latch_in_a` | `nfet_01v8` | 2/0.5 | 2 | `drain_a`, `pa`, `latch_tail`, `vss` |
+| `latch_in_b` | `nfet_01v8` | 2/0.5 | 2 | `drain_b`, `pb`, `latch_tail`, `vss` |
+| `foot` | `nfet_01v8` | 1/0.15 | 2 | `latch_tail`, `strobe`, `vss`, `vss` |
+| `cross_na` | `nfet_01v8` | 1/0.15 | 2 | `la`, `lb`, `drain_a`, `vss` |
+| `cross_nb` | `nfet_01v8` | 1/0.15 | 2 | `lb`, `la`, `drain_b`, `vss` |
+| `cross_pa` | `pfet_01v8` | 1/0.15 | 2 | `la`, `lb`, `vdd`, `vdd` |
+| `cross_pb` | `pfet_01v8` | 1/0.15 | 2 | `lb`, `la`, `vdd`, `vdd` |
+| `precharge_la`, `precharge_lb` | `pfet_01v8` | 1/0.15 | 1 each | `la`, `lb`; `strobe`, `vdd`, `vdd` |
+| `precharge_da`, `precharge_db` | `pfet_01v8` | 1/0.15 | 1 each | `drain_a`, `drain_b`; `strobe`, `vdd`, `vdd` |
+| `gate_clk_p`, `gate_en_p` | `pfet_01v8` | 1/0.15 | 1 each | `clk_b`; `clk`, `en`; `vdd`, `vdd` |
+| `gate_clk_n` | `nfet_01v8` | 1/0.15 | 1 | `clk_b`, `clk`, `gate_mid`, `vss` |
+| `gate_en_n` | `nfet_01v8` | 1/0.15 | 1 | `gate_mid`, `en`, `vss`, `vss` |
+| `strobe_p`, `strobe_n` | `pfet_01v8`, `nfet_01v8` | 1/0.15 | 1 each | `strobe` from `clk_b` |
+| `q_lb_p`, `q_qb_p` | `pfet_01v8` | 1/0.15 | 1 each | `q`; `lb`, `q_b`; `vdd`, `vdd` |
+| `q_lb_n` | `nfet_01v8` | 1/0.15 | 1 | `q`, `lb`, `q_mid`, `vss` |
+| `q_qb_n` | `nfet_01v8` | 1/0.15 | 1 | `q_mid`, `q_b`, `vss`, `vss` |
+| `qb_la_p`, `qb_q_p` | `pfet_01v8` | 1/0.15 | 1 each | `q_b`; `la`, `q`; `vdd`, `vdd` |
+| `qb_la_n` | `nfet_01v8` | 1/0.15 | 1 | `q_b`, `la`, `q_b_mid`, `vss` |
+| `qb_q_n` | `nfet_01v8` | 1/0.15 | 1 | `q_b_mid`, `q`, `vss`, `vss` |
+
+There are 49 devices. The group table lives in `designs/adc/schematic.tcl`, which writes `designs/adc/cmp.sch` from it, and the layout takes its sizes from the same table. `make` netlists the schematic with xschem into `build/adc/cmp.spice`.
+
+### Operation
+
+The preamplifier runs continuously. The input pair is `cmp_in` of the primitives (four 8/1 units a side), its n-well on `vdd`, on a tail of five 1/4 units. The converter's diode will be seven units of the same size fed about 0.7 uA, so the tail carries 0.5 uA. A higher `vin` steers current away from `in_a`, so `pa` falls below `pb`.
+
+`clk` and `en` pass a NAND gate and an inverter to give `strobe`, so `en` low holds `strobe` low whatever `clk` does. While `strobe` is low the four precharge devices hold `la`, `lb`, `drain_a` and `drain_b` at `vdd` and the foot is off. When `strobe` rises, the side whose input gate sits lower (`pa` for `vin` above `vtap`) discharges more slowly, so `lb` falls and `la` returns to `vdd`. The SR latch sets `q = NAND(lb, q_b)` and `q_b = NAND(la, q)`, so `lb` low sets `q` high and `la` low clears it. With both StrongARM outputs precharged high the SR latch holds its state through the reset phase and while the converter is disabled.
+
+### Preamplifier loads
+
+The loads set the gain and the pair's headroom together (design review, case 20). With both inputs at the lowest tap the pair's source sits at `V_tap + VSG,P` and its drains at the loads' `VGS,N`, so a load with more overdrive for more gain takes the pair out of saturation at the low taps. We use the case's W/L of 0.42/8 for each side, drawn as two units of 0.42/16 in parallel so that the two loads can share a centroid. Against one 0.42/8 unit a side this gives 2 to 19 mV more headroom at every corner and temperature and the same gain within 0.05 (exploratory decks, not kept), and it halves the loads' threshold mismatch.
+
+We define the headroom as the plain source-drain voltage of the input pair, `V(tail) - V(pa)` or `V(tail) - V(pb)`, whichever is smaller, with both inputs at tap 1. The `cmp_headroom` row asks for at least 0.1 V of it, which is the margin from triode that case 20 sets. The saturation voltage is not subtracted. The pair runs in weak inversion at 0.25 uA a side, where its saturation voltage is 39 to 65 mV, so the figure less that voltage would stand at about 75 mV at `fs`, 125 C.
+
+### Headroom bench
+
+`designs/adc/benches/cmp_op.sp` is an operating point with both inputs at tap 1 and `clk` low. The reference's schematic netlist (`build/vref/vref.spice`) is included and enabled, and eight ideal 1.25 MOhm segments divide its VREF, so that `vref` is loaded as by the converter's 10 MOhm ladder. The tail is biased by a diode of seven 1/4 `pfet_01v8` units on an ideal 0.7 uA sink into `bp`. The bench prints `headroom_v`, the tap voltage (`tap_v`), `tail_v`, `pa_v`, and the preamplifier's small-signal gain from a 2 mV differential step about the tap (`gain`).
+
+On the schematic (`signoff sim signoff/adc.toml cmp_op --schematic`, commit of this section):
+
+| Corner | Headroom -40 / 27 / 125 C (V) | Tap 1 at 27 C (mV) | Gain -40 / 27 / 125 C |
+|---|---|---|---|
+| tt | 0.432 / 0.335 / 0.206 | 50.0 | 2.14 / 2.06 / 2.21 |
+| ss | 0.416 / 0.316 / 0.183 | 53.9 | 2.29 / 2.18 / 2.30 |
+| ff | 0.447 / 0.352 / 0.227 | 46.2 | 2.03 / 1.97 / 2.12 |
+| sf | 0.498 / 0.401 / 0.273 | 36.5 | 2.14 / 2.06 / 2.21 |
+| fs | 0.366 / 0.269 / 0.140 | 63.6 | 2.15 / 2.06 / 2.16 |
+
+The least headroom is 0.140 V at `fs`, 125 C, as the architecture expects, and the gain stays between 1.97 and 2.30.

@@ -65,7 +65,7 @@ We define the headroom as the plain source-drain voltage of the input pair, `V(t
 
 `designs/adc/benches/cmp_op.sp` is an operating point with both inputs at tap 1 and `clk` low. The reference's schematic netlist (`build/vref/vref.spice`) is included and enabled, and eight ideal 1.25 MOhm segments divide its VREF, so that `vref` is loaded as by the converter's 10 MOhm ladder. The tail is biased by a diode of seven 1/4 `pfet_01v8` units on an ideal 0.7 uA sink into `bp`. The bench prints `headroom_v`, the tap voltage (`tap_v`), `tail_v`, `pa_v`, and the preamplifier's small-signal gain from a 2 mV differential step about the tap (`gain`).
 
-On the schematic (`signoff sim signoff/adc.toml cmp_op --schematic`, commit of this section):
+On the schematic, from `signoff sim signoff/adc.toml cmp_op --schematic` at commit 62ab3a3:
 
 | Corner | Headroom -40 / 27 / 125 C (V) | Tap 1 at 27 C (mV) | Gain -40 / 27 / 125 C |
 |---|---|---|---|

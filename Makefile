@@ -4,7 +4,7 @@ PACKAGE = $(wildcard aegra/*.tcl aegra/leaf/*.tcl aegra/check/*.tcl)
 
 .PHONY: all prims checks sizing netlists schematic views studies models sweep crossings datasheet tables tables-check test clean
 
-all: prims netlists layout build/vref/datasheet/vref_datasheet.md
+all: prims netlists layout build/adc/cmp.mag build/vref/datasheet/vref_datasheet.md
 
 # PRIMITIVES
 prims: build/prims/.built
@@ -15,8 +15,8 @@ build/prims/.built: designs/prims/prims.tcl $(PACKAGE)
 	$(MAGIC) designs/prims/prims.tcl </dev/null >build/prims/magic.log 2>&1 || { cat build/prims/magic.log; exit 1; }
 	touch $@
 
-checks: build/prims/.built build/vref/vref.mag
-	$(MAGIC) designs/prims/checks.tcl </dev/null >build/prims/checks.log 2>&1; status=$$?; grep -E '^(centroid|ring|well|checks)' build/prims/checks.log; exit $$status
+checks: build/prims/.built build/vref/vref.mag build/adc/cmp.mag
+	$(MAGIC) designs/prims/checks.tcl </dev/null >build/prims/checks.log 2>&1; status=$$?; grep -E '^(centroid|ring|well|check)' build/prims/checks.log; exit $$status
 
 # REFERENCE SIZING
 # A study of a few minutes, run when the models or the sizes change; the
@@ -89,6 +89,13 @@ layout: build/vref/vref.mag
 build/vref/vref.mag: designs/vref/layout.tcl designs/vref/sizing/result.tcl $(PACKAGE)
 	mkdir -p build/vref
 	$(MAGIC) designs/vref/layout.tcl </dev/null >build/vref/layout.log 2>&1 || { cat build/vref/layout.log; exit 1; }
+
+# COMPARATOR LAYOUT
+# layout.tcl writes the Aegra cells into build/adc/cells and the comparator
+# into build/adc/cmp.mag, with the sizes of the schematic's group table.
+build/adc/cmp.mag: designs/adc/layout.tcl designs/adc/schematic.tcl $(PACKAGE)
+	mkdir -p build/adc
+	$(MAGIC) designs/adc/layout.tcl </dev/null >build/adc/layout.log 2>&1 || { cat build/adc/layout.log; exit 1; }
 
 # VIEWS
 # The LEF and the testbench netlist are committed in designs/vref/views, and

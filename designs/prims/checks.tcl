@@ -90,6 +90,39 @@ if {[catch {
         puts "ring: fail, the reference in build/vref has no guard ring"
         incr failed
     }
+
+    # COMPARATOR
+    # The comparator's cells, then every one of them that declares matched
+    # groups through aegra::check, which adds DRC and LVS of the cell alone,
+    # then the comparator with its cells on the path.
+    set cells [file join $root build adc cells]
+    lassign [check_folder $cells] count ringed
+    incr failed $count
+    if {!$ringed} {
+        puts "ring: fail, no cell of the comparator in build/adc/cells has a guard ring"
+        incr failed
+    }
+    set matched 0
+    foreach path [lsort [glob -directory $cells {[a-z]*.mag}]] {
+        set cell [file rootname [file tail $path]]
+        forget
+        ::aegra::check::load_cell $cell $cells
+        if {[llength [property aegra_matched]] < 2} {
+            continue
+        }
+        incr matched
+        if {[dict get [aegra::check $cell -dir $cells] verdict] ne "pass"} {
+            incr failed
+        }
+    }
+    if {!$matched} {
+        puts "checks: fail, no cell of the comparator declares matched groups"
+        incr failed
+    }
+    forget
+    path search +$cells
+    lassign [check_folder [file join $root build adc]] count -
+    incr failed $count
 } message]} {
     puts "checks: could not run: $message"
     exit 1

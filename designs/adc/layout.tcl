@@ -1,0 +1,475 @@
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+lappend auto_path $root
+package require aegra
+source [file join $root designs adc schematic.tcl]
+
+namespace eval ::cmp_layout {
+    variable dir [file join $::root build adc]
+    variable cells [file join $dir cells]
+
+    # Wiring sizes in um
+    variable trunk_width 0.5
+    variable trunk_pitch 1.0
+    variable stub_width 0.3
+    variable strap_width 0.4
+    variable strap_pitch 1.0
+    variable cell_gap 2.0
+    variable bundle_margin 1.0
+    variable via2 0.28
+    variable via3 0.32
+    variable via2_end 0.06
+    variable via3_end 0.05
+
+    # Aegra cells and the groups of the table that each holds. The loads'
+    # tap columns are as wide as a 16 um unit, so they fold into two rows and
+    # leave out dummies, which would add two more such slots a row.
+    variable calls {
+        cmp_in      {pair in_a in_b -pattern ABBA -rows 2}
+        preamp_tail {devices tail -match none -rows 2 -dummies 0}
+        loads       {devices load_a load_b -rows 2 -dummies 0}
+        latch_in    {pair latch_in_a latch_in_b -pattern ABBA -rows 1}
+        cross_n     {devices cross_na cross_nb}
+        cross_p     {devices cross_pa cross_pb}
+        logic_p     {devices precharge_la precharge_lb precharge_da precharge_db gate_clk_p gate_en_p
+                     strobe_p q_lb_p q_qb_p qb_la_p qb_q_p -match none -rows 2 -dummies 0}
+        logic_n     {devices foot gate_clk_n gate_en_n strobe_n q_lb_n q_qb_n qb_la_n qb_q_n
+                     -match none -rows 2 -dummies 0}
+    }
+    variable left_column {cmp_in preamp_tail loads}
+    variable right_column {latch_in cross_n cross_p logic_p logic_n}
+
+    # Nets labelled in the top cell besides the ports
+    variable probes {tail pa pb la lb}
+    variable directions {
+        vdd {inout power} vss {inout ground} vin {input signal} vtap {input signal}
+        clk {input signal} en {input signal} bp {input signal} q {output signal}
+    }
+
+    variable instances {}
+    variable vias {}
+}
+
+# GROUPS TO CALLS
+# Size shared by the named groups of the table
+proc ::cmp_layout::size {groups names} {
+    set first [::cmp::group $groups [lindex $names 0]]
+    foreach name [lrange $names 1 end] {
+        set other [::cmp::group $groups $name]
+        foreach key {kind w l} {
+            if {[dict get $other $key] != [dict get $first $key]} {
+                error "cmp_layout: $name has $key [dict get $other $key] and [lindex $names 0] has [dict get $first $key], in one cell"
+            }
+        }
+    }
+    return [list [dict get $first kind]_01v8 [dict get $first w] [dict get $first l]]
+}
+
+# The -groups list of aegra::devices, and the bulk that the cell's b joins
+proc ::cmp_layout::device_groups {groups names} {
+    set result {}
+    set bulks {}
+    foreach name $names {
+        set group [::cmp::group $groups $name]
+        lassign [dict get $group nets] drain gate source bulk
+        lappend result $name [list $drain $gate $source] [dict get $group units]
+        if {$bulk ni $bulks} {
+            lappend bulks $bulk
+        }
+    }
+    if {[llength $bulks] != 1} {
+        error "cmp_layout: the groups $names have bulks $bulks, in one cell"
+    }
+    return [list $result [lindex $bulks 0]]
+}
+
+# The pins of aegra::pair and their nets. Both sides share the source and the
+# bulk, and each side has as many units as the pattern gives it.
+proc ::cmp_layout::pair_nets {groups side_a side_b pattern rows} {
+    set a [::cmp::group $groups $side_a]
+    set b [::cmp::group $groups $side_b]
+    lassign [dict get $a nets] drain_a gate_a source_a bulk_a
+    lassign [dict get $b nets] drain_b gate_b source_b bulk_b
+    if {$source_a ne $source_b || $bulk_a ne $bulk_b} {
+        error "cmp_layout: $side_a and $side_b do not share source and bulk"
+    }
+    set count [expr {[regexp -all A $pattern] * $rows}]
+    foreach side [list $side_a $side_b] group [list $a $b] {
+        if {[dict get $group units] != $count} {
+            error "cmp_layout: $side has [dict get $group units] units and the pattern $pattern in $rows rows gives $count"
+        }
+    }
+    return [list ga $gate_a gb $gate_b da $drain_a db $drain_b s $source_a b $bulk_a]
+}
+
+# Calls every Aegra command of the cell list and returns each cell's pin-to-net map.
+proc ::cmp_layout::make_cells {groups calls folder} {
+    set nets [dict create]
+    set placed {}
+    dict for {cell call} $calls {
+        set options [lassign $call command]
+        set names {}
+        while {[llength $options] && ![string match -* [lindex $options 0]]} {
+            set options [lassign $options name]
+            lappend names $name
+        }
+        lappend placed {*}$names
+        lassign [size $groups $names] dev w l
+        if {$command eq "pair"} {
+            set map [pair_nets $groups {*}$names [dict get $options -pattern] [dict get $options -rows]]
+            aegra::pair -dev $dev -w $w -l $l {*}$options -name $cell -dir $folder
+        } else {
+            lassign [device_groups $groups $names] device_list bulk
+            set pins [lrange [aegra::devices -dev $dev -w $w -l $l -groups $device_list \
+                {*}$options -name $cell -dir $folder] 1 end]
+            set map [dict create]
+            foreach pin $pins {
+                dict set map $pin [expr {$pin eq "b" ? $bulk : $pin}]
+            }
+        }
+        dict set nets $cell $map
+    }
+    foreach name [::cmp::check $groups] {
+        if {$name ni $placed} {
+            error "cmp_layout: group $name is in no cell"
+        }
+    }
+    return $nets
+}
+
+# CELL READERS
+# Box and port labels of a cell, in um
+proc ::cmp_layout::read_cell {name} {
+    variable cells
+    load $name -silent
+    select top cell
+    set box [lmap value [box values] {expr {$value * $::aegra::leaf::grid}}]
+    select clear
+    set channel [open [file join $cells $name.mag]]
+    set lines [split [read $channel] \n]
+    close $channel
+    # Magic writes a file in 0.01 um units unless a magscale line says otherwise.
+    set scale 0.01
+    set pins [dict create]
+    foreach line $lines next [lrange $lines 1 end] {
+        if {[regexp {^magscale (\d+) (\d+)$} $line - numerator denominator]} {
+            set scale [expr {0.01 * $numerator / $denominator}]
+        }
+        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line - layer x1 y1 x2 y2 net]
+                && [string match "port *" $next]} {
+            dict set pins $net [list $layer {*}[lmap value [list $x1 $y1 $x2 $y2] {
+                expr {$value * $scale}
+            }]]
+        }
+    }
+    return [dict create box $box pins $pins]
+}
+
+# PLACEMENT
+# getcell puts the lower left of the instance's box on the lower left of the
+# edit box, flipped or not.
+proc ::cmp_layout::place {name cell x y flip} {
+    variable instances
+    set x [::aegra::leaf::on_grid $x]
+    set y [::aegra::leaf::on_grid $y]
+    box values [::aegra::leaf::internal $x] [::aegra::leaf::internal $y] \
+        [::aegra::leaf::internal $x] [::aegra::leaf::internal $y]
+    if {$flip} {
+        getcell $name h
+    } else {
+        getcell $name
+    }
+    lassign [dict get $cell box] x1 y1 x2 y2
+    dict set cell x $x
+    dict set cell y $y
+    dict set cell flip $flip
+    dict set cell outline [list $x $y [expr {$x + $x2 - $x1}] [expr {$y + $y2 - $y1}]]
+    dict set instances $name $cell
+    return [dict get $cell outline]
+}
+
+# Pin in top-cell coordinates
+proc ::cmp_layout::pin {name net} {
+    variable instances
+    set cell [dict get $instances $name]
+    lassign [dict get $cell box] bx1 by1 bx2 by2
+    lassign [dict get $cell pins $net] layer x1 y1 x2 y2
+    set x [dict get $cell x]
+    set y [dict get $cell y]
+    if {[dict get $cell flip]} {
+        lassign [list [expr {$x + $bx2 - $x2}] [expr {$x + $bx2 - $x1}]] x1 x2
+    } else {
+        lassign [list [expr {$x + $x1 - $bx1}] [expr {$x + $x2 - $bx1}]] x1 x2
+    }
+    return [list $layer $x1 [expr {$y + $y1 - $by1}] $x2 [expr {$y + $y2 - $by1}]]
+}
+
+# DRAWING
+proc ::cmp_layout::rect {x1 y1 x2 y2 layer} {
+    ::aegra::leaf::rect [::aegra::leaf::on_grid $x1] [::aegra::leaf::on_grid $y1] \
+        [::aegra::leaf::on_grid $x2] [::aegra::leaf::on_grid $y2] $layer
+}
+
+proc ::cmp_layout::square {x y size layer} {
+    set half [expr {$size / 2.0}]
+    rect [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] $layer
+}
+
+# Metal-2 stub with its via2
+proc ::cmp_layout::stub {pin trunk net} {
+    variable stub_width
+    variable via2
+    variable via2_end
+    variable vias
+    lassign $pin layer x1 y1 x2 y2
+    set y [::aegra::leaf::on_grid [expr {($y1 + $y2) / 2.0}]]
+    set reach [expr {$via2 / 2.0 + $via2_end}]
+    if {$trunk > $x2} {
+        set from $x1
+        set to [expr {$trunk + $reach}]
+    } else {
+        set from [expr {$trunk - $reach}]
+        set to $x2
+    }
+    rect $from [expr {$y - $stub_width / 2.0}] $to [expr {$y + $stub_width / 2.0}] m2
+    square $trunk $y $via2 via2
+    dict lappend vias $net $y
+}
+
+# Metal-4 line with its via3
+proc ::cmp_layout::link {x y1 y2 trunk net} {
+    variable via3
+    variable via3_end
+    variable vias
+    set reach [expr {$via3 / 2.0 + $via3_end}]
+    set y [::aegra::leaf::on_grid [expr {($y1 + $y2) / 2.0}]]
+    if {$trunk > $x} {
+        rect $x $y1 [expr {$trunk + $reach}] $y2 m4
+    } else {
+        rect [expr {$trunk - $reach}] $y1 $x $y2 m4
+    }
+    square $trunk $y $via3 via3
+    dict lappend vias $net $y
+}
+
+# Lowest free height from start
+proc ::cmp_layout::free_height {start busy pitch} {
+    set height [::aegra::leaf::on_grid $start]
+    set clear 0
+    while {!$clear} {
+        set clear 1
+        foreach used $busy {
+            if {abs($used - $height) < $pitch - 1e-9} {
+                set clear 0
+                set height [::aegra::leaf::on_grid [expr {$height + $pitch / 2.0}]]
+                break
+            }
+        }
+    }
+    return $height
+}
+
+# TRUNKS
+# One trunk per net and bundle
+proc ::cmp_layout::trunks {columns} {
+    variable trunk_width
+    variable vias
+    set ends 0.3
+    dict for {net x} $columns {
+        set heights [lsort -real [dict get $vias $net]]
+        set low [expr {[lindex $heights 0] - $ends}]
+        set high [expr {max([lindex $heights end] + $ends, $low + 1.0)}]
+        rect [expr {$x - $trunk_width / 2.0}] $low [expr {$x + $trunk_width / 2.0}] $high m3
+        dict set vias $net [list $low $high]
+    }
+}
+
+proc ::cmp_layout::bundle {left nets} {
+    variable trunk_pitch
+    set columns [dict create]
+    set x [expr {$left + $trunk_pitch / 2.0}]
+    foreach net $nets {
+        dict set columns $net [::aegra::leaf::on_grid $x]
+        set x [expr {$x + $trunk_pitch}]
+    }
+    return $columns
+}
+
+# Nets of a column's cell pins that leave their cell, in name order. A pin whose
+# net no other cell uses and that is no port or probe stays inside its cell.
+proc ::cmp_layout::column_nets {nets column outside} {
+    set used {}
+    foreach name $column {
+        dict for {pin net} [dict get $nets $name] {
+            if {$net in $outside && $net ni $used} {
+                lappend used $net
+            }
+        }
+    }
+    return [lsort $used]
+}
+
+# Nets that leave a cell: those of two or more cells, the ports and the probes
+proc ::cmp_layout::outside_nets {nets kept} {
+    set count [dict create]
+    dict for {cell map} $nets {
+        foreach net [lsort -unique [dict values $map]] {
+            dict incr count $net
+        }
+    }
+    set result $kept
+    dict for {net times} $count {
+        if {$times > 1 && $net ni $result} {
+            lappend result $net
+        }
+    }
+    return $result
+}
+
+# MAIN
+proc ::cmp_layout::main {} {
+    variable dir
+    variable cells
+    variable calls
+    variable left_column
+    variable right_column
+    variable probes
+    variable directions
+    variable cell_gap
+    variable bundle_margin
+    variable trunk_pitch
+    variable trunk_width
+    variable strap_width
+    variable strap_pitch
+    variable via3
+    variable via3_end
+    variable instances
+    variable vias
+
+    file delete -force $cells
+    file mkdir $cells
+
+    # CELLS
+    set nets [make_cells $::cmp::groups $calls $cells]
+    aegra::guardring -cell cmp_in -kind ptap -dir $cells
+    dict set nets cmp_in sub vss
+
+    set outside [outside_nets $nets [concat $::cmp::ports $probes]]
+    set read [dict create]
+    foreach name [concat $left_column $right_column] {
+        dict set read $name [read_cell $name]
+    }
+
+    ::aegra::array::fresh cmp
+    set old_units [lindex [units] 0]
+    set old_snap [snap]
+    units internal
+    snap internal
+
+    # BUNDLES
+    # The left column is flipped so that its pins face the trunks between the
+    # columns. Each column has its own bundle, so stubs from the two sides
+    # never meet, and a net in both bundles is joined by a metal-4 strap.
+    set left_nets [column_nets $nets $left_column $outside]
+    set right_nets [column_nets $nets $right_column $outside]
+    set left_width 0.0
+    foreach name $left_column {
+        lassign [dict get $read $name box] x1 y1 x2 y2
+        set left_width [expr {max($left_width, $x2 - $x1)}]
+    }
+    set left_edge [::aegra::leaf::snap_up $left_width]
+    set left_trunks [bundle [expr {$left_edge + $bundle_margin}] $left_nets]
+    set right_start [expr {$left_edge + 2 * $bundle_margin + [llength $left_nets] * $trunk_pitch}]
+    set right_trunks [bundle $right_start $right_nets]
+    set right_edge [::aegra::leaf::snap_up \
+        [expr {$right_start + [llength $right_nets] * $trunk_pitch + $bundle_margin}]]
+
+    # COLUMNS
+    set y 0.0
+    foreach name $left_column {
+        lassign [dict get $read $name box] x1 y1 x2 y2
+        set outline [place $name [dict get $read $name] [expr {$left_edge - ($x2 - $x1)}] $y 1]
+        set y [expr {[lindex $outline 3] + $cell_gap}]
+    }
+    set y 0.0
+    foreach name $right_column {
+        set outline [place $name [dict get $read $name] $right_edge $y 0]
+        set y [expr {[lindex $outline 3] + $cell_gap}]
+    }
+
+    # STUBS
+    set vias [dict create]
+    foreach name [concat $left_column $right_column] {
+        set trunks [expr {$name in $left_column ? $left_trunks : $right_trunks}]
+        set side [expr {$name in $left_column ? "left" : "right"}]
+        dict for {pin net} [dict get $nets $name] {
+            if {$net in $outside} {
+                stub [pin $name $pin] [dict get $trunks $net] $side/$net
+            }
+        }
+    }
+
+    # STRAPS
+    # A net in both bundles is joined where its two trunks already overlap,
+    # or as near as can be. A strap keeps a pitch from every via on its
+    # trunks and from every other metal-4 line.
+    set taken {}
+    foreach net $left_nets {
+        if {$net ni $right_nets} {
+            continue
+        }
+        set left_heights [dict get $vias left/$net]
+        set right_heights [dict get $vias right/$net]
+        set start [expr {max([tcl::mathfunc::min {*}$left_heights], [tcl::mathfunc::min {*}$right_heights])}]
+        set height [free_height $start [concat $left_heights $right_heights $taken] $strap_pitch]
+        lappend taken $height
+        set x [dict get $left_trunks $net]
+        link [expr {$x - $via3 / 2.0 - $via3_end}] [expr {$height - $strap_width / 2.0}] \
+            [expr {$height + $strap_width / 2.0}] [dict get $right_trunks $net] right/$net
+        square $x $height $via3 via3
+        dict lappend vias left/$net $height
+    }
+
+    # TRUNKS
+    set columns [dict create]
+    dict for {net x} $left_trunks {
+        dict set columns left/$net $x
+    }
+    dict for {net x} $right_trunks {
+        dict set columns right/$net $x
+    }
+    trunks $columns
+
+    # LABELS
+    # Ports in the schematic's order, then the probed nets, each at the top of
+    # its right trunk or, for a net of the left column only, of its left one.
+    set index 0
+    foreach net [concat $::cmp::ports $probes] {
+        if {[dict exists $right_trunks $net]} {
+            set x [dict get $right_trunks $net]
+            lassign [dict get $vias right/$net] low high
+        } else {
+            set x [dict get $left_trunks $net]
+            lassign [dict get $vias left/$net] low high
+        }
+        rect [expr {$x - $trunk_width / 2.0}] [expr {$high - 0.5}] [expr {$x + $trunk_width / 2.0}] $high m3
+        label $net c m3
+        if {[dict exists $directions $net]} {
+            port make [incr index]
+            lassign [dict get $directions $net] class use
+            port class $class
+            port use $use
+        }
+    }
+
+    snap $old_snap
+    units $old_units
+    ::aegra::save_cell cmp $dir
+}
+
+if {[file normalize [lindex $::argv end]] eq [file normalize [info script]]} {
+    if {[catch {::cmp_layout::main} message]} {
+        puts stderr "layout: $message"
+        exit 1
+    }
+    exit 0
+}

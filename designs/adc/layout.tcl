@@ -57,7 +57,7 @@ proc ::cmp_layout::size {groups names} {
         set other [::cmp::group $groups $name]
         foreach key {kind w l} {
             if {[dict get $other $key] != [dict get $first $key]} {
-                error "cmp_layout: $name has $key [dict get $other $key] and [lindex $names 0] has [dict get $first $key], in one cell"
+                error "cmp_layout: $name has $key [dict get $other $key] and [lindex $names 0] has $key [dict get $first $key], in one cell"
             }
         }
     }
@@ -101,18 +101,44 @@ proc ::cmp_layout::pair_nets {groups side_a side_b pattern rows} {
     return [list ga $gate_a gb $gate_b da $drain_a db $drain_b s $source_a b $bulk_a]
 }
 
-# Calls every Aegra command of the cell list and returns each cell's pin-to-net map.
-proc ::cmp_layout::make_cells {groups calls folder} {
-    set nets [dict create]
-    set placed {}
+# Splits each call into its command, its groups and its options, and makes
+# sure that every group of the table is in exactly one cell.
+proc ::cmp_layout::parse_calls {groups calls} {
+    set result [dict create]
+    set placed [dict create]
     dict for {cell call} $calls {
         set options [lassign $call command]
+        if {$command ni {pair devices}} {
+            error "cmp_layout: $cell calls $command, not pair or devices"
+        }
         set names {}
         while {[llength $options] && ![string match -* [lindex $options 0]]} {
             set options [lassign $options name]
+            ::cmp::group $groups $name
+            if {[dict exists $placed $name]} {
+                error "cmp_layout: group $name is in [dict get $placed $name] and $cell"
+            }
+            dict set placed $name $cell
             lappend names $name
         }
-        lappend placed {*}$names
+        if {$command eq "pair" && [llength $names] != 2} {
+            error "cmp_layout: the pair $cell has groups {$names}, not two"
+        }
+        dict set result $cell [list $command $names $options]
+    }
+    foreach name [::cmp::check $groups] {
+        if {![dict exists $placed $name]} {
+            error "cmp_layout: group $name is in no cell"
+        }
+    }
+    return $result
+}
+
+# Calls every Aegra command of the cell list and returns each cell's pin-to-net map.
+proc ::cmp_layout::make_cells {groups calls folder} {
+    set nets [dict create]
+    dict for {cell call} [parse_calls $groups $calls] {
+        lassign $call command names options
         lassign [size $groups $names] dev w l
         if {$command eq "pair"} {
             set map [pair_nets $groups {*}$names [dict get $options -pattern] [dict get $options -rows]]
@@ -127,11 +153,6 @@ proc ::cmp_layout::make_cells {groups calls folder} {
             }
         }
         dict set nets $cell $map
-    }
-    foreach name [::cmp::check $groups] {
-        if {$name ni $placed} {
-            error "cmp_layout: group $name is in no cell"
-        }
     }
     return $nets
 }

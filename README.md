@@ -2,7 +2,7 @@
 
 Aegra is a Tcl package for Magic 8.3 on sky130A. It tiles a small set of hand-drawn leaf cells (unit transistor, dummy, tap, unit poly-resistor segment, MIM capacitor unit, and the corner and edge pieces of a ring) into matched layout primitives and writes, for each primitive, a `.mag` layout and the SPICE subcircuit that the call describes. The package will carry two blocks built with it: a CMOS-only voltage reference (the weighted gate-source voltage difference of an NMOS and a PMOS) and a 3-bit flash ADC that uses it.
 
-The package is complete: the current mirror (`aegra::mirror`), the differential pair (`aegra::pair`), the resistor array (`aegra::resarray`), the general device array (`aegra::devices`), the MIM capacitor array (`aegra::capacitor`), the guard ring (`aegra::guardring`) and the layout checks (`aegra::centroid`, `aegra::check`). Its ten example cells pass DRC, LVS and extraction in `signoff`. The reference is sized (`doc/vref_sizing.md`), drawn as a schematic and laid out with Aegra (`make layout`), has an xschem symbol whose testbench runs the `op` bench (`doc/vref.md`, Views), and `signoff run signoff/vref.toml` passes DRC, LVS, extraction and its LEF, with every binding row met on the extracted netlist at the five corners (`doc/vref.md`). In the kit's binned model set, on the extracted netlist, it meets its rows at tt, ss and ff, and misses the TC row at sf and fs (`doc/vref.md`, Model sets). The converter is not built. `signoff/pending` lists every item that is still open.
+The package is complete: the current mirror (`aegra::mirror`), the differential pair (`aegra::pair`), the resistor array (`aegra::resarray`), the general device array (`aegra::devices`), the MIM capacitor array (`aegra::capacitor`), the guard ring (`aegra::guardring`) and the layout checks (`aegra::centroid`, `aegra::check`). Its ten example cells pass DRC, LVS and extraction in `signoff`. The reference is sized (`doc/vref_sizing.md`), drawn as a schematic and laid out with Aegra (`make layout`), has an xschem symbol whose testbench runs the `op` bench (`doc/vref.md`, Views), and `signoff run signoff/vref.toml` passes DRC, LVS, extraction and its LEF, with every binding row met on the extracted netlist at the five corners (`doc/vref.md`). In the kit's binned model set, on the extracted netlist, it meets its rows at tt, ss and ff, and misses the TC row at sf and fs (`doc/vref.md`, Model sets). Of the converter, the comparator `cmp` is drawn as a schematic and laid out with Aegra, and passes DRC, LVS, extraction and its headroom row at the five corners (`doc/adc.md`); the rest of the converter is not built. `signoff/pending` lists every item that is still open.
 
 ## Tools
 
@@ -23,17 +23,17 @@ The package is complete: the current mirror (`aegra::mirror`), the differential 
 ## Commands
 
 ```
-make          # builds every layout and netlist from source into build/ (the reference's netlist and its testbench's with xschem)
+make          # builds every layout and netlist from source into build/ (the reference's and the comparator's netlists and the reference's testbench with xschem)
 make test     # runs the tcltest suite inside Magic; the last line is "N passed, N failed"
 make test TESTS="route.test devices.test"   # some test files only; every run has its own folder under build/tests
-make checks   # runs the centroid, ring-closure and well-tie checks on every built primitive and on the reference's cells and ring
+make checks   # runs the centroid, ring-closure and well-tie checks on every built primitive, the reference's cells and ring and the comparator's cells, and aegra::check on the comparator's matched cells
 make layout   # the reference's layout into build/vref/vref.mag, its LEF into build/vref/vref.lef, its Aegra cells into build/vref/cells
 make views    # rebuilds the reference's LEF and testbench netlist and copies them to designs/vref/views/ for committing
 make datasheet  # writes doc/vref_datasheet.md and its plot from the tables in designs/vref/measured
 make tables   # copies the last sign-off and make models tables of the reference into designs/vref/measured
 make tables-check  # compares this clone's sign-off and make models tables with the committed ones, within 1%
 make sizing   # measures the coefficients and the bias law, sizes the reference and confirms it (a few minutes)
-make schematic  # writes designs/vref/vref.sch from the sizing result
+make schematic  # writes designs/vref/vref.sch from the sizing result and designs/adc/cmp.sch from its group table
 make studies  # loop gain and start-up ratio of the reference at every corner (about 3 minutes)
 make models   # the reference's op, tc and start-up rows in the kit's binned models, one run a corner (NETLIST=..., JOBS=...)
 make sweep    # the start-up bench with cr1 resized, in both model sets (NETLIST=..., JOBS=...)

@@ -76,3 +76,42 @@ On the schematic, from `signoff sim signoff/adc.toml cmp_op --schematic` at comm
 | fs | 0.366 / 0.269 / 0.140 | 63.6 | 2.15 / 2.06 / 2.16 |
 
 The least headroom is 0.140 V at `fs`, 125 C, as the architecture expects, and the gain stays between 1.97 and 2.30.
+
+### Layout
+
+`designs/adc/layout.tcl` draws the comparator with Aegra, one call for each group of devices, and takes every size and unit count from the schematic's group table. It refuses a cell list that leaves a group out or draws one twice, a cell whose groups differ in size or bulk, and a pair whose unit counts its pattern does not give. `make` runs it and writes the cells into `build/adc/cells` and the comparator into `build/adc/cmp.mag`.
+
+| Cell | Call | Groups | Size (um) |
+|---|---|---|---|
+| `cmp_in` | `aegra::pair`, ABBA in two rows, then `aegra::guardring -kind ptap` | `in_a`, `in_b` | 20.6 x 27.1 |
+| `preamp_tail` | `aegra::devices -match none`, two rows | `tail` | 26.8 x 9.1 |
+| `loads` | `aegra::devices`, two mirrored rows | `load_a`, `load_b` | 69.9 x 7.8 |
+| `latch_in` | `aegra::pair`, ABBA in one row | `latch_in_a`, `latch_in_b` | 11.6 x 6.3 |
+| `cross_n` | `aegra::devices` | `cross_na`, `cross_nb` | 11.6 x 4.8 |
+| `cross_p` | `aegra::devices` | `cross_pa`, `cross_pb` | 11.6 x 4.5 |
+| `logic_p` | `aegra::devices -match none`, two rows | the precharge devices and the pfets of the three gates | 14.8 x 14.1 |
+| `logic_n` | `aegra::devices -match none`, two rows | the foot and the nfets of the three gates | 11.3 x 12.9 |
+
+The ring of `cmp_in` is labelled `sub` in the cell and joins `vss` in the comparator. The input pair's n-well is tied to `vdd` through its own tap columns. An Aegra tap column is as wide as one unit of its array, which for the 16 um loads is about 16 um, so the loads are folded into two rows without dummies. In one row with dummies they were 135 um long.
+
+The cells stand in two columns, as in the reference. The preamplifier's cells form the left column, flipped so that their pins face the middle, and the latch and logic cells form the right one. Every net that leaves its cell (a net of two or more cells, a port, or one of the probed nets) has a metal-3 trunk in each column's bundle between the columns, each pin reaches its trunk on metal 2, and a net in both bundles is joined by a metal-4 strap. Nets that stay inside one cell (`gate_mid`, `q_mid`, `q_b_mid`) are routed by the cell alone. The ports are labelled on metal 3 at the top of their trunks, in the subcircuit's order, with their class and use, and `tail`, `pa`, `pb`, `la` and `lb` are labelled the same way. The comparator is 110.6 x 50.7 um (5,614 um2).
+
+### Sign-off
+
+`signoff run signoff/adc.toml` at commit f3e1746 passes `drc` (Magic's full rules and the KLayout deck), `lvs` (49 devices and 8 ports) and `pex` (382.4 fF and 951 resistors of wiring) for `cmp`. The converter's top cell `adc` is not built, so its items stay open on the pending list.
+
+`make checks` runs the centroid, ring and well-tie checks on every cell in `build/adc/cells` and on the comparator, and `aegra::check` (which adds DRC and LVS of the cell alone) on each cell that declares matched groups. All pass. Each pair of matched groups shares its centroid to the printed digit: `da` and `db` of `cmp_in` at (10.380, 7.185) um, `pa` and `pb` of `loads` at (28.020, 2.895) um, and the StrongARM pair and both cross-coupled cells likewise. The ring of `cmp_in` is closed.
+
+### Headroom after extraction
+
+`signoff run signoff/adc.toml` at commit f3e1746 runs `cmp_op` on the extracted netlist of `cmp` at every corner and temperature of the `cmp_headroom` row. The reference in the bench is still its schematic netlist, which `signoff` notes as 236 kit devices in no layout (the reference's 229 and the bench's seven diode units).
+
+| Corner | Headroom -40 / 27 / 125 C (V) | Gain -40 / 27 / 125 C |
+|---|---|---|
+| tt | 0.432 / 0.335 / 0.206 | 2.14 / 2.06 / 2.21 |
+| ss | 0.416 / 0.316 / 0.183 | 2.29 / 2.18 / 2.30 |
+| ff | 0.446 / 0.352 / 0.227 | 2.03 / 1.97 / 2.12 |
+| sf | 0.498 / 0.401 / 0.273 | 2.14 / 2.06 / 2.21 |
+| fs | 0.366 / 0.269 / 0.140 | 2.15 / 2.06 / 2.16 |
+
+The row is met everywhere, at worst 0.1399 V at `fs`, 125 C against at least 0.1 V, and the figures agree with the schematic's within 0.1 mV, since an operating point sees the wiring's resistance only through microampere currents. `adc:spec:cmp_headroom` is off the pending list.

@@ -51,6 +51,10 @@ With the reference laid out, `signoff` runs every bench on the extracted netlist
 
 The whole `.ci/run` on a fresh clone of commit 06d7e65, with the reference laid out and signed off on its extracted netlist, took 1,873 s (31 min 13 s) under `taskset -c 0,1` with an empty HOME, while other work ran on the other six cores. Within it `make models` took 212 s, the `prims` spec group 116 s and its faults 138 s, and the `vref` spec group 1,123 s and its fault 118 s. The `prims` faults run `make checks`, which now builds and checks the reference's layout as well, so they take about a minute each in place of a few seconds. The 50 minutes that CI stays under on 2 cores leave about 19 minutes for the reference's other faults and the converter.
 
+## Comparator
+
+`cmp_op` is one operating point and a two-point dc sweep, run at five corners and three temperatures, 15 runs a sign-off. CPU time a run, measured as above at tt and 27 C: 3.9 s on the schematic netlist at commit 62ab3a3 and 1.2 s on the extracted netlist at commit f3e1746. The operating point falls back on gmin stepping at 14 of the 15 points on the schematic and at 10 on the extracted netlist, though not at tt, 27 C on the latter, which accounts for most of that difference. The `adc` spec group took 42 s under `taskset -c 0-2` in `signoff run signoff/adc.toml` at f3e1746. The comparator's part of `make checks` (its cells and the five `aegra::check` runs) adds about 8 s: the whole target took 90.6 s under `taskset -c 0-2` at f3e1746, and 82.6 s with the checks script of 2ee6d4e on the same build.
+
 ## Earlier measurements
 
 Times were measured on the development machine (8 cores) with `/usr/bin/time -f %e` around each command, from a clean `build/`, before the change above. Their rows for `make models` and for the whole CI are replaced by the tables above.

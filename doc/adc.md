@@ -34,16 +34,22 @@ Each unit is one instance, named after its group and numbered from 1 (`in_a_1` t
 | `cross_nb` | `nfet_01v8` | 1/0.15 | 2 | `lb`, `la`, `drain_b`, `vss` |
 | `cross_pa` | `pfet_01v8` | 1/0.15 | 2 | `la`, `lb`, `vdd`, `vdd` |
 | `cross_pb` | `pfet_01v8` | 1/0.15 | 2 | `lb`, `la`, `vdd`, `vdd` |
-| `precharge_la`, `precharge_lb` | `pfet_01v8` | 1/0.15 | 1 each | `la`, `lb`; `strobe`, `vdd`, `vdd` |
-| `precharge_da`, `precharge_db` | `pfet_01v8` | 1/0.15 | 1 each | `drain_a`, `drain_b`; `strobe`, `vdd`, `vdd` |
-| `gate_clk_p`, `gate_en_p` | `pfet_01v8` | 1/0.15 | 1 each | `clk_b`; `clk`, `en`; `vdd`, `vdd` |
+| `precharge_la` | `pfet_01v8` | 1/0.15 | 1 | `la`, `strobe`, `vdd`, `vdd` |
+| `precharge_lb` | `pfet_01v8` | 1/0.15 | 1 | `lb`, `strobe`, `vdd`, `vdd` |
+| `precharge_da` | `pfet_01v8` | 1/0.15 | 1 | `drain_a`, `strobe`, `vdd`, `vdd` |
+| `precharge_db` | `pfet_01v8` | 1/0.15 | 1 | `drain_b`, `strobe`, `vdd`, `vdd` |
+| `gate_clk_p` | `pfet_01v8` | 1/0.15 | 1 | `clk_b`, `clk`, `vdd`, `vdd` |
+| `gate_en_p` | `pfet_01v8` | 1/0.15 | 1 | `clk_b`, `en`, `vdd`, `vdd` |
 | `gate_clk_n` | `nfet_01v8` | 1/0.15 | 1 | `clk_b`, `clk`, `gate_mid`, `vss` |
 | `gate_en_n` | `nfet_01v8` | 1/0.15 | 1 | `gate_mid`, `en`, `vss`, `vss` |
-| `strobe_p`, `strobe_n` | `pfet_01v8`, `nfet_01v8` | 1/0.15 | 1 each | `strobe` from `clk_b` |
-| `q_lb_p`, `q_qb_p` | `pfet_01v8` | 1/0.15 | 1 each | `q`; `lb`, `q_b`; `vdd`, `vdd` |
+| `strobe_p` | `pfet_01v8` | 1/0.15 | 1 | `strobe`, `clk_b`, `vdd`, `vdd` |
+| `strobe_n` | `nfet_01v8` | 1/0.15 | 1 | `strobe`, `clk_b`, `vss`, `vss` |
+| `q_lb_p` | `pfet_01v8` | 1/0.15 | 1 | `q`, `lb`, `vdd`, `vdd` |
+| `q_qb_p` | `pfet_01v8` | 1/0.15 | 1 | `q`, `q_b`, `vdd`, `vdd` |
 | `q_lb_n` | `nfet_01v8` | 1/0.15 | 1 | `q`, `lb`, `q_mid`, `vss` |
 | `q_qb_n` | `nfet_01v8` | 1/0.15 | 1 | `q_mid`, `q_b`, `vss`, `vss` |
-| `qb_la_p`, `qb_q_p` | `pfet_01v8` | 1/0.15 | 1 each | `q_b`; `la`, `q`; `vdd`, `vdd` |
+| `qb_la_p` | `pfet_01v8` | 1/0.15 | 1 | `q_b`, `la`, `vdd`, `vdd` |
+| `qb_q_p` | `pfet_01v8` | 1/0.15 | 1 | `q_b`, `q`, `vdd`, `vdd` |
 | `qb_la_n` | `nfet_01v8` | 1/0.15 | 1 | `q_b`, `la`, `q_b_mid`, `vss` |
 | `qb_q_n` | `nfet_01v8` | 1/0.15 | 1 | `q_b_mid`, `q`, `vss`, `vss` |
 

@@ -45,7 +45,7 @@ build/vref/vref.spice: designs/vref/vref.sch designs/vref/vref.sym
 	rm -f $@ $@.new
 	$(XSCHEM) -o build/vref -N vref.spice.new designs/vref/vref.sch </dev/null >build/vref/xschem.log 2>&1 || { cat build/vref/xschem.log; exit 1; }
 	! grep -E 'not found|IS MISSING|rror' build/vref/xschem.log $@.new
-	grep -q '^\.subckt vref vdd vss en vref$$' $@.new || { grep '^\.subckt' $@.new; echo "$@: the ports are not vdd vss en vref"; exit 1; }
+	grep -q '^\.subckt vref vdd vss en vref ibias$$' $@.new || { grep '^\.subckt' $@.new; echo "$@: the ports are not vdd vss en vref ibias"; exit 1; }
 	grep -q '^\.ends' $@.new
 	mv $@.new $@
 

@@ -152,9 +152,13 @@ test datasheet-run-short {a run record without the models run is refused} -body 
 } -returnCodes error -match glob -result {datasheet: *datasheet_run_short.txt names no models}
 
 # PINS
-test datasheet-pins {the LEF gives the four pins in order with their directions} -body {
+test datasheet-pins {the LEF gives the five pins in order with their directions} -body {
     ::datasheet::lef_pins $lef
-} -result {{vdd inout power} {vss inout ground} {en input signal} {vref output signal}}
+} -result {{vdd inout power} {vss inout ground} {en input signal} {vref output signal} {ibias inout analog}}
+
+test datasheet-pins-macro-name {a pin named as the macro ends at its own END, and the pins after it are read} -body {
+    ::datasheet::lef_pins [file join $cases datasheet_macro_pin.lef]
+} -result {{vref output signal} {ibias inout analog}}
 
 test datasheet-pins-no-direction {a pin without a direction is refused} -body {
     ::datasheet::lef_pins [file join $cases datasheet_no_direction.lef]

@@ -67,7 +67,7 @@ test kick-capability-direct {units times I(m2) against ms1 with su held} -constr
         format {abs(@m.xdut.%s.%s)} [string tolower [lindex $unit 0]] $device
     }] " + "]
     set deck [::kick::deck tt 27 $netlist]
-    set deck [string map [list "xdut vdd 0 en vref vref" "xdut vdd 0 en vref vref\nvsu xdut.su 0 0.25" \
+    set deck [string map [list "xdut vdd 0 en vref vdd vref" "xdut vdd 0 en vref vdd vref\nvsu xdut.su 0 0.25" \
         "op\n" "op\nlet ms1_na = ($sum) * 1e9\necho \"ms1_na = \$&ms1_na\"\n"] $deck]
     set dir [file join [temporaryDirectory] kick_direct]
     file delete -force $dir

@@ -343,7 +343,7 @@ test models-netlist-fake {a netlist that does not define vref fails the check, n
         -out $out -jobs 1] status text
     file delete -force $out
     set lines [split $text \n]
-    list $status [expr {"failure: corner tt: ngspice exited with status 1: Error: unknown subckt: xdut vdd 0 en vref vref" in $lines}] \
+    list $status [expr {"failure: corner tt: ngspice exited with status 1: Error: unknown subckt: xdut vdd 0 en vref ibias vref" in $lines}] \
         [lindex $lines end]
 } -result {1 1 {MODELS FAIL}}
 

@@ -62,6 +62,10 @@ test verilog-bench-one-wait {a model whose first rise ends the wait after a shor
     expr {[bench_errors one_wait [model_patched one_wait]] > 0}
 } -result 1
 
+test verilog-bench-drives-ibias {a model that drives ibias fails the testbench} -constraints icarus -body {
+    expr {[bench_errors drives_ibias [model_patched drives_ibias]] > 0}
+} -result 1
+
 test verilog-bench-missing {a missing model is an error} -constraints icarus -body {
     bench_errors missing [file join $scratch no_such_model.v]
 } -returnCodes error -match glob -result {verilog: no file *no_such_model.v}

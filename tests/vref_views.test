@@ -105,10 +105,10 @@ proc top_elements {text} {
 }
 
 # The op bench with its supply, enable and instance lines replaced by the
-# testbench's. Both must hold exactly these three, once each, and the title
+# testbench's. Both must hold exactly these four, once each, and the title
 # line stays.
 proc testbench_deck {bench_text testbench_text} {
-    set names {vdd ven xdut}
+    set names {vdd ven vibias xdut}
     set elements [top_elements $testbench_text]
     if {[lsort [dict keys $elements]] ne [lsort $names]} {
         error "views: the testbench holds \"[lsort [dict keys $elements]]\", not \"$names\""
@@ -171,7 +171,7 @@ proc check_testbench {dir testbench_text} {
 # PIN ORDER
 test views-pin-order {the symbol's pins are in the order of the netlist's .subckt line} -body {
     list [lmap pin [symbol_pins [read_text $symbol]] {lindex $pin 0}] [subckt_ports [read_text $netlist]]
-} -result {{vdd vss en vref} {vdd vss en vref}}
+} -result {{vdd vss en vref ibias} {vdd vss en vref ibias}}
 
 test views-pin-directions {the symbol's pin directions are the schematic's} -body {
     set directions [dict create]
@@ -179,7 +179,7 @@ test views-pin-directions {the symbol's pin directions are the schematic's} -bod
         dict set directions {*}$pin
     }
     list [lsort -stride 2 $directions] [lsort -stride 2 [pin_directions [read_text $netlist]]]
-} -result {{en in vdd inout vref out vss inout} {en in vdd inout vref out vss inout}}
+} -result {{en in ibias inout vdd inout vref out vss inout} {en in ibias inout vdd inout vref out vss inout}}
 
 test views-pin-number {sim_pinnumber orders the pins over their order in the file} -body {
     symbol_pins "B 5 0 0 1 1 {name=b dir=in sim_pinnumber=2}\nB 5 0 0 1 1 {name=a dir=out sim_pinnumber=1}"
@@ -220,7 +220,7 @@ test views-op-swapped {a testbench with en and vss swapped at the instance reads
 
 test views-missing-symbol {a testbench netlisted without the symbol is an error} -body {
     testbench_deck [read_text $bench] [read_text [file join $cases views_tb_missing_symbol.spice]]
-} -returnCodes error -result {views: the testbench holds "vdd ven", not "vdd ven xdut"}
+} -returnCodes error -result {views: the testbench holds "vdd ven vibias", not "vdd ven vibias xdut"}
 
 test views-missing-netlist {a missing testbench netlist is an error} -body {
     testbench_deck [read_text $bench] [read_text [file join $cases no_such_testbench.spice]]

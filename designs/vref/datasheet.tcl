@@ -10,6 +10,7 @@ namespace eval ::datasheet {
         vss "ground"
         en "high enables the reference, low cuts every branch"
         vref "reference output, to gates and capacitive loads only"
+        ibias "bias current sink for the converter: a copy of the bias current while enabled, none while disabled"
     }
 
     # Relative difference allowed between a fresh table and the committed one
@@ -102,11 +103,14 @@ proc ::datasheet::run_record {path} {
     return $run
 }
 
-# Pins in the LEF's order, each with its direction and use.
+# Pins in the LEF's order, each with its direction and use. A Tcl expression
+# takes its greed from its first quantifier, so the name's is lazy: a greedy
+# one made the whole match greedy, and the pin named as the macro, vref, then
+# ran on to the macro's own END vref and swallowed every pin after it.
 proc ::datasheet::lef_pins {path} {
     set text [::models::read_text $path LEF]
     set pins {}
-    foreach {whole name body} [regexp -all -inline {\mPIN (\S+)\n(.*?)\n\s*END \1\M} $text] {
+    foreach {whole name body} [regexp -all -inline {\mPIN (\S+?)\n(.*?)\n\s*END \1\M} $text] {
         set direction ""
         set use signal
         regexp {DIRECTION (\S+) ;} $body -> direction

@@ -27,7 +27,7 @@ proc ::kick::units {netlist} {
 proc ::kick::deck {corner temp netlist} {
     set device {msky130_fd_pr__%s_01v8[id]}
     return [join [list "reference start-up ratio at $corner, $temp C" [::sizing::library $corner] \
-        $netlist "vdd vdd 0 1.8" "ven en 0 1.8" "xdut vdd 0 en vref vref" \
+        $netlist "vdd vdd 0 1.8" "ven en 0 1.8" "xdut vdd 0 en vref vdd vref" \
         ".options temp=$temp" \
         ".nodeset v(xdut.pbias)=0.57 v(xdut.nbias)=0.63 v(xdut.ncas)=0.92 v(xdut.x)=1.32 v(xdut.g)=0.52 v(xdut.su)=0 v(vref)=0.40" \
         .control "set num_threads=1" op \

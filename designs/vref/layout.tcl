@@ -253,7 +253,7 @@ proc ::layout::main {} {
     # BIAS
     aegra::devices -dev nfet_01v8 -w 2 -l 8 -rows 4 -name bias_nmos -dir $cells -groups {
         m2 {d2 nbias vss} 2  m1 {d1 nbias s1} 32  m6 {vref nbias vss} 2  ms1 {su nbias vss} 4
-        mc1 {pbias ncas d1} 2  mc2 {nbias ncas d2} 2
+        mc1 {pbias ncas d1} 2  mc2 {nbias ncas d2} 2  mi {ibias nbias vss} 2
     }
     aegra::devices -dev pfet_01v8 -w 4 -l 16 -rows 4 -name bias_pmos -dir $cells -groups [list \
         m3 {pbias pbias vdd} 2  m4 {ncas pbias vdd} 2  m5 {x pbias vdd} [dict get $sizing m5 units]]
@@ -294,7 +294,7 @@ proc ::layout::main {} {
     # Each cell pin and the block net it joins; pins left out are inside their cell.
     set nets {
         startup_stack {vdd vdd vss vss ms2_8 ms2_8 b vdd}
-        bias_nmos {nbias nbias vss vss s1 s1 vref vref su su pbias pbias ncas ncas b vss}
+        bias_nmos {nbias nbias vss vss s1 s1 vref vref su su pbias pbias ncas ncas ibias ibias b vss}
         bias_pmos {pbias pbias vdd vdd ncas ncas x x b vdd}
         divider {R1_a x R1_b g R2_a g R2_b vss b vss}
         inverter_n {en_b en_b en en vss vss b vss}
@@ -418,12 +418,16 @@ proc ::layout::main {} {
     trunks $columns
 
     # LABELS
-    # Ports in the schematic's order
-    set directions {vdd {inout power} vss {inout ground} en {input signal} vref {output signal}}
+    # Ports in the schematic's order. A net is labelled on its trunk in the
+    # right bundle, or in the left one where only the left column has it
+    # (ibias, from bias_nmos).
+    set directions {vdd {inout power} vss {inout ground} en {input signal} vref {output signal}
+        ibias {inout analog}}
     set index 0
-    foreach net {vdd vss en vref x g pbias nbias ncas su en_b} {
-        set x [dict get $right_trunks $net]
-        lassign [dict get $vias right/$net] low high
+    foreach net {vdd vss en vref ibias x g pbias nbias ncas su en_b} {
+        set side [expr {[dict exists $right_trunks $net] ? "right" : "left"}]
+        set x [dict get [set ${side}_trunks] $net]
+        lassign [dict get $vias $side/$net] low high
         rect [expr {$x - $trunk_width / 2.0}] [expr {$high - 0.5}] [expr {$x + $trunk_width / 2.0}] $high m3
         label $net c m3
         if {[dict exists $directions $net]} {
@@ -454,7 +458,7 @@ proc ::layout::main {} {
 }
 
 # LEF
-# An abstract for placing the block: the four port labels as pins and every
+# An abstract for placing the block: the five port labels as pins and every
 # other shape as obstruction.
 proc ::layout::lef_view {cell folder} {
     file mkdir $folder

@@ -11,6 +11,7 @@ namespace eval ::schematic {
         ms2 {w 0.42 l 16 units 8}
         ms3 {w 1 l 1}
         ms1 {units 2}
+        mi {units 1}
         switch {w 0.42 l 1}
         inverter_p {w 1 l 0.5}
         inverter_n {w 0.5 l 0.5}
@@ -306,6 +307,16 @@ proc ::schematic::output {} {
     }} [dict get $cvref w] [dict get $cvref l]]]]
 }
 
+# The converter's bias: mi sinks a copy of m2's current from ibias while en is
+# high, and none while nbias is grounded.
+proc ::schematic::bias_output {sizing} {
+    variable fixed
+    set unit [dict get $sizing nmos_unit]
+    return [list [units [dict get $fixed mi units] [list apply {{w l unit} {
+        ::schematic::mos nfet mi_$unit ibias nbias vss vss $w $l
+    }} [dict get $unit w] [dict get $unit l]]]]
+}
+
 # DRAWING
 # Every terminal gets a label at its pin; labels on the left of a symbol read
 # leftwards, the others rightwards.
@@ -341,7 +352,7 @@ proc ::schematic::block {title x y rows} {
 proc ::schematic::ports {x y} {
     set lines [list "T {PORTS} [expr {$x - 60}] [expr {$y - 100}] 0 0 0.8 0.8 {}"]
     set index 0
-    foreach {symbol net} {iopin.sym vdd iopin.sym vss ipin.sym en opin.sym vref} {
+    foreach {symbol net} {iopin.sym vdd iopin.sym vss ipin.sym en opin.sym vref iopin.sym ibias} {
         incr index
         lappend lines "C {$symbol} $x [expr {$y + 40 * ($index - 1)}] 0 0 {name=p$index lab=$net}"
     }
@@ -371,7 +382,10 @@ proc ::schematic::write {result_path bias_path output} {
     lappend lines {*}$drawn
     lassign [block OUTPUT 0 [expr {$y + 200}] [output]] drawn y
     lappend lines {*}$drawn
+    set left_y $y
     lassign [block CORE 2800 0 [halve [core $sizing] $length]] drawn y
+    lappend lines {*}$drawn
+    lassign [block {BIAS OUTPUT} 0 [expr {$left_y + 200}] [halve [bias_output $sizing] $length]] drawn y
     lappend lines {*}$drawn
 
     file mkdir [file dirname $output]

@@ -109,7 +109,7 @@ proc ::stability::break_core {netlist} {
 
 proc ::stability::core_deck {corner temp netlist} {
     return [join [list "reference core loop at $corner, $temp C" [::sizing::library $corner] \
-        $netlist "vdd vdd 0 1.8" "ven en 0 1.8" "xdut vdd 0 en vref vref" \
+        $netlist "vdd vdd 0 1.8" "ven en 0 1.8" "xdut vdd 0 en vref vdd vref" \
         ".options temp=$temp reltol=1e-6" \
         [control xdut.gn xdut.g xdut] .end] \n]
 }

@@ -8,7 +8,10 @@ off bench on the reference without its su pull-down
 .include vref_no_pulldown.spice
 
 vdd vdd 0 {vdd}
-xdut vdd 0 en vref vref
+* ibias, the converter's bias, is drawn from vdd through vibias, so that the
+* supply counts its current and i(vibias) reads it
+vibias vdd ibias 0
+xdut vdd 0 en vref ibias vref
 
 * ENABLE
 * Low for the op. The transient gives pulses of 0.2, 0.5 and 1 us, shorter

@@ -1,6 +1,9 @@
 vref at 10% enable duty, three windows of 30 us in a period of 300 us
 vdd vdd 0 {vdd}
-xdut vdd 0 en vref vref
+* ibias, the converter's bias, is drawn from vdd through vibias, so that the
+* supply counts its current and i(vibias) reads it
+vibias vdd ibias 0
+xdut vdd 0 en vref ibias vref
 
 * ENABLE
 * The op takes the dc value and the transient the waveform, which starts low:

@@ -1,6 +1,9 @@
 vref supply current with enable low, settled and after short enable pulses
 vdd vdd 0 {vdd}
-xdut vdd 0 en vref vref
+* ibias, the converter's bias, is drawn from vdd through vibias, so that the
+* supply counts its current and i(vibias) reads it
+vibias vdd ibias 0
+xdut vdd 0 en vref ibias vref
 
 * ENABLE
 * Low for the op. The transient gives pulses of 0.2, 0.5 and 1 us, shorter

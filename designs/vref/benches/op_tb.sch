@@ -17,3 +17,8 @@ C {lab_pin.sym} 560 -60 0 0 {name=l5 lab=vdd}
 C {gnd.sym} 560 60 0 0 {name=l6 lab=GND}
 C {lab_pin.sym} 480 0 0 0 {name=l7 lab=en}
 C {lab_pin.sym} 640 0 0 1 {name=l8 lab=vref}
+C {lab_pin.sym} 640 20 0 1 {name=l9 lab=ibias}
+T {BIAS SINK} 840 -180 0 0 0.6 0.6 {}
+C {vsource.sym} 960 0 0 0 {name=vibias value=0}
+C {lab_pin.sym} 960 -30 0 0 {name=l10 lab=vdd}
+C {lab_pin.sym} 960 30 0 0 {name=l11 lab=ibias}

@@ -1,7 +1,10 @@
 vref supply rejection, 1 V ac on the supply
 vdd vdd 0 {vdd} ac 1
 ven en 0 {vdd}
-xdut vdd 0 en vref vref
+* ibias, the converter's bias, is drawn from vdd through vibias, so that the
+* supply counts its current and i(vibias) reads it
+vibias vdd ibias 0
+xdut vdd 0 en vref ibias vref
 
 .nodeset v(xdut.pbias)=0.57 v(xdut.nbias)=0.63 v(xdut.ncas)=0.92 v(xdut.x)=1.32
 .nodeset v(xdut.su)=0

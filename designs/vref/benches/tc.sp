@@ -3,7 +3,10 @@ vdd vdd 0 {vdd}
 * The start-up bench's enable source: the dc analyses read its dc value, and
 * the binned-set check runs the three benches on one circuit.
 ven en 0 dc {vdd} pulse(0 {vdd} 1u 1n 1n 1 2)
-xdut vdd 0 en vref vref
+* ibias, the converter's bias, is drawn from vdd through vibias, so that the
+* supply counts its current and i(vibias) reads it
+vibias vdd ibias 0
+xdut vdd 0 en vref ibias vref
 
 .nodeset v(xdut.pbias)=0.57 v(xdut.nbias)=0.63 v(xdut.ncas)=0.92 v(xdut.x)=1.32
 .nodeset v(xdut.su)=0

@@ -10,12 +10,15 @@ module vref_tb;
     wire vss = vss_level;
     wire vref_out;
     wire vref_tied;
+    wire ibias_out;
 
     supply1 vdd_tied;
     supply0 vss_tied;
 
-    vref dut (.vdd(vdd), .vss(vss), .en(en), .vref(vref_out));
-    vref tied (.vdd(vdd_tied), .vss(vss_tied), .en(vdd_tied), .vref(vref_tied));
+    // ibias is left open on dut, so that a drive from the model shows, and
+    // tied to vdd on tied, as in the reference's benches.
+    vref dut (.vdd(vdd), .vss(vss), .en(en), .vref(vref_out), .ibias(ibias_out));
+    vref tied (.vdd(vdd_tied), .vss(vss_tied), .en(vdd_tied), .vref(vref_tied), .ibias(vdd_tied));
 
     // STARTUP_NS is read from the model, never copied here.
     localparam real MARGIN = 1.0;  // ns either side of the start-up
@@ -30,6 +33,10 @@ module vref_tb;
             if (vref_out !== value) begin
                 errors = errors + 1;
                 $display("vref_tb: %0s at %0.3f us: vref is %b, not %b", label, $realtime / 1000.0, vref_out, value);
+            end
+            if (ibias_out !== 1'bz) begin
+                errors = errors + 1;
+                $display("vref_tb: %0s at %0.3f us: ibias is driven to %b", label, $realtime / 1000.0, ibias_out);
             end
         end
     endtask

@@ -5,7 +5,11 @@ module vref (
     inout  vdd,
     inout  vss,
     input  en,
-    output vref
+    output vref,
+    // The converter's bias current, which an NMOS on the bias sinks while the
+    // reference is enabled. It carries no logic value, so the model leaves it
+    // undriven.
+    inout  ibias
 );
 
     // Worst start-up after extraction, 11.3187 us at ss with high resistors and capacitors and -40 C

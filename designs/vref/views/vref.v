@@ -12,9 +12,9 @@ module vref (
     inout  ibias
 );
 
-    // Worst start-up after extraction, 11.3187 us at ss with high resistors and capacitors and -40 C
-    // (startup_passives), in the tables of designs/vref/measured from commit 377877c
-    parameter STARTUP_NS = 11320;
+    // Worst start-up after extraction, 11.3797 us at ss with high resistors and capacitors and -40 C
+    // (startup_passives), in the tables of designs/vref/measured from commit 7ce6901
+    parameter STARTUP_NS = 11380;
 
     // ENABLE
     // The wait also restarts when the supplies return, since the bias then

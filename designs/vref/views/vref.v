@@ -5,12 +5,16 @@ module vref (
     inout  vdd,
     inout  vss,
     input  en,
-    output vref
+    output vref,
+    // The converter's bias current, which an NMOS on the bias sinks while the
+    // reference is enabled. It carries no logic value, so the model leaves it
+    // undriven.
+    inout  ibias
 );
 
-    // Worst start-up after extraction, 11.3187 us at ss with high resistors and capacitors and -40 C
-    // (startup_passives), in the tables of designs/vref/measured from commit 377877c
-    parameter STARTUP_NS = 11320;
+    // Worst start-up after extraction, 11.3797 us at ss with high resistors and capacitors and -40 C
+    // (startup_passives), in the tables of designs/vref/measured from commit 7ce6901
+    parameter STARTUP_NS = 11380;
 
     // ENABLE
     // The wait also restarts when the supplies return, since the bias then

@@ -190,3 +190,44 @@ The layout step went to one more reader, who worked from the requirements and th
      - The study was dropped. ``cr1`` is swept on the extracted netlist that ``signoff`` judges.
      - Not built yet. Step 5: the ``cr1`` sweep in ``doc/vref.md``.
      - ``vref:spec:startup``
+
+Fourth review
+-------------
+
+The converter's architecture went to one more reader, who worked from the requirements, the architecture and the reference's measured schematic, with hand calculations and short ngspice runs of the preamplifier in the kit's continuous models. Each case was checked against those runs or a measurement of the project, and the architecture now follows each of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 22 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - Pending row
+   * - 20
+     - A preamplifier gain of 5 from NMOS diode loads takes the PMOS input pair into triode at the low taps. With 0.42/40 loads the gain at tap 1 falls to 0.04 at tt, 125 C and 0.014 at fs, 125 C, a latch offset then reaches the input as 45 to 640 mV, and the pair's gate-drain capacitance grows to about 100 fF a side, so the kick isolation is lost as well.
+     - serious
+     - The loads keep the pair's source-drain voltage at least 0.1 V at tap 1 at every corner and temperature, for a gain of about 2 (0.42/8 a side, drawn as two 0.42/16 units).
+     - Built. ``cmp_op`` prints ``headroom_v`` at tap 1, and ``cmp_headroom`` is met after extraction at every corner and temperature, least 0.140 V at fs, 125 C (``signoff run signoff/adc.toml``, Flash converter notes, Comparator).
+     - none
+   * - 21
+     - CI time. The binned-model check, 20 ``duty`` runs at a 0.1 us step and the converter's benches on extracted netlists would spend the 50 minutes on 2 cores.
+     - serious
+     - One binned-model process a corner, a short form of every bench, and the converter's three ramp rows from one deck a corner and temperature. The offset samples run on the one-comparator cell.
+     - Built for the reference and the comparator: the run-time notes and the 2-core ``.ci/run`` time at each landing that adds a bench.
+     - none
+   * - 22
+     - The ladder's settling rule ``15 R_seg C_tap`` leaves out the segments' own body capacitance, about 74 fF a 1.25 MOhm segment, and understates the settling of small taps by up to 1.7 times.
+     - minor
+     - The hand figure is ``15 R_seg (C_tap + C_body)``, compared once with the ladder's step response from zero.
+     - The hand figure and the tap capacitance it leaves are in the Flash converter notes, Comparator. The ladder's step run comes with the ladder.
+     - ``review:ladder_settling``
+   * - 23
+     - A flip-flop synchroniser and an AND gate on ``clk`` still make a runt of about 0.4 ns when the synchronised enable falls during a high phase, and the comparators make a partial decision into their SR latches.
+     - serious
+     - The kit's latch-based clock gate takes the enable while ``clk`` is low, and ``d[2:0]`` is cleared asynchronously while disabled. Each comparator also holds its latch in reset while its ``en`` is low.
+     - Not built yet. The ``ramp`` deck with ``en`` falling during a high phase of ``clk`` comes with the converter.
+     - ``review:enable_runt``
+

@@ -6,7 +6,7 @@ vclk clk 0 0
 * REFERENCE AND TAP
 * The ideal segments load vref as the converter's 10 MOhm ladder will.
 .include $ROOT/build/vref/vref.spice
-xref vdd 0 en vref vref
+xref vdd 0 en vref bp vref
 rseg_8 vref tap_7 1.25meg
 rseg_7 tap_7 tap_6 1.25meg
 rseg_6 tap_6 tap_5 1.25meg
@@ -17,8 +17,7 @@ rseg_2 tap_2 tap_1 1.25meg
 rseg_1 tap_1 0 1.25meg
 
 * TAIL BIAS
-* The converter's diode, seven units of the tail's 1/4 pfet, on an ideal 0.7 uA sink
-ibias bp 0 0.7u
+* The converter's diode, seven units of the tail's 1/4 pfet, fed by the reference's ibias
 xdiode_1 bp bp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4
 xdiode_2 bp bp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4
 xdiode_3 bp bp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4

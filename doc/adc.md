@@ -57,7 +57,7 @@ There are 49 devices. The group table lives in `designs/adc/schematic.tcl`, whic
 
 ### Operation
 
-The preamplifier runs continuously. The input pair is `cmp_in` of the primitives (four 8/1 units a side), its n-well on `vdd`, on a tail of five 1/4 units. The converter's diode will be seven units of the same size fed about 0.7 uA, so the tail carries 0.5 uA. A higher `vin` steers current away from `in_a`, so `pa` falls below `pb`.
+The preamplifier runs continuously. The input pair is `cmp_in` of the primitives (four 8/1 units a side), its n-well on `vdd`, on a tail of five 1/4 units. The converter's diode is seven units of the same size fed by the reference's `ibias` (0.75 uA at tt, 27 C, 0.63 to 0.91 uA over the corners and temperatures), so the tail carries five sevenths of it, 0.53 uA at tt, 27 C. A higher `vin` steers current away from `in_a`, so `pa` falls below `pb`.
 
 `clk` and `en` pass a NAND gate and an inverter to give `strobe`, so `en` low holds `strobe` low whatever `clk` does. While `strobe` is low the four precharge devices hold `la`, `lb`, `drain_a` and `drain_b` at `vdd` and the foot is off. When `strobe` rises, the side whose input gate sits lower (`pa` for `vin` above `vtap`) discharges more slowly, so `lb` falls and `la` returns to `vdd`. The SR latch sets `q = NAND(lb, q_b)` and `q_b = NAND(la, q)`, so `lb` low sets `q` high and `la` low clears it. With both StrongARM outputs precharged high the SR latch holds its state through the reset phase and while the converter is disabled.
 
@@ -69,7 +69,7 @@ We define the headroom as the plain source-drain voltage of the input pair, `V(t
 
 ### Headroom bench
 
-`designs/adc/benches/cmp_op.sp` is an operating point with both inputs at tap 1 and `clk` low. The reference's schematic netlist (`build/vref/vref.spice`) is included and enabled, and eight ideal 1.25 MOhm segments divide its VREF, so that `vref` is loaded as by the converter's 10 MOhm ladder. The tail is biased by a diode of seven 1/4 `pfet_01v8` units on an ideal 0.7 uA sink into `bp`. The bench prints `headroom_v`, the tap voltage (`tap_v`), `tail_v`, `pa_v`, and the preamplifier's small-signal gain from a 2 mV differential step about the tap (`gain`).
+`designs/adc/benches/cmp_op.sp` is an operating point with both inputs at tap 1 and `clk` low. The reference's schematic netlist (`build/vref/vref.spice`) is included and enabled, and eight ideal 1.25 MOhm segments divide its VREF, so that `vref` is loaded as by the converter's 10 MOhm ladder. The tail is biased by a diode of seven 1/4 `pfet_01v8` units into `bp`, fed by the reference's `ibias`, as in the converter. The bench prints `headroom_v`, the tap voltage (`tap_v`), `tail_v`, `pa_v`, and the preamplifier's small-signal gain from a 2 mV differential step about the tap (`gain`).
 
 On the schematic, from `signoff sim signoff/adc.toml cmp_op --schematic` at commit 62ab3a3:
 

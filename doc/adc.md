@@ -71,17 +71,17 @@ We define the headroom as the plain source-drain voltage of the input pair, `V(t
 
 `designs/adc/benches/cmp_op.sp` is an operating point with both inputs at tap 1 and `clk` low. The reference's schematic netlist (`build/vref/vref.spice`) is included and enabled, and eight ideal 1.25 MOhm segments divide its VREF, so that `vref` is loaded as by the converter's 10 MOhm ladder. The tail is biased by a diode of seven 1/4 `pfet_01v8` units into `bp`, fed by the reference's `ibias`, as in the converter. The bench prints `headroom_v`, the tap voltage (`tap_v`), `tail_v`, `pa_v`, and the preamplifier's small-signal gain from a 2 mV differential step about the tap (`gain`).
 
-On the schematic, from `signoff sim signoff/adc.toml cmp_op --schematic` at commit 62ab3a3:
+On the schematic, from `signoff sim signoff/adc.toml cmp_op --schematic` at commit 8b06399:
 
 | Corner | Headroom -40 / 27 / 125 C (V) | Tap 1 at 27 C (mV) | Gain -40 / 27 / 125 C |
 |---|---|---|---|
-| tt | 0.432 / 0.335 / 0.206 | 50.0 | 2.14 / 2.06 / 2.21 |
-| ss | 0.416 / 0.316 / 0.183 | 53.9 | 2.29 / 2.18 / 2.30 |
-| ff | 0.447 / 0.352 / 0.227 | 46.2 | 2.03 / 1.97 / 2.12 |
-| sf | 0.498 / 0.401 / 0.273 | 36.5 | 2.14 / 2.06 / 2.21 |
-| fs | 0.366 / 0.269 / 0.140 | 63.6 | 2.15 / 2.06 / 2.16 |
+| tt | 0.439 / 0.333 / 0.186 | 50.0 | 2.02 / 2.09 / 2.40 |
+| ss | 0.423 / 0.312 / 0.159 | 53.9 | 2.17 / 2.23 / 2.53 |
+| ff | 0.455 / 0.352 / 0.211 | 46.2 | 1.89 / 1.97 / 2.29 |
+| sf | 0.506 / 0.399 / 0.253 | 36.5 | 2.01 / 2.09 / 2.42 |
+| fs | 0.373 / 0.266 / 0.120 | 63.6 | 2.02 / 2.09 / 2.28 |
 
-The least headroom is 0.140 V at `fs`, 125 C, as the architecture expects, and the gain stays between 1.97 and 2.30.
+The least headroom is 0.120 V at `fs`, 125 C, as the architecture expects, and the gain stays between 1.89 and 2.53. With an ideal 0.7 uA sink in place of `ibias` (commit 62ab3a3) the least was 0.140 V there, because `ibias` grows to 0.89 uA at 125 C.
 
 ### Layout
 

@@ -210,7 +210,7 @@ The converter's architecture went to one more reader, who worked from the requir
      - A preamplifier gain of 5 from NMOS diode loads takes the PMOS input pair into triode at the low taps. With 0.42/40 loads the gain at tap 1 falls to 0.04 at tt, 125 C and 0.014 at fs, 125 C, a latch offset then reaches the input as 45 to 640 mV, and the pair's gate-drain capacitance grows to about 100 fF a side, so the kick isolation is lost as well.
      - serious
      - The loads keep the pair's source-drain voltage at least 0.1 V at tap 1 at every corner and temperature, for a gain of about 2 (0.42/8 a side, drawn as two 0.42/16 units).
-     - Built. ``cmp_op`` prints ``headroom_v`` at tap 1, and ``cmp_headroom`` is met after extraction at every corner and temperature, least 0.140 V at fs, 125 C (``signoff run signoff/adc.toml``, Flash converter notes, Comparator).
+     - Built. ``cmp_op`` prints ``headroom_v`` at tap 1, and ``cmp_headroom`` is met after extraction at every corner and temperature, least 0.120 V at fs, 125 C with the tail fed from the reference's ``ibias`` (``signoff run signoff/adc.toml``, Flash converter notes, Comparator).
      - none
    * - 21
      - CI time. The binned-model check, 20 ``duty`` runs at a 0.1 us step and the converter's benches on extracted netlists would spend the 50 minutes on 2 cores.

@@ -110,14 +110,14 @@ The cells stand in two columns, as in the reference. The preamplifier's cells fo
 
 ### Headroom after extraction
 
-`signoff run signoff/adc.toml` at commit f3e1746 runs `cmp_op` on the extracted netlist of `cmp` at every corner and temperature of the `cmp_headroom` row. The reference in the bench is still its schematic netlist, which `signoff` notes as 236 kit devices in no layout (the reference's 229 and the bench's seven diode units).
+`signoff run signoff/adc.toml` at commit c4b72f8 runs `cmp_op` on the extracted netlist of `cmp` at every corner and temperature of the `cmp_headroom` row. The reference in the bench is still its schematic netlist, which `signoff` notes as 238 kit devices in no layout (the reference's 231 and the bench's seven diode units).
 
 | Corner | Headroom -40 / 27 / 125 C (V) | Gain -40 / 27 / 125 C |
 |---|---|---|
-| tt | 0.432 / 0.335 / 0.206 | 2.14 / 2.06 / 2.21 |
-| ss | 0.416 / 0.316 / 0.183 | 2.29 / 2.18 / 2.30 |
-| ff | 0.446 / 0.352 / 0.227 | 2.03 / 1.97 / 2.12 |
-| sf | 0.498 / 0.401 / 0.273 | 2.14 / 2.06 / 2.21 |
-| fs | 0.366 / 0.269 / 0.140 | 2.15 / 2.06 / 2.16 |
+| tt | 0.439 / 0.333 / 0.186 | 2.01 / 2.09 / 2.40 |
+| ss | 0.423 / 0.312 / 0.159 | 2.17 / 2.23 / 2.53 |
+| ff | 0.455 / 0.352 / 0.211 | 1.89 / 1.97 / 2.29 |
+| sf | 0.506 / 0.399 / 0.253 | 2.01 / 2.09 / 2.42 |
+| fs | 0.373 / 0.266 / 0.120 | 2.02 / 2.09 / 2.28 |
 
-The row is met everywhere, at worst 0.1399 V at `fs`, 125 C against at least 0.1 V, and the figures agree with the schematic's within 0.1 mV, since an operating point sees the wiring's resistance only through microampere currents. `adc:spec:cmp_headroom` is off the pending list.
+The row is met everywhere, at worst 0.1202 V at `fs`, 125 C against at least 0.1 V, and the figures agree with the schematic's within 0.1 mV, since an operating point sees the wiring's resistance only through microampere currents. `adc:spec:cmp_headroom` is off the pending list.

@@ -154,7 +154,7 @@ tables-check:
 # as in make test TESTS="mirror.test pair.test".
 TESTS ?=
 
-test: build/vref/vref.spice build/vref/op_tb.spice
+test: build/vref/vref.spice build/vref/op_tb.spice build/adc/cmp.spice
 	env TESTS='$(TESTS)' $(MAGIC) tests/all.tcl </dev/null
 
 clean:

@@ -18,7 +18,7 @@ vpin vtap vtap_pin 0
 * INPUT
 * The first edge at 50 ns decides the other way, so that q swings at the
 * second edge at 2.55 us. vin steps at 150 ns, and the tap settles from the
-* step's coupling (1.25 MOhm times about 0.3 pF) long before the second edge.
+* step's coupling (1.25 MOhm times about 0.2 pF) long before the second edge.
 vdiff vin ideal pwl(0 {-sign * tap / 2} 150n {-sign * tap / 2} 151n {sign * tap / 2})
 
 * TAIL BIAS
@@ -35,7 +35,7 @@ xdiode_7 bp bp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4
 xdut vdd 0 vin vtap_pin clk en bp q cmp
 
 * TOLERANCE
-* The default reltol reads the decision up to 10% short; from 1e-4 down the
+* The default reltol reads the decision up to 10% short. From 1e-4 down the
 * figures stay within 1%.
 .options reltol=1e-5
 

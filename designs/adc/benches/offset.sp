@@ -24,16 +24,16 @@ xdiode_7 bp bp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4
 xdut vdd 0 vin vtap clk en bp q cmp
 
 * TOLERANCE
-* At the default reltol the thresholds move by up to 2 mV with the time step,
-* because the preamplifier's settling is integrated too coarsely; at 1e-5 they
+* At the default reltol the thresholds move by several mV with the time step,
+* because the preamplifier's settling is integrated too coarsely. At 1e-5 they
 * agree with 1e-6 within one bracket.
 .options reltol=1e-5
 
 .control
 * CLOCKED DECISIONS
 * One transient on a 300 ns clock, stopped 30 ns after each edge to read q
-* and to set vdiff for the next edge. The preamplifier settles to 1e-4 of a
-* step in the 270 ns between.
+* and to set vdiff for the next edge. The preamplifier settles to about 3e-4
+* of a step in the 270 ns between.
 stop when time > 300n
 tran 10n 14u 0 50n
 let tap_mv = v(vtap)[0] * 1e3

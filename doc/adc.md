@@ -76,3 +76,87 @@ On the schematic, from `signoff sim signoff/adc.toml cmp_op --schematic` at comm
 | fs | 0.366 / 0.269 / 0.140 | 63.6 | 2.15 / 2.06 / 2.16 |
 
 The least headroom is 0.140 V at `fs`, 125 C, as the architecture expects, and the gain stays between 1.97 and 2.30.
+
+### Offset
+
+The offset is measured by `designs/adc/benches/offset.sp` at tt and 27 C on 40 fixed-seed mismatch samples, for the `cmp_offset` row. This bench and the decision bench below are run by `designs/adc/benches/tap.tcl`, which signoff calls as the bench's command. It first runs the reference under a ladder of eight ideal 1.25 MOhm segments, with the corner's models and the sample's seed, and reads tap 1 (VREF/8). It then runs the deck on the comparator alone, with that voltage as the deck's `tap` parameter. The reference is left out of the second run because its poly segments make every time point about 20 times as costly as the comparator's own, and a sample took 19 s with it against 1 s without (exploratory runs at the default tolerance). Its mismatch moves tap 1 by 0.22 mV sigma, which the comparator sees only as common mode.
+
+In the deck both inputs follow an ideal source at the tap, with `vin` at `vdiff` above it. One transient on a 300 ns clock stops 30 ns after every edge, reads `q` and sets `vdiff` for the next edge, so the preamplifier settles for 270 ns (about eight of its time constants) before each decision. A search halves a range of ±32 mV eleven times, down to a bracket of 31 uV. The deck runs at `reltol=1e-5`, because at the default tolerance the thresholds moved by several mV with the maximum time step, while at 1e-5 they agree with 1e-6 within one bracket.
+
+The threshold depends on the decision before it. With `q` high before the edge it lies about 3.4 mV lower than with `q` low, so the comparator favours the decision that it already holds. The SR latch's NAND inputs load `la` and `lb` differently in its two states. A copy of the netlist with ideal buffers from `la` and `lb` into the SR latch brought the difference down to 0.03 mV (an exploratory run, not kept). The bench therefore runs two searches, one with `q` held high before every decision and one with `q` held low, where a decision at ±48 mV sets the state when the last one left it wrong. It prints their middle as `offset_mv`, the value of `vin - vtap` at which `q` changes, and their difference as `hysteresis_mv`. With a 3 mV source planted in series with the comparator's `vin` and no mismatch, the bench reads -3.00 mV (test `offset-planted`).
+
+| Samples | Sigma (mV) | Mean (mV) | Range (mV) | Hysteresis (mV) |
+|---|---|---|---|---|
+| 40 (the row) | 3.22 | -0.32 | -9.86 to 6.80 | 3.34 to 3.50 |
+| 300 | 2.88 | -0.04 | -9.86 to 7.95 | 3.34 to 3.53 |
+
+Both runs are `signoff sim signoff/adc.toml offset --corner tt --schematic`, with `--samples 40` and `--samples 300`, at commit 6d11da9 (seeds 1 to N). The sigma misses the 2.5 mV stretch row, and the row stands on the pending list with its figure. The means lie within one standard error (0.51 and 0.17 mV) of zero.
+
+We compare the sigma with a Pelgrom estimate from the kit's mismatch parameters, taken as in the pair's notes (Pair offset, Hand estimate). `tclsh designs/adc/pelgrom.tcl` reads the threshold coefficients and the nfet geometry factor from the kit's continuous models, and the gm of the pair and of the loads and the preamplifier's gain from an operating point at tt and 27 C with both inputs at tap 1 (50.0 mV). The loads are referred to the input through their gm ratio and the latch's input pair through the gain.
+
+| Term | Units a side | Own sigma (mV) | Referred by | At the input (mV) |
+|---|---|---|---|---|
+| Input pair | 4 of 8/1 pfet | 1.464 | 1 | 1.464 |
+| Loads | 2 of 0.42/16 nfet | 2.011 | gm ratio 0.480 | 0.964 |
+| Latch input pair | 2 of 2/0.5 nfet | 4.312 | 1 / gain, gain 2.062 | 2.092 |
+| Root sum of squares | | | | 2.729 |
+
+The figures are from that script at commit 6d11da9. The simulated sigma is 1.18 times the estimate over 40 samples and 1.05 times over 300, and the 40-sample figure is itself uncertain by about 11%. The estimate leaves out the StrongARM's cross-coupled pairs. A 10 mV source on the gates of one side's units moved the offset by 10.0 mV for the input pair, 4.73 mV for the loads, 4.78 mV for the latch's input pair, 0.20 mV for the cross-coupled nfets and 0.14 mV for the cross-coupled pfets (exploratory runs, not kept). The first three confirm the referral factors, and the last two add 0.41 and 0.21 mV to the estimate, for 2.77 mV in all. The latch's input pair is the largest term, so a lower offset needs either a larger latch pair or more preamplifier gain.
+
+### Decision time and kick
+
+`designs/adc/benches/decide.sp` runs at tap 1 of each corner through `tap.tcl`. Since tap 1 is VREF/8, the tap voltage is also the LSB, and `vin` steps from half an LSB on one side of the tap to half an LSB on the other at 150 ns. The first `clk` edge, at 50 ns, decides the other way, so that `q` swings at the second edge at 2.55 us. `vtap` is fed from an ideal copy of the tap through 1.25 MOhm, with the tap capacitor on it, and a zero-volt source carries the pin's current. The run is made for each sign of the input. The bench prints:
+
+- `decide_ns`, the time from `clk` at half swing to `q` at half of its swing, the worse of the two signs.
+- `kick_mv`, the largest disturbance of `vtap` from 1 ns before the second edge to 1 us after it, which holds the decision and the reset at the falling edge 50 ns later.
+- `kick_fc`, the largest charge that has left the pin over the same window, the integral of its current. This equals C_tap times the disturbance plus the charge that went out through the segment.
+- `swing_pb_mv`, the largest move of `pb` over that window, for the check below, and `step_mv`, the tap's largest disturbance after the step of `vin`.
+
+The deck runs at `reltol=1e-5`, because the default tolerance read the decision up to 10% short. From 1e-4 down the figures agree within 1%.
+
+| Corner | Decision -40 / 27 / 125 C (ns) | Kick (mV) | Kick charge (fC) | Swing of `pb` (mV) | Step of `vin` (mV) | LSB (mV) |
+|---|---|---|---|---|---|---|
+| tt | 1.94 / 1.68 / 1.48 | 0.70 / 0.83 / 1.15 | 0.078 / 0.093 / 0.129 | 54 / 61 / 71 | 7.8 / 6.7 / 6.3 | 50.0 / 50.0 / 49.8 |
+| ss | 1.85 / 1.60 / 1.41 | 0.69 / 0.82 / 1.23 | 0.077 / 0.092 / 0.138 | 55 / 62 / 72 | 8.3 / 7.2 / 6.8 | 53.8 / 53.9 / 53.8 |
+| ff | 2.08 / 1.79 / 1.56 | 0.71 / 0.85 / 1.11 | 0.080 / 0.095 / 0.125 | 53 / 60 / 70 | 7.2 / 6.2 / 5.8 | 46.2 / 46.2 / 45.8 |
+| sf | 2.25 / 1.90 / 1.63 | 0.66 / 0.78 / 1.00 | 0.074 / 0.088 / 0.112 | 51 / 59 / 69 | 5.6 / 4.8 / 4.5 | 36.4 / 36.5 / 36.2 |
+| fs | 1.71 / 1.52 / 1.36 | 0.74 / 0.90 / 2.05 | 0.083 / 0.102 / 0.191 | 56 / 63 / 72 | 9.9 / 8.5 / 8.0 | 63.6 / 63.6 / 63.4 |
+
+All figures are from `signoff sim signoff/adc.toml decide --schematic` at commit 6d11da9, with C_tap at 110 fF. The columns after the first hold -40, 27 and 125 C in that order. The rows `cmp_decide`, `cmp_kick` and `cmp_kick_charge` carry these figures after extraction, without limits.
+
+The decision is slowest at `sf`, -40 C (2.25 ns), and takes 1.85 ns at `ss`, -40 C. We choose a converter clock of 10 MHz, a 100 ns period with 50 ns high, so that the slowest decision takes under 5% of the high phase. The decision is not what limits the clock. The preamplifier's time constant is about 33 ns at tt and 27 C, so it follows a change of `vin` to within 5% from one edge to the next. The tap recovers from a kick with 1.25 MOhm times its 201 fF (251 ns), but the rising and falling edges throw charges of opposite sign, whose sum is below 0.01 fC 150 ns after the rising edge, so kicks do not build up from one period to the next. The time constant and the charge sum are from exploratory runs at tt, 27 C, not kept.
+
+The largest kick is 2.05 mV at `fs`, 125 C (0.032 LSB). At `sf`, where the LSB is smallest, it stays under 1.00 mV (0.028 LSB), far inside the 0.25 LSB of the kickback row. A step of `vin` disturbs the tap more than a decision does. Through the input pair's gate-source capacitance and the tail, a one-LSB step with a 1 ns edge moves the tap by 4.5 to 9.9 mV (0.12 to 0.16 LSB), and that disturbance decays with the same 251 ns. The converter's ramp deck should therefore step `vin` at least 1 us before a rising edge of `clk`, or its `kickback_lsb` will read the input's own coupling.
+
+We check the kick charge against `C_gd * dV` of the input pair at tt and 27 C. The kit's BSIM4 model reports the intrinsic gate-drain capacitance (`cgd`, 0.017 fF a unit in saturation) apart from the overlap (`cgdo`, 0.59 fF a unit), so C_gd is taken as their sum over the four units of side B, and `pelgrom.tcl` prints it.
+
+| Figure at tt, 27 C | Value |
+|---|---|
+| C_gd of side B, overlap included | 2.43 fF |
+| Swing of `pb` at the decision | 60.8 mV |
+| C_gd times the swing | 0.148 fC |
+| Gate capacitance of side B in all (`cgg` with both overlaps) | 91.2 fF |
+| `kick_fc` | 0.093 fC |
+| `kick_fc` times (C_tap + C_gate) / C_tap | 0.171 fC |
+| `kick_mv` times (C_tap + C_gate) | 0.167 fC |
+
+The charge through the pin is the part of the injected charge that the tap capacitor takes, and the rest stays on the gate's own capacitance. Scaled back by (C_tap + C_gate) / C_tap, it is 1.15 times `C_gd * dV`, and the disturbance times the whole capacitance gives 1.13 times. Most of the remainder is the tail, which falls slightly at the decision and couples to the gate through the gate-source capacitance. The architecture expected 1 to 4 fC for a 0.5 to 1 V step at the preamplifier's output. The preamplifier's outputs do not take part in the regeneration, though, and the latch only kicks `pa` and `pb` together by 51 to 72 mV through the gates of its input pair, so the kick is 0.07 to 0.19 fC.
+
+#### Tap capacitance
+
+We choose C_tap = 110 fF, the low end of the architecture's range, since the kick stays under a seventh of the kickback row's 0.25 LSB at every corner. A larger capacitor would cut the kick and the input's coupling further, but it slows the ladder's settling from zero. Every tap comes within half an LSB in about `15 R_seg (C_tap + C_body)` (design review, case 22), and each tap also carries the gate of its comparator's side B, which adds 91 fF.
+
+`C_body` is taken from the kit's models for a 1.25 MOhm segment of `res_xhigh_po_0p69`. The binned model carries an area term of 0.106 fF/um2 and a sidewall term of 0.0504 fF/um along both edges. A segment of 431 um is 1.25 MOhm there, and it has 31.8 fF of area and 44.0 fF of sidewall capacitance, 75.8 fF in all. The continuous model carries only the area term on a body 0.634 um wide, so its 396 um segment has 26.8 fF. We take the larger, 76 fF.
+
+| | C_tap + C_body | With the comparator's gate |
+|---|---|---|
+| Capacitance a tap | 186 fF | 277 fF |
+| 15 R_seg C | 3.48 us | 5.19 us |
+
+| Reference start-up after extraction | Start-up (us) | Left of 20 us (us) | Left after the ladder, with the gate (us) |
+|---|---|---|---|
+| Worst with the passives at their extremes | 11.32 | 8.68 | 3.49 |
+| Binned models | 9.90 | 10.10 | 4.91 |
+| Continuous models | 9.25 | 10.75 | 5.56 |
+
+The start-up times are those of the reference's datasheet (vref datasheet, Results after extraction). The 3.49 us left in the worst case must hold the enable's two synchroniser stages, the clock gate and the first conversion, about four periods or 0.4 us at 10 MHz. With 220 fF the ladder would take 7.26 us and leave 1.42 us, and 440 fF would miss the 20 us by 2.7 us. The ladder's step response from zero is still to be compared with these figures once the ladder is drawn.

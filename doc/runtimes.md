@@ -51,6 +51,17 @@ With the reference laid out, `signoff` runs every bench on the extracted netlist
 
 The whole `.ci/run` on a fresh clone of commit 06d7e65, with the reference laid out and signed off on its extracted netlist, took 1,873 s (31 min 13 s) under `taskset -c 0,1` with an empty HOME, while other work ran on the other six cores. Within it `make models` took 212 s, the `prims` spec group 116 s and its faults 138 s, and the `vref` spec group 1,123 s and its fault 118 s. The `prims` faults run `make checks`, which now builds and checks the reference's layout as well, so they take about a minute each in place of a few seconds. The 50 minutes that CI stays under on 2 cores leave about 19 minutes for the reference's other faults and the converter.
 
+## Comparator benches
+
+The comparator's `offset` and `decide` benches run through `designs/adc/benches/tap.tcl`: one short run of the reference for tap 1, then the comparator alone. CPU time a run, measured as above on the runs of `signoff sim signoff/adc.toml offset --corner tt --schematic --samples 40` and `signoff sim signoff/adc.toml decide --schematic` at commit 6d11da9, at tt and 27 C on the schematic netlist:
+
+| Bench | Runs in `signoff run` | CPU s a run |
+|---|---|---|
+| `offset`, 22 to 44 clocked decisions at `reltol=1e-5` | 40 | 3.8 |
+| `decide`, two transients of 3.6 us at `reltol=1e-5` | 15 | 1.2 |
+
+Both rows together ask for about 170 CPU seconds on the schematic. With the reference in the same transient, one `offset` sample took 19 s at the default tolerance and 52 s at `reltol=1e-5` (exploratory runs, not kept), so the two-run form saves about half an hour of CPU in every CI run. The 300-sample run of the converter's notes took 6 min 28 s on 3 cores. The times after extraction are not measured yet.
+
 ## Earlier measurements
 
 Times were measured on the development machine (8 cores) with `/usr/bin/time -f %e` around each command, from a clean `build/`, before the change above. Their rows for `make models` and for the whole CI are replaced by the tables above.

@@ -55,6 +55,17 @@ The whole `.ci/run` on a fresh clone of commit 06d7e65, with the reference laid 
 
 `cmp_op` is one operating point and a two-point dc sweep, run at five corners and three temperatures, 15 runs a sign-off. CPU time a run, measured as above at tt and 27 C: 3.9 s on the schematic netlist at commit 62ab3a3 and 1.2 s on the extracted netlist at commit f3e1746. The operating point falls back on gmin stepping at 14 of the 15 points on the schematic and at 10 on the extracted netlist, though not at tt, 27 C on the latter, which accounts for most of that difference. The `adc` spec group took 42 s under `taskset -c 0-2` in `signoff run signoff/adc.toml` at f3e1746. The comparator's part of `make checks` (its cells and the five `aegra::check` runs) adds about 8 s: the whole target took 90.6 s under `taskset -c 0-2` at f3e1746, and 82.6 s with the checks script of 2ee6d4e on the same build.
 
+### Offset and decision
+
+The comparator's `offset` and `decide` benches run through `designs/adc/benches/tap.tcl`: one short run of the reference for tap 1, then the comparator alone. CPU time a run, measured as above on the runs of `signoff sim signoff/adc.toml offset --corner tt --schematic --samples 40` and `signoff sim signoff/adc.toml decide --schematic` at commit 6d11da9, at tt and 27 C on the schematic netlist:
+
+| Bench | Runs in `signoff run` | CPU s a run |
+|---|---|---|
+| `offset`, 22 to 44 clocked decisions at `reltol=1e-5` | 40 | 3.8 |
+| `decide`, two transients of 3.6 us at `reltol=1e-5` | 15 | 1.2 |
+
+Both rows together ask for about 170 CPU seconds on the schematic. With the reference in the same transient, one `offset` sample took 19 s at the default tolerance and 52 s at `reltol=1e-5` (exploratory runs, not kept), so the two-run form saves about half an hour of CPU in every CI run. The 300-sample run of the converter's notes took 6 min 28 s on 3 cores. The times after extraction are not measured yet.
+
 ## Earlier measurements
 
 Times were measured on the development machine (8 cores) with `/usr/bin/time -f %e` around each command, from a clean `build/`, before the change above. Their rows for `make models` and for the whole CI are replaced by the tables above.

@@ -86,14 +86,14 @@ build/vref/op_tb.spice: designs/vref/benches/op_tb.sch designs/vref/vref.sym des
 .PHONY: layout
 layout: build/vref/vref.mag
 
-build/vref/vref.mag: designs/vref/layout.tcl designs/vref/sizing/result.tcl $(PACKAGE)
+build/vref/vref.mag: designs/vref/layout.tcl designs/trunks.tcl designs/vref/sizing/result.tcl $(PACKAGE)
 	mkdir -p build/vref
 	$(MAGIC) designs/vref/layout.tcl </dev/null >build/vref/layout.log 2>&1 || { cat build/vref/layout.log; exit 1; }
 
 # COMPARATOR LAYOUT
 # layout.tcl writes the Aegra cells into build/adc/cells and the comparator
 # into build/adc/cmp.mag, with the sizes of the schematic's group table.
-build/adc/cmp.mag: designs/adc/layout.tcl designs/adc/schematic.tcl $(PACKAGE)
+build/adc/cmp.mag: designs/adc/layout.tcl designs/trunks.tcl designs/adc/schematic.tcl $(PACKAGE)
 	mkdir -p build/adc
 	$(MAGIC) designs/adc/layout.tcl </dev/null >build/adc/layout.log 2>&1 || { cat build/adc/layout.log; exit 1; }
 

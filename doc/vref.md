@@ -44,7 +44,7 @@ With `en` low, `pbias` is pulled to `vdd` and `nbias`, `ncas`, `vref` and `su` t
 
 ### Bias output
 
-`mi` gives the converter its bias (`../shared/architecture.md`, Flash ADC, Bias): two units of the 2/8 nfet in `bias_nmos`, beside `m2` and `m6`, with drain `ibias`, gate `nbias` and source `vss`. `m2`'s two units carry the bias current `ib`, 0.707 uA at tt, 27 C, so `mi` sinks a copy of it from `ibias`, and the converter's PMOS diode mirrors that into its comparator tails at the ratio that brings each to 0.5 uA. No other node of the reference leaves the cell through it. With `en` low `nbias` is grounded and `ibias` carries no current.
+`mi` gives the converter its bias (architecture, Flash ADC, Bias): two units of the 2/8 nfet in `bias_nmos`, beside `m2` and `m6`, with drain `ibias`, gate `nbias` and source `vss`. `m2`'s two units carry the bias current `ib`, 0.707 uA at tt, 27 C, so `mi` sinks a copy of it from `ibias`, and the converter's PMOS diode mirrors that into its comparator tails at the ratio that brings each to 0.5 uA. No other node of the reference leaves the cell through it. With `en` low `nbias` is grounded and `ibias` carries no current.
 
 The benches tie `ibias` to `vdd` through `vibias`, a 0 V source, so that the supply rows count `mi`'s current, and `op` prints it as `ibias_ua`. From `signoff run signoff/vref.toml` at commit 7ce6901, on the extracted netlist (the `op` runs' logs), with `ib_ua`, the current of `m2`'s two units, beside it:
 

@@ -63,6 +63,18 @@ test cmp-layout-calls-pair {a pair of three groups is refused} -body {
     ::cmp_layout::parse_calls $table {cell {pair in_a in_b tail -pattern ABBA -rows 2}}
 } -returnCodes error -result {cmp_layout: the pair cell has groups {in_a in_b tail}, not two}
 
+test cmp-layout-logic {the logic cells hold 13 pfet and 11 nfet units of 1/0.15, both inverters among them} -body {
+    set calls [::cmp_layout::parse_calls $table $::cmp_layout::calls]
+    lmap cell {logic_p logic_n} {
+        set names [lindex [dict get $calls $cell] 1]
+        set units 0
+        foreach {name nets count} [lindex [::cmp_layout::device_groups $table $names] 0] {
+            incr units $count
+        }
+        list [::cmp_layout::size $table $names] $units [lsearch -all -inline $names inverter_*]
+    }
+} -result {{{pfet_01v8 1 0.15} 13 {inverter_a_p inverter_b_p}} {{nfet_01v8 1 0.15} 11 {inverter_a_n inverter_b_n}}}
+
 # NETS
 test cmp-layout-outside {nets of two cells, ports and probes leave their cells; a net of one cell stays} -body {
     ::cmp_layout::outside_nets {one {a x b y c inner} two {a x d z}} {z}

@@ -24,9 +24,9 @@ test cmp-symbol-order {cmp.sym lists its pins in the port order} -body {
 } -result {vdd vss vin vtap clk en bp q}
 
 # DEVICES
-test cmp-count {one instance a unit, 49 in all} -body {
+test cmp-count {one instance a unit, 53 in all} -body {
     llength [regexp -all -inline {C \{sky130_fd_pr/[np]fet_01v8.sym\}} [::cmp::text]]
-} -result 49
+} -result 53
 
 test cmp-pair-units {each side of the input pair is four 8/1 pfet units on tail} -body {
     lmap device [::cmp::devices [::cmp::select $::cmp::groups {in_a in_b}]] {
@@ -40,7 +40,30 @@ test cmp-no-mult {no instance carries a multiplier other than 1} -body {
 
 test cmp-labels {every terminal of every device has its own label} -body {
     llength [regexp -all -inline {C \{lab_pin.sym\}} [::cmp::text]]
-} -result [expr {49 * 4}]
+} -result [expr {53 * 4}]
+
+# SR LATCH LOADING
+proc gate_loads {net} {
+    set result {}
+    foreach {name kind w l units nets} $::cmp::groups {
+        if {[lindex $nets 1] eq $net && $name ni {cross_na cross_nb cross_pa cross_pb}} {
+            lappend result [list $kind $w/$l $units [lindex $nets 0] [lindex $nets 2]]
+        }
+    }
+    return $result
+}
+
+# A gate whose source moves with the latch's state loads its input differently
+# in the two states, so every load outside the StrongARM latch sits on a rail.
+test cmp-buffer-load {outside the StrongARM latch, la and lb each drive one minimum inverter} -body {
+    list [gate_loads la] [gate_loads lb]
+} -result {{{pfet 1/0.15 1 la_n vdd} {nfet 1/0.15 1 la_n vss}} {{pfet 1/0.15 1 lb_n vdd} {nfet 1/0.15 1 lb_n vss}}}
+
+test cmp-sr-nor {the SR latch takes only the inverted outputs and its own nodes} -body {
+    lsort -unique [lmap name {q_la_p q_qb_p q_la_n q_qb_n qb_lb_p qb_q_p qb_lb_n qb_q_n} {
+        lindex [dict get [::cmp::group $::cmp::groups $name] nets] 1
+    }]
+} -result {la_n lb_n q q_b}
 
 # GROUP CHECK
 test cmp-width-limit {a width of 0.42 passes and 0.415 is refused} -body {

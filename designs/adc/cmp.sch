@@ -222,44 +222,65 @@ C {lab_pin.sym} 1320 1570 0 1 {name=l161 lab=strobe}
 C {lab_pin.sym} 1280 1600 0 0 {name=l162 lab=clk_b}
 C {lab_pin.sym} 1320 1630 0 1 {name=l163 lab=vss}
 C {lab_pin.sym} 1320 1600 0 1 {name=l164 lab=vss}
-T {SR LATCH} -60 1900 0 0 0.8 0.8 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=q_lb_p_1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2030 0 1 {name=l165 lab=q}
-C {lab_pin.sym} -20 2000 0 0 {name=l166 lab=lb}
+T {BUFFERS} -60 1900 0 0 0.8 0.8 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=inverter_a_p_1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2030 0 1 {name=l165 lab=la_n}
+C {lab_pin.sym} -20 2000 0 0 {name=l166 lab=la}
 C {lab_pin.sym} 20 1970 0 1 {name=l167 lab=vdd}
 C {lab_pin.sym} 20 2000 0 1 {name=l168 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 260 2000 0 0 {name=q_qb_p_1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 2030 0 1 {name=l169 lab=q}
-C {lab_pin.sym} 240 2000 0 0 {name=l170 lab=q_b}
-C {lab_pin.sym} 280 1970 0 1 {name=l171 lab=vdd}
-C {lab_pin.sym} 280 2000 0 1 {name=l172 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 520 2000 0 0 {name=q_lb_n_1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 1970 0 1 {name=l173 lab=q}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2000 0 0 {name=inverter_a_n_1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 1970 0 1 {name=l169 lab=la_n}
+C {lab_pin.sym} 240 2000 0 0 {name=l170 lab=la}
+C {lab_pin.sym} 280 2030 0 1 {name=l171 lab=vss}
+C {lab_pin.sym} 280 2000 0 1 {name=l172 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 520 2000 0 0 {name=inverter_b_p_1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 2030 0 1 {name=l173 lab=lb_n}
 C {lab_pin.sym} 500 2000 0 0 {name=l174 lab=lb}
-C {lab_pin.sym} 540 2030 0 1 {name=l175 lab=q_mid}
-C {lab_pin.sym} 540 2000 0 1 {name=l176 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 780 2000 0 0 {name=q_qb_n_1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 1970 0 1 {name=l177 lab=q_mid}
-C {lab_pin.sym} 760 2000 0 0 {name=l178 lab=q_b}
+C {lab_pin.sym} 540 1970 0 1 {name=l175 lab=vdd}
+C {lab_pin.sym} 540 2000 0 1 {name=l176 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 780 2000 0 0 {name=inverter_b_n_1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 1970 0 1 {name=l177 lab=lb_n}
+C {lab_pin.sym} 760 2000 0 0 {name=l178 lab=lb}
 C {lab_pin.sym} 800 2030 0 1 {name=l179 lab=vss}
 C {lab_pin.sym} 800 2000 0 1 {name=l180 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 2000 0 0 {name=qb_la_p_1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 2030 0 1 {name=l181 lab=q_b}
-C {lab_pin.sym} 1020 2000 0 0 {name=l182 lab=la}
-C {lab_pin.sym} 1060 1970 0 1 {name=l183 lab=vdd}
-C {lab_pin.sym} 1060 2000 0 1 {name=l184 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 2000 0 0 {name=qb_q_p_1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 2030 0 1 {name=l185 lab=q_b}
-C {lab_pin.sym} 1280 2000 0 0 {name=l186 lab=q}
-C {lab_pin.sym} 1320 1970 0 1 {name=l187 lab=vdd}
-C {lab_pin.sym} 1320 2000 0 1 {name=l188 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 2000 0 0 {name=qb_la_n_1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 1970 0 1 {name=l189 lab=q_b}
-C {lab_pin.sym} 1540 2000 0 0 {name=l190 lab=la}
-C {lab_pin.sym} 1580 2030 0 1 {name=l191 lab=q_b_mid}
-C {lab_pin.sym} 1580 2000 0 1 {name=l192 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 2000 0 0 {name=qb_q_n_1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1840 1970 0 1 {name=l193 lab=q_b_mid}
-C {lab_pin.sym} 1800 2000 0 0 {name=l194 lab=q}
-C {lab_pin.sym} 1840 2030 0 1 {name=l195 lab=vss}
-C {lab_pin.sym} 1840 2000 0 1 {name=l196 lab=vss}
+T {SR LATCH} -60 2300 0 0 0.8 0.8 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=q_la_p_1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2430 0 1 {name=l181 lab=q}
+C {lab_pin.sym} -20 2400 0 0 {name=l182 lab=la_n}
+C {lab_pin.sym} 20 2370 0 1 {name=l183 lab=q_mid}
+C {lab_pin.sym} 20 2400 0 1 {name=l184 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 260 2400 0 0 {name=q_qb_p_1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 2430 0 1 {name=l185 lab=q_mid}
+C {lab_pin.sym} 240 2400 0 0 {name=l186 lab=q_b}
+C {lab_pin.sym} 280 2370 0 1 {name=l187 lab=vdd}
+C {lab_pin.sym} 280 2400 0 1 {name=l188 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 520 2400 0 0 {name=q_la_n_1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 2370 0 1 {name=l189 lab=q}
+C {lab_pin.sym} 500 2400 0 0 {name=l190 lab=la_n}
+C {lab_pin.sym} 540 2430 0 1 {name=l191 lab=vss}
+C {lab_pin.sym} 540 2400 0 1 {name=l192 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 780 2400 0 0 {name=q_qb_n_1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 2370 0 1 {name=l193 lab=q}
+C {lab_pin.sym} 760 2400 0 0 {name=l194 lab=q_b}
+C {lab_pin.sym} 800 2430 0 1 {name=l195 lab=vss}
+C {lab_pin.sym} 800 2400 0 1 {name=l196 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 2400 0 0 {name=qb_lb_p_1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 2430 0 1 {name=l197 lab=q_b}
+C {lab_pin.sym} 1020 2400 0 0 {name=l198 lab=lb_n}
+C {lab_pin.sym} 1060 2370 0 1 {name=l199 lab=q_b_mid}
+C {lab_pin.sym} 1060 2400 0 1 {name=l200 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 2400 0 0 {name=qb_q_p_1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 2430 0 1 {name=l201 lab=q_b_mid}
+C {lab_pin.sym} 1280 2400 0 0 {name=l202 lab=q}
+C {lab_pin.sym} 1320 2370 0 1 {name=l203 lab=vdd}
+C {lab_pin.sym} 1320 2400 0 1 {name=l204 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 2400 0 0 {name=qb_lb_n_1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 2370 0 1 {name=l205 lab=q_b}
+C {lab_pin.sym} 1540 2400 0 0 {name=l206 lab=lb_n}
+C {lab_pin.sym} 1580 2430 0 1 {name=l207 lab=vss}
+C {lab_pin.sym} 1580 2400 0 1 {name=l208 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 2400 0 0 {name=qb_q_n_1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1840 2370 0 1 {name=l209 lab=q_b}
+C {lab_pin.sym} 1800 2400 0 0 {name=l210 lab=q}
+C {lab_pin.sym} 1840 2430 0 1 {name=l211 lab=vss}
+C {lab_pin.sym} 1840 2400 0 1 {name=l212 lab=vss}

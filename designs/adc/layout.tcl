@@ -31,9 +31,10 @@ namespace eval ::cmp_layout {
         cross_n     {devices cross_na cross_nb}
         cross_p     {devices cross_pa cross_pb}
         logic_p     {devices precharge_la precharge_lb precharge_da precharge_db gate_clk_p gate_en_p
-                     strobe_p q_lb_p q_qb_p qb_la_p qb_q_p -match none -rows 2 -dummies 0}
-        logic_n     {devices foot gate_clk_n gate_en_n strobe_n q_lb_n q_qb_n qb_la_n qb_q_n
+                     strobe_p inverter_a_p inverter_b_p q_la_p q_qb_p qb_lb_p qb_q_p
                      -match none -rows 2 -dummies 0}
+        logic_n     {devices foot gate_clk_n gate_en_n strobe_n inverter_a_n inverter_b_n
+                     q_la_n q_qb_n qb_lb_n qb_q_n -match none -rows 2 -dummies 0}
     }
     variable left_column {cmp_in preamp_tail loads}
     variable right_column {latch_in cross_n cross_p logic_p logic_n}

@@ -35,14 +35,19 @@ namespace eval ::cmp {
         strobe_p    pfet 1    0.15 1 {strobe clk_b vdd vdd}
         strobe_n    nfet 1    0.15 1 {strobe clk_b vss vss}
 
-        q_lb_p      pfet 1    0.15 1 {q lb vdd vdd}
-        q_qb_p      pfet 1    0.15 1 {q q_b vdd vdd}
-        q_lb_n      nfet 1    0.15 1 {q lb q_mid vss}
-        q_qb_n      nfet 1    0.15 1 {q_mid q_b vss vss}
-        qb_la_p     pfet 1    0.15 1 {q_b la vdd vdd}
-        qb_q_p      pfet 1    0.15 1 {q_b q vdd vdd}
-        qb_la_n     nfet 1    0.15 1 {q_b la q_b_mid vss}
-        qb_q_n      nfet 1    0.15 1 {q_b_mid q vss vss}
+        inverter_a_p pfet 1   0.15 1 {la_n la vdd vdd}
+        inverter_a_n nfet 1   0.15 1 {la_n la vss vss}
+        inverter_b_p pfet 1   0.15 1 {lb_n lb vdd vdd}
+        inverter_b_n nfet 1   0.15 1 {lb_n lb vss vss}
+
+        q_la_p      pfet 1    0.15 1 {q la_n q_mid vdd}
+        q_qb_p      pfet 1    0.15 1 {q_mid q_b vdd vdd}
+        q_la_n      nfet 1    0.15 1 {q la_n vss vss}
+        q_qb_n      nfet 1    0.15 1 {q q_b vss vss}
+        qb_lb_p     pfet 1    0.15 1 {q_b lb_n q_b_mid vdd}
+        qb_q_p      pfet 1    0.15 1 {q_b_mid q vdd vdd}
+        qb_lb_n     nfet 1    0.15 1 {q_b lb_n vss vss}
+        qb_q_n      nfet 1    0.15 1 {q_b q vss vss}
     }
 
     # Groups drawn together in the schematic, one block each
@@ -51,7 +56,8 @@ namespace eval ::cmp {
         {STRONGARM LATCH} {latch_in_a latch_in_b foot cross_na cross_nb cross_pa cross_pb
             precharge_la precharge_lb precharge_da precharge_db}
         {CLOCK GATE} {gate_clk_p gate_en_p gate_clk_n gate_en_n strobe_p strobe_n}
-        {SR LATCH} {q_lb_p q_qb_p q_lb_n q_qb_n qb_la_p qb_q_p qb_la_n qb_q_n}
+        BUFFERS {inverter_a_p inverter_a_n inverter_b_p inverter_b_n}
+        {SR LATCH} {q_la_p q_qb_p q_la_n q_qb_n qb_lb_p qb_q_p qb_lb_n qb_q_n}
     }
 
     variable symbols {

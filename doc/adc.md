@@ -2,7 +2,7 @@
 
 ## Comparator
 
-The cell `cmp` is one comparator of the converter: a PMOS preamplifier with NMOS diode loads, a StrongARM latch on the preamplifier's outputs, and an SR latch of NAND gates that holds the decision. Every device is the kit's `nfet_01v8` or `pfet_01v8`.
+The cell `cmp` is one comparator of the converter: a PMOS preamplifier with NMOS diode loads, a StrongARM latch on the preamplifier's outputs, two inverters that buffer the StrongARM outputs, and an SR latch of NOR gates that holds the decision. Every device is the kit's `nfet_01v8` or `pfet_01v8`.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -44,22 +44,28 @@ Each unit is one instance, named after its group and numbered from 1 (`in_a_1` t
 | `gate_en_n` | `nfet_01v8` | 1/0.15 | 1 | `gate_mid`, `en`, `vss`, `vss` |
 | `strobe_p` | `pfet_01v8` | 1/0.15 | 1 | `strobe`, `clk_b`, `vdd`, `vdd` |
 | `strobe_n` | `nfet_01v8` | 1/0.15 | 1 | `strobe`, `clk_b`, `vss`, `vss` |
-| `q_lb_p` | `pfet_01v8` | 1/0.15 | 1 | `q`, `lb`, `vdd`, `vdd` |
-| `q_qb_p` | `pfet_01v8` | 1/0.15 | 1 | `q`, `q_b`, `vdd`, `vdd` |
-| `q_lb_n` | `nfet_01v8` | 1/0.15 | 1 | `q`, `lb`, `q_mid`, `vss` |
-| `q_qb_n` | `nfet_01v8` | 1/0.15 | 1 | `q_mid`, `q_b`, `vss`, `vss` |
-| `qb_la_p` | `pfet_01v8` | 1/0.15 | 1 | `q_b`, `la`, `vdd`, `vdd` |
-| `qb_q_p` | `pfet_01v8` | 1/0.15 | 1 | `q_b`, `q`, `vdd`, `vdd` |
-| `qb_la_n` | `nfet_01v8` | 1/0.15 | 1 | `q_b`, `la`, `q_b_mid`, `vss` |
-| `qb_q_n` | `nfet_01v8` | 1/0.15 | 1 | `q_b_mid`, `q`, `vss`, `vss` |
+| `inverter_a_p` | `pfet_01v8` | 1/0.15 | 1 | `la_n`, `la`, `vdd`, `vdd` |
+| `inverter_a_n` | `nfet_01v8` | 1/0.15 | 1 | `la_n`, `la`, `vss`, `vss` |
+| `inverter_b_p` | `pfet_01v8` | 1/0.15 | 1 | `lb_n`, `lb`, `vdd`, `vdd` |
+| `inverter_b_n` | `nfet_01v8` | 1/0.15 | 1 | `lb_n`, `lb`, `vss`, `vss` |
+| `q_la_p` | `pfet_01v8` | 1/0.15 | 1 | `q`, `la_n`, `q_mid`, `vdd` |
+| `q_qb_p` | `pfet_01v8` | 1/0.15 | 1 | `q_mid`, `q_b`, `vdd`, `vdd` |
+| `q_la_n` | `nfet_01v8` | 1/0.15 | 1 | `q`, `la_n`, `vss`, `vss` |
+| `q_qb_n` | `nfet_01v8` | 1/0.15 | 1 | `q`, `q_b`, `vss`, `vss` |
+| `qb_lb_p` | `pfet_01v8` | 1/0.15 | 1 | `q_b`, `lb_n`, `q_b_mid`, `vdd` |
+| `qb_q_p` | `pfet_01v8` | 1/0.15 | 1 | `q_b_mid`, `q`, `vdd`, `vdd` |
+| `qb_lb_n` | `nfet_01v8` | 1/0.15 | 1 | `q_b`, `lb_n`, `vss`, `vss` |
+| `qb_q_n` | `nfet_01v8` | 1/0.15 | 1 | `q_b`, `q`, `vss`, `vss` |
 
-There are 49 devices. The group table lives in `designs/adc/schematic.tcl`, which writes `designs/adc/cmp.sch` from it, and the layout takes its sizes from the same table. `make` netlists the schematic with xschem into `build/adc/cmp.spice`.
+There are 53 devices. The group table lives in `designs/adc/schematic.tcl`, which writes `designs/adc/cmp.sch` from it, and the layout takes its sizes from the same table. `make` netlists the schematic with xschem into `build/adc/cmp.spice`.
 
 ### Operation
 
 The preamplifier runs continuously. The input pair is `cmp_in` of the primitives (four 8/1 units a side), its n-well on `vdd`, on a tail of five 1/4 units. The converter's diode is seven units of the same size fed by the reference's `ibias` (0.75 uA at tt, 27 C, 0.63 to 0.91 uA over the corners and temperatures), so the tail carries five sevenths of it, 0.53 uA at tt, 27 C. A higher `vin` steers current away from `in_a`, so `pa` falls below `pb`.
 
-`clk` and `en` pass a NAND gate and an inverter to give `strobe`, so `en` low holds `strobe` low whatever `clk` does. While `strobe` is low the four precharge devices hold `la`, `lb`, `drain_a` and `drain_b` at `vdd` and the foot is off. When `strobe` rises, the side whose input gate sits lower (`pa` for `vin` above `vtap`) discharges more slowly, so `lb` falls and `la` returns to `vdd`. The SR latch sets `q = NAND(lb, q_b)` and `q_b = NAND(la, q)`, so `lb` low sets `q` high and `la` low clears it. With both StrongARM outputs precharged high the SR latch holds its state through the reset phase and while the converter is disabled.
+`clk` and `en` pass a NAND gate and an inverter to give `strobe`, so `en` low holds `strobe` low whatever `clk` does. While `strobe` is low the four precharge devices hold `la`, `lb`, `drain_a` and `drain_b` at `vdd` and the foot is off. When `strobe` rises, the side whose input gate sits lower (`pa` for `vin` above `vtap`) discharges more slowly, so `lb` falls and `la` returns to `vdd`. Each StrongARM output drives one minimum inverter (`la_n` from `la`, `lb_n` from `lb`), and nothing else of the logic. The SR latch sets `q = NOR(la_n, q_b)` and `q_b = NOR(lb_n, q)`, so `lb` falling raises `lb_n` and sets `q` high, and `la` falling clears it. With both StrongARM outputs precharged high, `la_n` and `lb_n` are low and the SR latch holds its state through the reset phase and while the converter is disabled.
+
+The inverters keep the threshold independent of the decision that is held. An SR latch driven from `la` and `lb` directly loads the two outputs differently in its two states, and the comparator then favours the decision it already holds (see Offset). Through the inverters each output sees the same gate, with its source on a rail, in either state.
 
 ### Preamplifier loads
 
@@ -95,12 +101,12 @@ The least headroom is 0.120 V at `fs`, 125 C, as the architecture expects, and t
 | `latch_in` | `aegra::pair`, ABBA in one row | `latch_in_a`, `latch_in_b` | 11.6 x 6.3 |
 | `cross_n` | `aegra::devices` | `cross_na`, `cross_nb` | 11.6 x 4.8 |
 | `cross_p` | `aegra::devices` | `cross_pa`, `cross_pb` | 11.6 x 4.5 |
-| `logic_p` | `aegra::devices -match none`, two rows | the precharge devices and the pfets of the three gates | 14.8 x 14.1 |
-| `logic_n` | `aegra::devices -match none`, two rows | the foot and the nfets of the three gates | 11.3 x 12.9 |
+| `logic_p` | `aegra::devices -match none`, two rows | the precharge devices and the pfets of the clock gate, the two inverters and the SR latch | 15.2 x 15.1 |
+| `logic_n` | `aegra::devices -match none`, two rows | the foot and the nfets of the clock gate, the two inverters and the SR latch | 13.3 x 13.4 |
 
 The ring of `cmp_in` is labelled `sub` in the cell and joins `vss` in the comparator. The input pair's n-well is tied to `vdd` through its own tap columns. An Aegra tap column is as wide as one unit of its array, which for the 16 um loads is about 16 um, so the loads are folded into two rows without dummies. In one row with dummies they were 135 um long.
 
-The cells stand in two columns, as in the reference. The preamplifier's cells form the left column, flipped so that their pins face the middle, and the latch and logic cells form the right one. Every net that leaves its cell (a net of two or more cells, a port, or one of the probed nets) has a metal-3 trunk in each column's bundle between the columns, each pin reaches its trunk on metal 2, and a net in both bundles is joined by a metal-4 strap. Nets that stay inside one cell (`gate_mid`, `q_mid`, `q_b_mid`) are routed by the cell alone. The ports are labelled on metal 3 at the top of their trunks, in the subcircuit's order, with their class and use, and `tail`, `pa`, `pb`, `la` and `lb` are labelled the same way. The comparator is 110.6 x 50.7 um (5,614 um2).
+The cells stand in two columns, as in the reference. The preamplifier's cells form the left column, flipped so that their pins face the middle, and the latch and logic cells form the right one. Every net that leaves its cell (a net of two or more cells, a port, or one of the probed nets) has a metal-3 trunk in each column's bundle between the columns, each pin reaches its trunk on metal 2, and a net in both bundles is joined by a metal-4 strap. Nets that stay inside one cell (`gate_mid`, `q_mid`, `q_b_mid`) are routed by the cell alone. The ports are labelled on metal 3 at the top of their trunks, in the subcircuit's order, with their class and use, and `tail`, `pa`, `pb`, `la` and `lb` are labelled the same way. The comparator is 113.1 x 52.2 um (5,908 um2).
 
 ### Sign-off
 

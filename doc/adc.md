@@ -110,7 +110,7 @@ The cells stand in two columns, as in the reference. The preamplifier's cells fo
 
 ### Sign-off
 
-`signoff run signoff/adc.toml` at commit f3e1746 passes `drc` (Magic's full rules and the KLayout deck), `lvs` (49 devices and 8 ports) and `pex` (382.4 fF and 951 resistors of wiring) for `cmp`. The converter's top cell `adc` is not built, so its items stay open on the pending list.
+`signoff run signoff/adc.toml --only drc,lvs,pex` at commit e122ef7 passes `drc` (Magic's full rules and the KLayout deck), `lvs` (53 devices and 8 ports) and `pex` (406.9 fF and 860 resistors of wiring) for `cmp`. The converter's top cell `adc` is not built, so its items stay open on the pending list.
 
 `make checks` runs the centroid, ring and well-tie checks on every cell in `build/adc/cells` and on the comparator, and `aegra::check` (which adds DRC and LVS of the cell alone) on each cell that declares matched groups. All pass. Each pair of matched groups shares its centroid to the printed digit: `da` and `db` of `cmp_in` at (10.380, 7.185) um, `pa` and `pb` of `loads` at (28.020, 2.895) um, and the StrongARM pair and both cross-coupled cells likewise. The ring of `cmp_in` is closed.
 
@@ -134,14 +134,14 @@ The offset is measured by `designs/adc/benches/offset.sp` at tt and 27 C on 40 f
 
 In the deck both inputs follow an ideal source at the tap, with `vin` at `vdiff` above it. One transient on a 300 ns clock stops 30 ns after every edge, reads `q` and sets `vdiff` for the next edge, so the preamplifier settles for 270 ns (about eight of its time constants) before each decision. A search halves a range of ±32 mV eleven times, down to a bracket of 31 uV. The deck runs at `reltol=1e-5`, because at the default tolerance the thresholds moved by several mV with the maximum time step, while at 1e-5 they agree with 1e-6 within one bracket.
 
-The threshold depends on the decision before it. With `q` high before the edge it lies about 3.4 mV lower than with `q` low, so the comparator favours the decision that it already holds. The SR latch's NAND inputs load `la` and `lb` differently in its two states. A copy of the netlist with ideal buffers from `la` and `lb` into the SR latch brought the difference down to 0.03 mV (an exploratory run, not kept). The bench therefore runs two searches, one with `q` held high before every decision and one with `q` held low, where a decision at ±48 mV sets the state when the last one left it wrong. It prints their middle as `offset_mv`, the value of `vin - vtap` at which `q` changes, and their difference as `hysteresis_mv`. With a 3 mV source planted in series with the comparator's `vin` and no mismatch, the bench reads -3.00 mV (test `offset-planted`).
+The threshold must not depend on the decision before it. With the SR latch of NAND gates driven from `la` and `lb` directly (commit 6d11da9) it lay about 3.4 mV lower with `q` high before the edge than with `q` low, because the latch loaded the two StrongARM outputs differently in its two states. The inverters in front of the SR latch remove that. The bench runs two searches, one with `q` held high before every decision and one with `q` held low, where a decision at ±48 mV sets the state when the last one left it wrong. It prints their middle as `offset_mv`, the value of `vin - vtap` at which `q` changes, and their difference as `hysteresis_mv`, which now stays within one bracket of the search either way. With a 3 mV source planted in series with the comparator's `vin` and no mismatch, the bench reads -3.00 mV (test `offset-planted`).
 
 | Samples | Sigma (mV) | Mean (mV) | Range (mV) | Hysteresis (mV) |
 |---|---|---|---|---|
-| 40 (the row) | 3.22 | -0.32 | -9.86 to 6.80 | 3.34 to 3.50 |
-| 300 | 2.88 | -0.04 | -9.86 to 7.95 | 3.34 to 3.53 |
+| 40 (the row) | 3.22 | -0.30 | -9.89 to 6.83 | 0 to 0.03 |
+| 300 | 2.88 | -0.04 | -9.89 to 7.92 | -0.03 to 0.03 |
 
-Both runs are `signoff sim signoff/adc.toml offset --corner tt --schematic`, with `--samples 40` and `--samples 300`, at commit 6d11da9 (seeds 1 to N). The sigma misses the 2.5 mV stretch row, and the row stands on the pending list with its figure. The means lie within one standard error (0.51 and 0.17 mV) of zero.
+Both runs are `signoff sim signoff/adc.toml offset --corner tt --schematic`, with `--samples 40` and `--samples 300`, at commit e122ef7 (seeds 1 to N). The sigma misses the 2.5 mV stretch row, and the row stands on the pending list with its figure. The means lie within one standard error (0.51 and 0.17 mV) of zero.
 
 We compare the sigma with a Pelgrom estimate from the kit's mismatch parameters, taken as in the pair's notes (Pair offset, Hand estimate). `tclsh designs/adc/pelgrom.tcl` reads the threshold coefficients and the nfet geometry factor from the kit's continuous models, and the gm of the pair and of the loads and the preamplifier's gain from an operating point at tt and 27 C with both inputs at tap 1 (50.0 mV). The loads are referred to the input through their gm ratio and the latch's input pair through the gain.
 
@@ -167,15 +167,15 @@ The deck runs at `reltol=1e-5`, because the default tolerance read the decision 
 
 | Corner | Decision -40 / 27 / 125 C (ns) | Kick (mV) | Kick charge (fC) | Swing of `pb` (mV) | Step of `vin` (mV) | LSB (mV) |
 |---|---|---|---|---|---|---|
-| tt | 1.94 / 1.68 / 1.48 | 0.70 / 0.83 / 1.15 | 0.078 / 0.093 / 0.129 | 54 / 61 / 71 | 7.8 / 6.7 / 6.3 | 50.0 / 50.0 / 49.8 |
-| ss | 1.85 / 1.60 / 1.41 | 0.69 / 0.82 / 1.23 | 0.077 / 0.092 / 0.138 | 55 / 62 / 72 | 8.3 / 7.2 / 6.8 | 53.8 / 53.9 / 53.8 |
-| ff | 2.08 / 1.79 / 1.56 | 0.71 / 0.85 / 1.11 | 0.080 / 0.095 / 0.125 | 53 / 60 / 70 | 7.2 / 6.2 / 5.8 | 46.2 / 46.2 / 45.8 |
-| sf | 2.25 / 1.90 / 1.63 | 0.66 / 0.78 / 1.00 | 0.074 / 0.088 / 0.112 | 51 / 59 / 69 | 5.6 / 4.8 / 4.5 | 36.4 / 36.5 / 36.2 |
-| fs | 1.71 / 1.52 / 1.36 | 0.74 / 0.90 / 2.05 | 0.083 / 0.102 / 0.191 | 56 / 63 / 72 | 9.9 / 8.5 / 8.0 | 63.6 / 63.6 / 63.4 |
+| tt | 2.02 / 1.76 / 1.56 | 0.70 / 0.83 / 1.15 | 0.078 / 0.093 / 0.129 | 54 / 61 / 71 | 7.7 / 6.7 / 6.3 | 50.0 / 50.0 / 49.8 |
+| ss | 1.94 / 1.69 / 1.50 | 0.69 / 0.82 / 1.23 | 0.077 / 0.092 / 0.138 | 55 / 62 / 72 | 8.3 / 7.2 / 6.8 | 53.8 / 53.9 / 53.8 |
+| ff | 2.16 / 1.87 / 1.64 | 0.71 / 0.84 / 1.11 | 0.080 / 0.095 / 0.125 | 53 / 60 / 70 | 7.2 / 6.2 / 5.8 | 46.2 / 46.2 / 45.8 |
+| sf | 2.35 / 1.99 / 1.73 | 0.66 / 0.78 / 1.00 | 0.074 / 0.088 / 0.112 | 51 / 59 / 69 | 5.6 / 4.8 / 4.5 | 36.4 / 36.5 / 36.2 |
+| fs | 1.78 / 1.58 / 1.43 | 0.74 / 0.90 / 2.05 | 0.084 / 0.102 / 0.190 | 56 / 63 / 72 | 9.9 / 8.5 / 8.0 | 63.6 / 63.6 / 63.4 |
 
-All figures are from `signoff sim signoff/adc.toml decide --schematic` at commit 6d11da9, with C_tap at 110 fF. The columns after the first hold -40, 27 and 125 C in that order. The rows `cmp_decide`, `cmp_kick` and `cmp_kick_charge` carry these figures after extraction, without limits.
+All figures are from `signoff sim signoff/adc.toml decide --schematic` at commit e122ef7, with C_tap at 110 fF. The columns after the first hold -40, 27 and 125 C in that order. The rows `cmp_decide`, `cmp_kick` and `cmp_kick_charge` carry these figures after extraction, without limits.
 
-The decision is slowest at `sf`, -40 C (2.25 ns), and takes 1.85 ns at `ss`, -40 C. We choose a converter clock of 10 MHz, a 100 ns period with 50 ns high, so that the slowest decision takes under 5% of the high phase. The decision is not what limits the clock. The preamplifier's time constant is about 33 ns at tt and 27 C, so it follows a change of `vin` to within 5% from one edge to the next. The tap recovers from a kick with 1.25 MOhm times its 201 fF (251 ns), but the rising and falling edges throw charges of opposite sign, whose sum is below 0.01 fC 150 ns after the rising edge, so kicks do not build up from one period to the next. The time constant and the charge sum are from exploratory runs at tt, 27 C, not kept.
+The decision is slowest at `sf`, -40 C (2.35 ns), and takes 1.94 ns at `ss`, -40 C. The inverters in front of the SR latch add 0.06 to 0.10 ns to every decision against the NAND latch of commit 6d11da9. We choose a converter clock of 10 MHz, a 100 ns period with 50 ns high, so that the slowest decision takes under 5% of the high phase. The decision is not what limits the clock. The preamplifier's time constant is about 33 ns at tt and 27 C, so it follows a change of `vin` to within 5% from one edge to the next. The tap recovers from a kick with 1.25 MOhm times its 201 fF (251 ns), but the rising and falling edges throw charges of opposite sign, whose sum is below 0.01 fC 150 ns after the rising edge, so kicks do not build up from one period to the next. The time constant and the charge sum are from exploratory runs at tt, 27 C, not kept.
 
 The largest kick is 2.05 mV at `fs`, 125 C (0.032 LSB). At `sf`, where the LSB is smallest, it stays under 1.00 mV (0.028 LSB), far inside the 0.25 LSB of the kickback row. A step of `vin` disturbs the tap more than a decision does. Through the input pair's gate-source capacitance and the tail, a one-LSB step with a 1 ns edge moves the tap by 4.5 to 9.9 mV (0.12 to 0.16 LSB), and that disturbance decays with the same 251 ns. The converter's ramp deck should therefore step `vin` at least 1 us before a rising edge of `clk`, or its `kickback_lsb` will read the input's own coupling.
 

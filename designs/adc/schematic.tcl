@@ -1,4 +1,5 @@
 set here [file dirname [file normalize [info script]]]
+source [file join $here .. sheet.tcl]
 
 namespace eval ::cmp {
     variable ports {vdd vss vin vtap clk en bp q}
@@ -134,20 +135,9 @@ proc ::cmp::group {groups name} {
 }
 
 # DRAWING
-# Every terminal gets a label at its pin; labels on the left of a symbol read
-# leftwards, the others rightwards.
 proc ::cmp::place {device x y} {
     variable symbols
-    variable label_count
-    set symbol [dict get $symbols [dict get $device kind]]
-    set lines [list "C {[dict get $symbol path]} $x $y 0 0 {[dict get $device attributes]}"]
-    dict for {pin net} [dict get $device pins] {
-        lassign [dict get $symbol pins $pin] dx dy
-        set flip [expr {$dx > 0}]
-        incr label_count
-        lappend lines "C {lab_pin.sym} [expr {$x + $dx}] [expr {$y + $dy}] 0 $flip {name=l$label_count lab=$net}"
-    }
-    return $lines
+    return [::sheet::place [dict get $symbols [dict get $device kind]] $device $x $y]
 }
 
 proc ::cmp::block {title x y devices} {
@@ -181,7 +171,7 @@ proc ::cmp::pins {x y} {
 proc ::cmp::text {} {
     variable groups
     variable blocks
-    variable label_count 0
+    set ::sheet::label_count 0
     set named [check $groups]
     set drawn {}
     dict for {title members} $blocks {

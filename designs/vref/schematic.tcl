@@ -1,4 +1,5 @@
 set here [file dirname [file normalize [info script]]]
+source [file join $here .. sheet.tcl]
 
 namespace eval ::schematic {
     # START-UP, ENABLE AND OUTPUT
@@ -318,20 +319,9 @@ proc ::schematic::bias_output {sizing} {
 }
 
 # DRAWING
-# Every terminal gets a label at its pin; labels on the left of a symbol read
-# leftwards, the others rightwards.
 proc ::schematic::place {device x y} {
     variable symbols
-    variable label_count
-    set symbol [dict get $symbols [dict get $device kind]]
-    set lines [list "C {[dict get $symbol path]} $x $y 0 0 {[dict get $device attributes]}"]
-    dict for {pin net} [dict get $device pins] {
-        lassign [dict get $symbol pins $pin] dx dy
-        set flip [expr {$dx > 0}]
-        incr label_count
-        lappend lines "C {lab_pin.sym} [expr {$x + $dx}] [expr {$y + $dy}] 0 $flip {name=l$label_count lab=$net}"
-    }
-    return $lines
+    return [::sheet::place [dict get $symbols [dict get $device kind]] $device $x $y]
 }
 
 proc ::schematic::block {title x y rows} {
@@ -361,7 +351,7 @@ proc ::schematic::ports {x y} {
 
 # WRITE
 proc ::schematic::write {result_path bias_path output} {
-    variable label_count 0
+    set ::sheet::label_count 0
     variable halved [dict create]
     set sizing [sizing $result_path]
     set length [dict get $sizing nmos_unit l]

@@ -68,8 +68,8 @@ test cmp-layout-logic {the logic cells hold 13 pfet and 11 nfet units of 1/0.15,
     lmap cell {logic_p logic_n} {
         set names [lindex [dict get $calls $cell] 1]
         set units 0
-        foreach {name nets count} [lindex [::cmp_layout::device_groups $table $names] 0] {
-            incr units $count
+        foreach {name nets group_units} [lindex [::cmp_layout::device_groups $table $names] 0] {
+            incr units $group_units
         }
         list [::cmp_layout::size $table $names] $units [lsearch -all -inline $names inverter_*]
     }

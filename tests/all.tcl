@@ -29,10 +29,13 @@ if {[info exists ::env(TESTS)] && $::env(TESTS) ne ""} {
 tcltest::configure -testdir [file join $root tests] -tmpdir $scratch -file $files -singleproc 1
 tcltest::runAllTests
 
-array set count $::totals
-puts "$count(Passed) passed, [expr {$count(Failed) + $count(Skipped)}] failed"
+# The totals stay in the dict that the hook set last, since a test body runs
+# at global level and may leave a variable of any name behind.
+set passed [dict get $::totals Passed]
+set failed [expr {[dict get $::totals Failed] + [dict get $::totals Skipped]}]
+puts "$passed passed, $failed failed"
 # A test skipped for want of Magic is a test that did not run.
-if {$count(Failed) > 0 || $count(Skipped) > 0 || $count(Total) == 0} {
+if {$failed > 0 || [dict get $::totals Total] == 0} {
     exit 1
 }
 file delete -force $scratch

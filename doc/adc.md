@@ -141,7 +141,7 @@ The threshold must not depend on the decision before it. With the SR latch of NA
 | 40 (the row) | 3.22 | -0.30 | -9.89 to 6.83 | 0 to 0.03 |
 | 300 | 2.88 | -0.04 | -9.89 to 7.92 | -0.03 to 0.03 |
 
-Both runs are `signoff sim signoff/adc.toml offset --corner tt --schematic`, with `--samples 40` and `--samples 300`, at commit e122ef7 (seeds 1 to N). The sigma misses the 2.5 mV stretch row, and the row stands on the pending list with its figure. The means lie within one standard error (0.51 and 0.17 mV) of zero.
+Both runs are `signoff sim signoff/adc.toml offset --corner tt --schematic`, with `--samples 40` and `--samples 300`, at commit e122ef7 (seeds 1 to N). The sigma misses the 2.5 mV stretch row, and the row stands on the pending list with its figure. The means lie within one standard error (0.51 and 0.17 mV) of zero. After extraction, `signoff run signoff/adc.toml` at commit 6433745 reads 2.79 mV sigma over the row's 40 samples, which still misses the row.
 
 We compare the sigma with a Pelgrom estimate from the kit's mismatch parameters, taken as in the pair's notes (Pair offset, Hand estimate). `tclsh designs/adc/pelgrom.tcl` reads the threshold coefficients and the nfet geometry factor from the kit's continuous models, and the gm of the pair and of the loads and the preamplifier's gain from an operating point at tt and 27 C with both inputs at tap 1 (50.0 mV). The loads are referred to the input through their gm ratio and the latch's input pair through the gain.
 
@@ -173,7 +173,19 @@ The deck runs at `reltol=1e-5`, because the default tolerance read the decision 
 | sf | 2.35 / 1.99 / 1.73 | 0.66 / 0.78 / 1.00 | 0.074 / 0.088 / 0.112 | 51 / 59 / 69 | 5.6 / 4.8 / 4.5 | 36.4 / 36.5 / 36.2 |
 | fs | 1.78 / 1.58 / 1.43 | 0.74 / 0.90 / 2.05 | 0.084 / 0.102 / 0.190 | 56 / 63 / 72 | 9.9 / 8.5 / 8.0 | 63.6 / 63.6 / 63.4 |
 
-All figures are from `signoff sim signoff/adc.toml decide --schematic` at commit e122ef7, with C_tap at 110 fF. The columns after the first hold -40, 27 and 125 C in that order. The rows `cmp_decide`, `cmp_kick` and `cmp_kick_charge` carry these figures after extraction, without limits.
+All figures are from `signoff sim signoff/adc.toml decide --schematic` at commit e122ef7, with C_tap at 110 fF. The columns after the first hold -40, 27 and 125 C in that order.
+
+After extraction the rows `cmp_decide`, `cmp_kick` and `cmp_kick_charge` carry the same figures without limits. From `signoff run signoff/adc.toml` at commit 6433745:
+
+| Corner | Decision -40 / 27 / 125 C (ns) | Kick (mV) | Kick charge (fC) |
+|---|---|---|---|
+| tt | 7.36 / 6.03 / 5.06 | 4.69 / 4.73 / 5.06 | 0.441 / 0.500 / 0.595 |
+| ss | 7.10 / 5.81 / 4.87 | 4.54 / 4.59 / 5.33 | 0.460 / 0.519 / 0.621 |
+| ff | 7.88 / 6.45 / 5.44 | 4.85 / 4.89 / 4.93 | 0.444 / 0.488 / 0.569 |
+| sf | 8.85 / 7.04 / 5.74 | 4.55 / 4.60 / 4.67 | 0.412 / 0.469 / 0.553 |
+| fs | 6.32 / 5.32 / 4.59 | 4.85 / 4.88 / 5.78 | 0.480 / 0.540 / 0.675 |
+
+The wiring makes every decision three to four times slower, 8.85 ns at worst (`sf`, -40 C), which still leaves the 50 ns high phase of a 10 MHz clock more than five times the time it needs. The kick grows about five times, to 4.5 to 5.8 mV, while the swing of `pb` grows only from 61 to 67 mV at tt, 27 C. Most of the added charge therefore reaches `vtap` through the wiring itself, where its metal-2 stubs and its trunk pass the trunks of nets that swing the whole supply, rather than through the input pair. At `sf` it is 0.13 LSB, still inside the 0.25 LSB of the kickback row. Keeping `vin` and `vtap` away from `clk`, `la`, `lb` and `q`, or shielding them with supply trunks, would take most of it back, and is left for the converter's layout.
 
 The decision is slowest at `sf`, -40 C (2.35 ns), and takes 1.94 ns at `ss`, -40 C. The inverters in front of the SR latch add 0.06 to 0.10 ns to every decision against the NAND latch of commit 6d11da9. We choose a converter clock of 10 MHz, a 100 ns period with 50 ns high, so that the slowest decision takes under 5% of the high phase. The decision is not what limits the clock. The preamplifier's time constant is about 33 ns at tt and 27 C, so it follows a change of `vin` to within 5% from one edge to the next. The tap recovers from a kick with 1.25 MOhm times its 201 fF (251 ns), but the rising and falling edges throw charges of opposite sign, whose sum is below 0.01 fC 150 ns after the rising edge, so kicks do not build up from one period to the next. The time constant and the charge sum are from exploratory runs at tt, 27 C, not kept.
 

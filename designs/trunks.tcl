@@ -184,3 +184,96 @@ proc ::trunks::bundle {left nets} {
     }
     return $columns
 }
+
+# COLUMNS
+# Places two columns of cells with a bundle of trunks between them, one bundle
+# a column. The left column is flipped so that its pins face the trunks, and
+# stubs from the two sides never meet. Returns {left_trunks right_trunks}.
+proc ::trunks::columns {read left_column right_column left_nets right_nets} {
+    variable bundle_margin
+    variable trunk_pitch
+    variable cell_gap
+    set left_width 0.0
+    foreach name $left_column {
+        lassign [dict get $read $name box] x1 y1 x2 y2
+        set left_width [expr {max($left_width, $x2 - $x1)}]
+    }
+    set left_edge [::aegra::leaf::snap_up $left_width]
+    set left_trunks [bundle [expr {$left_edge + $bundle_margin}] $left_nets]
+    set right_start [expr {$left_edge + 2 * $bundle_margin + [llength $left_nets] * $trunk_pitch}]
+    set right_trunks [bundle $right_start $right_nets]
+    set right_edge [::aegra::leaf::snap_up \
+        [expr {$right_start + [llength $right_nets] * $trunk_pitch + $bundle_margin}]]
+
+    set y 0.0
+    foreach name $left_column {
+        lassign [dict get $read $name box] x1 y1 x2 y2
+        set outline [place $name [dict get $read $name] [expr {$left_edge - ($x2 - $x1)}] $y 1]
+        set y [expr {[lindex $outline 3] + $cell_gap}]
+    }
+    set y 0.0
+    foreach name $right_column {
+        set outline [place $name [dict get $read $name] $right_edge $y 0]
+        set y [expr {[lindex $outline 3] + $cell_gap}]
+    }
+    return [list $left_trunks $right_trunks]
+}
+
+# STRAPS
+# A net in both bundles is joined where its two trunks already overlap, or as
+# near as can be. A strap keeps a pitch from every via on its trunks and from
+# every height in taken, the other metal-4 lines.
+proc ::trunks::straps {left_trunks right_trunks taken} {
+    variable vias
+    variable strap_pitch
+    variable strap_width
+    variable via3
+    variable via3_end
+    foreach net [dict keys $left_trunks] {
+        if {![dict exists $right_trunks $net]} {
+            continue
+        }
+        set left_heights [dict get $vias left/$net]
+        set right_heights [dict get $vias right/$net]
+        set start [expr {max([tcl::mathfunc::min {*}$left_heights], [tcl::mathfunc::min {*}$right_heights])}]
+        set height [free_height $start [concat $left_heights $right_heights $taken] $strap_pitch]
+        lappend taken $height
+        set x [dict get $left_trunks $net]
+        link [expr {$x - $via3 / 2.0 - $via3_end}] [expr {$height - $strap_width / 2.0}] \
+            [expr {$height + $strap_width / 2.0}] [dict get $right_trunks $net] right/$net
+        square $x $height $via3 via3
+        dict lappend vias left/$net $height
+    }
+
+    set columns [dict create]
+    dict for {net x} $left_trunks {
+        dict set columns left/$net $x
+    }
+    dict for {net x} $right_trunks {
+        dict set columns right/$net $x
+    }
+    trunks $columns
+}
+
+# LABELS
+# Each net at the top of its trunk in the right bundle, or in the left one
+# where only the left column has it. The nets in directions are ports, in the
+# order given.
+proc ::trunks::labels {nets directions left_trunks right_trunks} {
+    variable vias
+    variable trunk_width
+    set index 0
+    foreach net $nets {
+        set side [expr {[dict exists $right_trunks $net] ? "right" : "left"}]
+        set x [dict get [set ${side}_trunks] $net]
+        lassign [dict get $vias $side/$net] low high
+        rect [expr {$x - $trunk_width / 2.0}] [expr {$high - 0.5}] [expr {$x + $trunk_width / 2.0}] $high m3
+        label $net c m3
+        if {[dict exists $directions $net]} {
+            port make [incr index]
+            lassign [dict get $directions $net] class use
+            port class $class
+            port use $use
+        }
+    }
+}

@@ -182,15 +182,6 @@ proc ::cmp_layout::main {} {
     variable right_column
     variable probes
     variable directions
-    variable cell_gap
-    variable bundle_margin
-    variable trunk_pitch
-    variable trunk_width
-    variable strap_width
-    variable strap_pitch
-    variable via3
-    variable via3_end
-    variable instances
     variable vias
 
     file delete -force $cells
@@ -213,36 +204,10 @@ proc ::cmp_layout::main {} {
     units internal
     snap internal
 
-    # BUNDLES
-    # The left column is flipped so that its pins face the trunks between the
-    # columns. Each column has its own bundle, so stubs from the two sides
-    # never meet, and a net in both bundles is joined by a metal-4 strap.
+    # COLUMNS
     set left_nets [column_nets $nets $left_column $outside]
     set right_nets [column_nets $nets $right_column $outside]
-    set left_width 0.0
-    foreach name $left_column {
-        lassign [dict get $read $name box] x1 y1 x2 y2
-        set left_width [expr {max($left_width, $x2 - $x1)}]
-    }
-    set left_edge [::aegra::leaf::snap_up $left_width]
-    set left_trunks [bundle [expr {$left_edge + $bundle_margin}] $left_nets]
-    set right_start [expr {$left_edge + 2 * $bundle_margin + [llength $left_nets] * $trunk_pitch}]
-    set right_trunks [bundle $right_start $right_nets]
-    set right_edge [::aegra::leaf::snap_up \
-        [expr {$right_start + [llength $right_nets] * $trunk_pitch + $bundle_margin}]]
-
-    # COLUMNS
-    set y 0.0
-    foreach name $left_column {
-        lassign [dict get $read $name box] x1 y1 x2 y2
-        set outline [place $name [dict get $read $name] [expr {$left_edge - ($x2 - $x1)}] $y 1]
-        set y [expr {[lindex $outline 3] + $cell_gap}]
-    }
-    set y 0.0
-    foreach name $right_column {
-        set outline [place $name [dict get $read $name] $right_edge $y 0]
-        set y [expr {[lindex $outline 3] + $cell_gap}]
-    }
+    lassign [columns $read $left_column $right_column $left_nets $right_nets] left_trunks right_trunks
 
     # STUBS
     set vias [dict create]
@@ -256,58 +221,10 @@ proc ::cmp_layout::main {} {
         }
     }
 
-    # STRAPS
-    # A net in both bundles is joined where its two trunks already overlap,
-    # or as near as can be. A strap keeps a pitch from every via on its
-    # trunks and from every other metal-4 line.
-    set taken {}
-    foreach net $left_nets {
-        if {$net ni $right_nets} {
-            continue
-        }
-        set left_heights [dict get $vias left/$net]
-        set right_heights [dict get $vias right/$net]
-        set start [expr {max([tcl::mathfunc::min {*}$left_heights], [tcl::mathfunc::min {*}$right_heights])}]
-        set height [free_height $start [concat $left_heights $right_heights $taken] $strap_pitch]
-        lappend taken $height
-        set x [dict get $left_trunks $net]
-        link [expr {$x - $via3 / 2.0 - $via3_end}] [expr {$height - $strap_width / 2.0}] \
-            [expr {$height + $strap_width / 2.0}] [dict get $right_trunks $net] right/$net
-        square $x $height $via3 via3
-        dict lappend vias left/$net $height
-    }
-
-    # TRUNKS
-    set columns [dict create]
-    dict for {net x} $left_trunks {
-        dict set columns left/$net $x
-    }
-    dict for {net x} $right_trunks {
-        dict set columns right/$net $x
-    }
-    trunks $columns
-
-    # LABELS
-    # Ports in the schematic's order, then the probed nets, each at the top of
-    # its right trunk or, for a net of the left column only, of its left one.
-    set index 0
-    foreach net [concat $::cmp::ports $probes] {
-        if {[dict exists $right_trunks $net]} {
-            set x [dict get $right_trunks $net]
-            lassign [dict get $vias right/$net] low high
-        } else {
-            set x [dict get $left_trunks $net]
-            lassign [dict get $vias left/$net] low high
-        }
-        rect [expr {$x - $trunk_width / 2.0}] [expr {$high - 0.5}] [expr {$x + $trunk_width / 2.0}] $high m3
-        label $net c m3
-        if {[dict exists $directions $net]} {
-            port make [incr index]
-            lassign [dict get $directions $net] class use
-            port class $class
-            port use $use
-        }
-    }
+    # STRAPS, TRUNKS AND LABELS
+    # Ports in the schematic's order, then the probed nets
+    straps $left_trunks $right_trunks {}
+    labels [concat $::cmp::ports $probes] $directions $left_trunks $right_trunks
 
     snap $old_snap
     units $old_units

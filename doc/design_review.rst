@@ -210,7 +210,7 @@ The converter's architecture went to one more reader, who worked from the requir
      - A preamplifier gain of 5 from NMOS diode loads takes the PMOS input pair into triode at the low taps. With 0.42/40 loads the gain at tap 1 falls to 0.04 at tt, 125 C and 0.014 at fs, 125 C, a latch offset then reaches the input as 45 to 640 mV, and the pair's gate-drain capacitance grows to about 100 fF a side, so the kick isolation is lost as well.
      - serious
      - The loads keep the pair's source-drain voltage at least 0.1 V at tap 1 at every corner and temperature, for a gain of about 2 (0.42/8 a side, drawn as two 0.42/16 units).
-     - Built. ``cmp_op`` prints ``headroom_v`` at tap 1, and ``cmp_headroom`` is met after extraction at every corner and temperature, least 0.120 V at fs, 125 C with the tail fed from the reference's ``ibias`` (``signoff run signoff/adc.toml``, Flash converter notes, Comparator).
+     - Built. ``cmp_op`` prints ``headroom_v`` at tap 1, and ``cmp_headroom`` is met after extraction at every corner and temperature, least 0.120 V at fs, 125 C with the tail fed from the reference's ``ibias`` (``signoff run signoff/adc.toml``, Flash converter notes, Comparator). ``offset`` and ``decide`` run at tap 1 of every corner: after extraction the offset is 2.79 mV sigma at tt (its stretch row is missed and listed) and the kick at most 0.13 LSB, at sf (Flash converter notes, Offset and Decision time and kick).
      - none
    * - 21
      - CI time. The binned-model check, 20 ``duty`` runs at a 0.1 us step and the converter's benches on extracted netlists would spend the 50 minutes on 2 cores.
@@ -222,7 +222,7 @@ The converter's architecture went to one more reader, who worked from the requir
      - The ladder's settling rule ``15 R_seg C_tap`` leaves out the segments' own body capacitance, about 74 fF a 1.25 MOhm segment, and understates the settling of small taps by up to 1.7 times.
      - minor
      - The hand figure is ``15 R_seg (C_tap + C_body)``, compared once with the ladder's step response from zero.
-     - The hand figure and the tap capacitance it leaves are in the Flash converter notes, Comparator. The ladder's step run comes with the ladder.
+     - The hand figure, 5.19 us with 110 fF taps and the comparator's gate, and the 3.43 us that it leaves after the reference's worst start-up are in the Flash converter notes, Tap capacitance. The ladder's step run comes with the ladder.
      - ``review:ladder_settling``
    * - 23
      - A flip-flop synchroniser and an AND gate on ``clk`` still make a runt of about 0.4 ns when the synchronised enable falls during a high phase, and the comparators make a partial decision into their SR latches.

@@ -220,6 +220,6 @@ We choose C_tap = 110 fF, the low end of the architecture's range, since the kic
 |---|---|---|---|
 | Worst with the passives at their extremes | 11.38 | 8.62 | 3.43 |
 | Binned models | 10.02 | 9.98 | 4.79 |
-| Continuous models | 9.36 | 10.64 | 5.45 |
+| Continuous models | 9.37 | 10.63 | 5.44 |
 
-The start-up times are those of the reference's datasheet with `ibias` in place (vref datasheet, Results after extraction, tables of commit 7ce6901). The 3.43 us left in the worst case must hold the enable's two synchroniser stages, the clock gate and the first conversion, about four periods or 0.4 us at 10 MHz. With 220 fF the ladder would take 7.26 us and leave 1.36 us, and 440 fF would miss the 20 us by 2.8 us. The ladder's step response from zero is still to be compared with these figures once the ladder is drawn.
+The start-up times are those of the reference's datasheet with `ibias` in place (vref datasheet, Results after extraction, tables of commit c95e458). The 3.43 us left in the worst case must hold the enable's two synchroniser stages, the clock gate and the first conversion, about four periods or 0.4 us at 10 MHz. With 220 fF the ladder would take 7.26 us and leave 1.36 us, and 440 fF would miss the 20 us by 2.8 us. The ladder's step response from zero is still to be compared with these figures once the ladder is drawn.

@@ -113,15 +113,15 @@ The sign-off holds the reference in the kit's continuous model set, in which ngs
 
 ### Rows in the binned set
 
-`make models NETLIST=build/extracted/vref.spice JOBS=4` on the extracted netlist of commit 7ce6901, with `ibias` tied to `vdd`, which `signoff extract signoff/vref.toml vref` writes (`.ci/run` runs both):
+`make models NETLIST=build/extracted/vref.spice` on the extracted netlist, with `ibias` tied to `vdd`, which `signoff extract signoff/vref.toml vref` writes, in `.ci/run` on a fresh clone of commit c95e458:
 
 | Row | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | `idd`, worst of -40, 27, 125 C (uA) | at most 10 | 7.43 | 7.45 | 7.43 | 7.42 | 7.45 |
-| `tc` (ppm/C) | at most 150 | 67.2 | 107.2 | 33.3 | 544.9 | 191.9 |
-| `startup`, worst of -40, 27, 125 C (us) | at most 20 | 9.10 | 9.83 | 8.49 | 10.02 | 9.34 |
+| `tc` (ppm/C) | at most 150 | 67.2 | 107.2 | 33.3 | 544.9 | 189.4 |
+| `startup`, worst of -40, 27, 125 C (us) | at most 20 | 9.10 | 9.83 | 8.49 | 10.02 | 9.24 |
 
-Every row holds at tt, ss and ff. Before `ibias` (commit 308290a) the same check read 6.61 uA, 189.4 ppm/C at fs and 9.90 us at worst; the supply rose by `mi`'s current, and the fs TC and the start-up moved by 2.5 ppm/C and 0.12 us. The TC misses at sf and fs, where the pfet models differ, and both items stand on the pending list as `models:vref_binned:tc/sf` and `models:vref_binned:tc/fs`.
+Every row holds at tt, ss and ff. Before `ibias` (commit 308290a) the same check read 6.61 uA, 189.4 ppm/C at fs and 9.90 us at worst; the supply rose by `mi`'s current and the worst start-up moved by 0.12 us. The same check on the working build of commit 7ce6901 read 191.9 ppm/C and 9.34 us at fs, and both fresh clones of c95e458 read 189.4 ppm/C and 9.24 us there; the committed tables are the fresh clone's. The TC misses at sf and fs, where the pfet models differ, and both items stand on the pending list as `models:vref_binned:tc/sf` and `models:vref_binned:tc/fs`.
 
 The start-up in the binned set was the row that the first layout lost. With 60 um divider segments the extracted netlist took 20.5 to 22.6 us at -40 C at every corner (ss worst), against 17.9 us on the schematic before the layout, and no side of `cr1` from 8 to 20 um brought every corner under 20 us in both sets (Start-up). With 30 um segments the worst is 10.0 us (9.9 us before `ibias`). In the binned set VREF overshoots after the start-up kick, and `x` and VREF then fall back at the pace of the divider's slow mode, which the shorter segments halve.
 
@@ -148,7 +148,7 @@ The three attempts are printed by `tclsh designs/vref/sizing/sets.tcl` after its
 
 A pfet of another bin does not help either. The same two-set comparison on one pfet at the core's current density, in widths from 1 to 10 um and lengths from 0.5 to 8 um, moved the difference only between 18 and 38 mV over the range (exploratory decks, not kept). Strong inversion brings it down to about 7 mV, which would need VREF above 0.5 V at sf to meet the row, and the headroom of `m5` leaves no room for that.
 
-The sf and fs items therefore stand as unmet after three recorded attempts, with the best figures of the chosen point: 545 ppm/C at sf and 192 ppm/C at fs in `make models` on the extracted netlist (commit 7ce6901). The continuous set, which `signoff` holds, meets the row at every corner (53.0 ppm/C at worst after extraction).
+The sf and fs items therefore stand as unmet after three recorded attempts, with the best figures of the chosen point: 545 ppm/C at sf and 189 ppm/C at fs in `make models` on the extracted netlist (commit c95e458). The continuous set, which `signoff` holds, meets the row at every corner (53.0 ppm/C at worst after extraction).
 
 ## Start-up
 

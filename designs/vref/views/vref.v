@@ -12,8 +12,8 @@ module vref (
     inout  ibias
 );
 
-    // Worst start-up after extraction, 11.3797 us at ss with high resistors and capacitors and -40 C
-    // (startup_passives), in the tables of designs/vref/measured from commit 7ce6901
+    // Worst start-up after extraction, 11.3796 us at ss with high resistors and capacitors and -40 C
+    // (startup_passives), in the tables of designs/vref/measured from commit c95e458
     parameter STARTUP_NS = 11380;
 
     // ENABLE

@@ -13,6 +13,18 @@ Both runs are `CI=true HOME=$(mktemp -d) /usr/bin/time -f %e taskset -c 0,1 bash
 
 The before clone failed only its lock check, since its copy of the locked limits predates the present lock; the after clone was green. On a machine whose other cores were busier, the same before commit had taken 41 min 53 s.
 
+With the reference's `ibias`, its datasheet row `vref_curve` and the comparator's `cmp_op`, `offset` and `decide` benches, the same command on a fresh clone of c95e458 took 3,594 s (59 min 54 s), while two other `.ci/run` clones ran on the other six cores one after the other. That is over the 50 minutes of design review case 21 and within a minute of the 60 that CI may take. The pending list takes no new row of this kind from the project, so the miss is named in the design review (case 21) until one is locked for it.
+
+| Step at c95e458, 2 cores | Time |
+|---|---|
+| `make test` | 168 s |
+| `make models`, extracted netlist, 2 workers | 328 s |
+| `prims` spec group and faults | 144 s and 252 s |
+| `vref` spec group and faults | 1,757 s and 298 s |
+| `adc` spec group | 536 s |
+
+The `vref` spec group took 1,303 s in the 2-core run of 7b9cae6, before `ibias` and `vref_curve`. Its 60 new operating points take about 70 CPU seconds, so most of the rise is the load on the machine's other cores. The `adc` group is new. Its 40 `offset` samples each run the reference once for tap 1 and then a transient of up to 44 decisions at `reltol=1e-5`.
+
 ## Runs and CPU time
 
 Each figure is user plus system time from `/usr/bin/time`, for one run's deck run again, pinned to a core of its own, from the folder that the run left (`build/signoff/NAME/spec/BENCH/CORNER`, `build/models/...`), at tt and 27 C on the schematic netlist.

@@ -13,7 +13,7 @@ Both runs are `CI=true HOME=$(mktemp -d) /usr/bin/time -f %e taskset -c 0,1 bash
 
 The before clone failed only its lock check, since its copy of the locked limits predates the present lock; the after clone was green. On a machine whose other cores were busier, the same before commit had taken 41 min 53 s.
 
-With the reference's `ibias`, its datasheet row `vref_curve` and the comparator's `cmp_op`, `offset` and `decide` benches, the same command on a fresh clone of c95e458 took 3,594 s (59 min 54 s), while two other `.ci/run` clones ran on the other six cores one after the other. That is over the 50 minutes of design review case 21 and within a minute of the 60 that CI may take. The pending list takes no new row of this kind from the project, so the miss is named in the design review (case 21) until one is locked for it.
+With the reference's `ibias`, its datasheet row `vref_curve` and the comparator's `cmp_op`, `offset` and `decide` benches, the same command on a fresh clone of c95e458 took 3,594 s (59 min 54 s), while two other `.ci/run` clones ran on the other six cores one after the other. That is over the 50 minutes of design review case 21 and within a minute of the 60 that CI may take. The pending list takes no new row of this kind from the project, so the miss is named in the design review (case 21) until one is locked for it. A second fresh clone, of 11f6634, was green in 3,315 s (55 min 15 s) on the same two cores, with one other clone beside it for its first 17 minutes. Its `vref` spec group took 1,544 s, its faults 230 s and the `adc` spec group 443 s.
 
 | Step at c95e458, 2 cores | Time |
 |---|---|

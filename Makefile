@@ -4,7 +4,7 @@ PACKAGE = $(wildcard aegra/*.tcl aegra/leaf/*.tcl aegra/check/*.tcl)
 
 .PHONY: all prims checks sizing netlists schematic views studies models sweep crossings datasheet tables tables-check test clean
 
-all: prims netlists layout build/adc/cmp.mag build/vref/datasheet/vref_datasheet.md
+all: prims netlists layout build/adc/cmp.mag build/adc/ladder.mag build/vref/datasheet/vref_datasheet.md
 
 # PRIMITIVES
 prims: build/prims/.built
@@ -15,7 +15,7 @@ build/prims/.built: designs/prims/prims.tcl $(PACKAGE)
 	$(MAGIC) designs/prims/prims.tcl </dev/null >build/prims/magic.log 2>&1 || { cat build/prims/magic.log; exit 1; }
 	touch $@
 
-checks: build/prims/.built build/vref/vref.mag build/adc/cmp.mag
+checks: build/prims/.built build/vref/vref.mag build/adc/cmp.mag build/adc/ladder.mag
 	$(MAGIC) designs/prims/checks.tcl </dev/null >build/prims/checks.log 2>&1; status=$$?; grep -E '^(centroid|ring|well|check)' build/prims/checks.log; exit $$status
 
 # REFERENCE SIZING
@@ -35,32 +35,33 @@ XSCHEM = xschem -n -s -q -x -r --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1'
 schematic:
 	tclsh designs/vref/schematic.tcl
 	tclsh designs/adc/schematic.tcl
+	tclsh designs/adc/ladder.tcl
 
-netlists: build/vref/vref.spice build/vref/op_tb.spice build/adc/cmp.spice
+netlists: build/vref/vref.spice build/vref/op_tb.spice build/adc/cmp.spice build/adc/ladder.spice
 
+# Each .sch is written by a committed script and read here as source.
 # xschem exits 0 with a missing symbol and leaves a comment in its place, so
 # the log and the netlist are checked before the netlist is kept. The ports of
-# the .subckt line follow the pin order of vref.sym, not that of vref.sch.
-build/vref/vref.spice: designs/vref/vref.sch designs/vref/vref.sym
-	mkdir -p build/vref
-	rm -f $@ $@.new
-	$(XSCHEM) -o build/vref -N vref.spice.new designs/vref/vref.sch </dev/null >build/vref/xschem.log 2>&1 || { cat build/vref/xschem.log; exit 1; }
-	! grep -E 'not found|IS MISSING|rror' build/vref/xschem.log $@.new
-	grep -q '^\.subckt vref vdd vss en vref ibias$$' $@.new || { grep '^\.subckt' $@.new; echo "$@: the ports are not vdd vss en vref ibias"; exit 1; }
-	grep -q '^\.ends' $@.new
-	mv $@.new $@
+# the .subckt line follow the pin order of the .sym, not that of the .sch.
+# $(call netlist,CELL,FOLDER,PORTS)
+define netlist
+mkdir -p build/$(2)
+rm -f $@ $@.new
+$(XSCHEM) -o build/$(2) -N $(1).spice.new designs/$(2)/$(1).sch </dev/null >build/$(2)/$(1).xschem.log 2>&1 || { cat build/$(2)/$(1).xschem.log; exit 1; }
+! grep -E 'not found|IS MISSING|rror' build/$(2)/$(1).xschem.log $@.new
+grep -q '^\.subckt $(1) $(3)$$' $@.new || { grep '^\.subckt' $@.new; echo "$@: the ports are not $(3)"; exit 1; }
+grep -q '^\.ends' $@.new
+mv $@.new $@
+endef
 
-# COMPARATOR SCHEMATIC
-# cmp.sch is written by designs/adc/schematic.tcl and committed. The ports
-# follow the pin order of cmp.sym, and the same guards hold as for vref.spice.
+build/vref/vref.spice: designs/vref/vref.sch designs/vref/vref.sym
+	$(call netlist,vref,vref,vdd vss en vref ibias)
+
 build/adc/cmp.spice: designs/adc/cmp.sch designs/adc/cmp.sym
-	mkdir -p build/adc
-	rm -f $@ $@.new
-	$(XSCHEM) -o build/adc -N cmp.spice.new designs/adc/cmp.sch </dev/null >build/adc/xschem.log 2>&1 || { cat build/adc/xschem.log; exit 1; }
-	! grep -E 'not found|IS MISSING|rror' build/adc/xschem.log $@.new
-	grep -q '^\.subckt cmp vdd vss vin vtap clk en bp q$$' $@.new || { grep '^\.subckt' $@.new; echo "$@: the ports are not vdd vss vin vtap clk en bp q"; exit 1; }
-	grep -q '^\.ends' $@.new
-	mv $@.new $@
+	$(call netlist,cmp,adc,vdd vss vin vtap clk en bp q)
+
+build/adc/ladder.spice: designs/adc/ladder.sch designs/adc/ladder.sym
+	$(call netlist,ladder,adc,vref vss tap_1 tap_2 tap_3 tap_4 tap_5 tap_6 tap_7)
 
 # REFERENCE TESTBENCH
 # op_tb.sch holds the op bench's sources around vref.sym. Its own rc file puts
@@ -90,10 +91,11 @@ build/vref/vref.mag: designs/vref/layout.tcl designs/trunks.tcl designs/vref/siz
 	mkdir -p build/vref
 	$(MAGIC) designs/vref/layout.tcl </dev/null >build/vref/layout.log 2>&1 || { cat build/vref/layout.log; exit 1; }
 
-# COMPARATOR LAYOUT
-# layout.tcl writes the Aegra cells into build/adc/cells and the comparator
-# into build/adc/cmp.mag, with the sizes of the schematic's group table.
-build/adc/cmp.mag: designs/adc/layout.tcl designs/trunks.tcl designs/adc/schematic.tcl $(PACKAGE)
+# CONVERTER LAYOUT
+# layout.tcl writes the Aegra cells into build/adc/cells, the comparator into
+# build/adc/cmp.mag with the sizes of the schematic's group table, and the
+# ladder into build/adc/ladder.mag with those of ladder.tcl.
+build/adc/cmp.mag build/adc/ladder.mag &: designs/adc/layout.tcl designs/trunks.tcl designs/adc/schematic.tcl designs/adc/ladder.tcl $(PACKAGE)
 	mkdir -p build/adc
 	$(MAGIC) designs/adc/layout.tcl </dev/null >build/adc/layout.log 2>&1 || { cat build/adc/layout.log; exit 1; }
 
@@ -161,7 +163,7 @@ tables-check:
 # as in make test TESTS="mirror.test pair.test".
 TESTS ?=
 
-test: build/vref/vref.spice build/vref/op_tb.spice build/adc/cmp.spice
+test: build/vref/vref.spice build/vref/op_tb.spice build/adc/cmp.spice build/adc/ladder.spice
 	env TESTS='$(TESTS)' $(MAGIC) tests/all.tcl </dev/null
 
 clean:

@@ -162,7 +162,7 @@ proc ::aegra::options::format_slot {point} {
 
 # RESISTOR ARRAY
 proc ::aegra::options::resarray {arguments} {
-    set call [parse resarray {dev "" l 10 units "" interdigitate 0 dummies 1 name "" dir .} \
+    set call [parse resarray {dev "" l 10 units "" interdigitate 0 rows 1 dummies 1 name "" dir .} \
         {interdigitate} $arguments]
     check_technology resarray
     dict with call {}
@@ -195,11 +195,12 @@ proc ::aegra::options::resarray {arguments} {
         }
         lappend names $resistor
     }
+    check_count resarray rows $rows 1
     check_count resarray dummies $dummies 0
     set call [named resarray $call]
     set counts [dict values $units]
-    if {$interdigitate && [catch {::aegra::place::ratio $counts $dummies $names} message]} {
-        error "aegra::resarray: -units {$units} does not tile: $message"
+    if {[catch {::aegra::resarray::grid $counts $names $interdigitate $rows $dummies} message]} {
+        error "aegra::resarray: -units {$units} does not tile[expr {$rows > 1 ? " in $rows rows" : ""}]: $message"
     }
     return $call
 }

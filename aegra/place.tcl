@@ -217,6 +217,40 @@ proc ::aegra::place::share {counts rows} {
     return $shares
 }
 
+# MIRRORED ROWS
+# Each group's units stand together, in the order given, and row R-1-i is row i
+# reversed, so every group's centroid lies on the array centre in x and in y
+# while its units stay neighbours. Every row takes the same share of a group.
+proc ::aegra::place::mirrored {counts rows dummies {names {}}} {
+    set letters [letters [llength $counts]]
+    if {![llength $names]} {
+        set names $letters
+    }
+    if {$rows < 2 || $rows % 2} {
+        error "$rows rows cannot be mirrored in pairs"
+    }
+    set uneven {}
+    foreach count $counts name $names {
+        if {$count % $rows} {
+            lappend uneven $name
+        }
+    }
+    if {[llength $uneven]} {
+        error "[plural $uneven {has a count} {have counts}] that $rows rows do not share evenly"
+    }
+    set body {}
+    foreach count $counts letter $letters {
+        lappend body {*}[lrepeat [expr {$count / $rows}] $letter]
+    }
+    set ends [lrepeat $dummies D]
+    set result {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set order [expr {$row < $rows / 2 ? $body : [lreverse $body]}]
+        lappend result [concat T $ends $order $ends T]
+    }
+    return $result
+}
+
 # Units in the order given, filling the rows bottom first; where the rows do not
 # divide the units evenly the first rows take one more and the rest end in a dummy.
 proc ::aegra::place::in_order {counts rows dummies} {

@@ -6,12 +6,7 @@ proc ::aegra::resarray {args} {
     file mkdir $dir
 
     set names [dict keys $units]
-    set counts [dict values $units]
-    if {$interdigitate} {
-        set grid [::aegra::place::ratio $counts $dummies $names]
-    } else {
-        set grid [::aegra::place::side_by_side $counts $dummies]
-    }
+    set grid [::aegra::resarray::grid [dict values $units] $names $interdigitate $rows $dummies]
     set w [dict get [::aegra::leaf::device $dev] w]
 
     # LEAVES
@@ -22,7 +17,7 @@ proc ::aegra::resarray {args} {
         D [list $segment {b "" b}]]
 
     # CHAIN
-    lassign [::aegra::resarray::chain $grid $units] row links
+    lassign [::aegra::resarray::chain $grid $units] placed links
     foreach {key nets} $links {
         dict set slot_map $key [list $segment $nets]
     }
@@ -40,50 +35,76 @@ proc ::aegra::resarray {args} {
         }
     }
     set matched {}
-    if {$interdigitate && [llength $names] > 1} {
+    if {($interdigitate || $rows > 1) && [llength $names] > 1} {
         set matched [lmap resistor $names {string cat $resistor _a}]
     }
 
     # LAYOUT
-    ::aegra::array::build $name $dir $frame [list $row] $slot_map $tracks $pins $matched
+    ::aegra::array::build $name $dir $frame $placed $slot_map $tracks $pins $matched
 
     # SUBCIRCUIT
     set segments {}
-    foreach slot $row {
+    foreach slot [concat {*}$placed] {
         if {$slot ne "T"} {
             lassign [lindex [dict get $slot_map $slot] 1] from - to
             lappend segments [list $dev $from $to b $l]
         }
     }
     set flags [expr {$interdigitate ? " -interdigitate" : ""}]
+    if {$rows > 1} {
+        append flags " -rows $rows"
+    }
     ::aegra::spice::write $dir $name [::aegra::spice::resistors $name $pins $segments \
         "aegra::resarray -dev $dev -l $l -units {$units}$flags -dummies $dummies -name $name"]
 
     return [concat $name $pins]
 }
 
-# Each resistor's segments are joined in series from left to right: segment k runs
-# from link k-1 to link k, the first from NAME_a and the last to NAME_b. Returns
-# the row with a key for every segment slot, and each key's {from "" to} nets.
+# PLACEMENT
+# One row interleaves the resistors or stands them side by side. In more rows
+# the rows are mirrored in pairs, interleaved as for device arrays or with
+# each resistor's segments together, so that short series links stay short.
+proc ::aegra::resarray::grid {counts names interdigitate rows dummies} {
+    if {$rows == 1} {
+        if {$interdigitate} {
+            return [::aegra::place::ratio $counts $dummies $names]
+        }
+        return [::aegra::place::side_by_side $counts $dummies]
+    }
+    if {$interdigitate} {
+        return [::aegra::place::devices $counts $rows $dummies $names]
+    }
+    return [::aegra::place::mirrored $counts $rows $dummies $names]
+}
+
+# CHAIN
+# Each resistor's segments are joined in series from left to right and from the
+# bottom row up: segment k runs from link k-1 to link k, the first from NAME_a
+# and the last to NAME_b. Returns the rows with a key for every segment slot,
+# and each key's {from "" to} nets.
 proc ::aegra::resarray::chain {grid units} {
     set names [dict keys $units]
     set letters [::aegra::place::letters [llength $names]]
     set seen [dict create]
-    set row {}
+    set rows {}
     set links {}
-    foreach slot [lindex $grid 0] {
-        if {$slot in {T D}} {
-            lappend row $slot
-            continue
+    foreach slots $grid {
+        set row {}
+        foreach slot $slots {
+            if {$slot in {T D}} {
+                lappend row $slot
+                continue
+            }
+            set resistor [lindex $names [lsearch -exact $letters $slot]]
+            set count [dict get $units $resistor]
+            dict incr seen $slot
+            set index [dict get $seen $slot]
+            set from [expr {$index == 1 ? "${resistor}_a" : "${resistor}_[expr {$index - 1}]"}]
+            set to [expr {$index == $count ? "${resistor}_b" : "${resistor}_$index"}]
+            lappend row $slot$index
+            lappend links $slot$index [list $from "" $to]
         }
-        set resistor [lindex $names [lsearch -exact $letters $slot]]
-        set count [dict get $units $resistor]
-        dict incr seen $slot
-        set index [dict get $seen $slot]
-        set from [expr {$index == 1 ? "${resistor}_a" : "${resistor}_[expr {$index - 1}]"}]
-        set to [expr {$index == $count ? "${resistor}_b" : "${resistor}_$index"}]
-        lappend row $slot$index
-        lappend links $slot$index [list $from "" $to]
+        lappend rows $row
     }
-    return [list $row $links]
+    return [list $rows $links]
 }

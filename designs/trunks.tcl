@@ -57,9 +57,12 @@ proc ::trunks::read_cell {name} {
 
 # PLACEMENT
 # getcell puts the lower left of the instance's box on the lower left of the
-# edit box, flipped or not.
-proc ::trunks::place {name cell x y flip} {
+# edit box, flipped or not. A cell placed more than once needs a key for each.
+proc ::trunks::place {name cell x y flip {key ""}} {
     variable instances
+    if {$key eq ""} {
+        set key $name
+    }
     set x [::aegra::leaf::on_grid $x]
     set y [::aegra::leaf::on_grid $y]
     box values [::aegra::leaf::internal $x] [::aegra::leaf::internal $y] \
@@ -74,7 +77,7 @@ proc ::trunks::place {name cell x y flip} {
     dict set cell y $y
     dict set cell flip $flip
     dict set cell outline [list $x $y [expr {$x + $x2 - $x1}] [expr {$y + $y2 - $y1}]]
-    dict set instances $name $cell
+    dict set instances $key $cell
     return [dict get $cell outline]
 }
 
@@ -140,6 +143,36 @@ proc ::trunks::link {x y1 y2 trunk net} {
     }
     square $trunk $y $via3 via3
     dict lappend vias $net $y
+}
+
+# CAPACITOR PLATES
+# The top plate's strap runs on in metal 4 to its trunk. The bottom plate is
+# reached by a via3 in the corner of its metal 3 nearest the trunks, outside
+# the MIM layer, under a metal-4 line kept low so that it clears the top plate
+# by the widespacing of met4.5b.
+proc ::trunks::plates {name top_trunk top_net bottom_trunk bottom_net} {
+    variable instances
+    variable via3
+    set inset 0.05
+    set cover 0.01
+    set overlap 0.5
+    lassign [dict get $instances $name outline] x1 y1 x2 y2
+    lassign [pin $name top] layer - top_low - top_high
+    set half [expr {$via3 / 2.0 + $cover}]
+    if {$top_trunk > $x2} {
+        link [expr {$x2 - $overlap}] $top_low $top_high $top_trunk $top_net
+        set x [expr {$x2 - $inset - $via3 / 2.0}]
+        set from [expr {$x - $half}]
+    } else {
+        link [expr {$x1 + $overlap}] $top_low $top_high $top_trunk $top_net
+        set x [expr {$x1 + $inset + $via3 / 2.0}]
+        set from [expr {$x + $half}]
+    }
+
+    set y [expr {$y1 + $inset + $via3 / 2.0}]
+    square $x $y $via3 via3
+    link $from [expr {$y - $half}] [expr {$y + $half}] $bottom_trunk $bottom_net
+    return [list [expr {($top_low + $top_high) / 2.0}] $y]
 }
 
 # Lowest free height from start

@@ -2,9 +2,11 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 lappend auto_path $root
 package require aegra
 source [file join $root designs adc schematic.tcl]
+source [file join $root designs adc ladder.tcl]
 
 source [file join $root designs trunks.tcl]
 ::trunks::share ::cmp_layout
+::trunks::share ::ladder_layout
 
 namespace eval ::cmp_layout {
     variable dir [file join $::root build adc]
@@ -231,8 +233,97 @@ proc ::cmp_layout::main {} {
     ::aegra::save_cell cmp $dir
 }
 
+# LADDER
+# The segments are one resistor array, the trunks of the taps stand left of
+# it, and the tap capacitors lie over its left end.
+namespace eval ::ladder_layout {
+    variable dir [file join $::root build adc]
+    variable directions {
+        vref {inout analog} vss {inout ground} tap_1 {output analog} tap_2 {output analog}
+        tap_3 {output analog} tap_4 {output analog} tap_5 {output analog} tap_6 {output analog}
+        tap_7 {output analog}
+    }
+
+    # A MIM plate keeps 1.34 um from unrelated metal 3 (capm.11).
+    variable capacitor_clearance 3.0
+}
+
+# Resistor array pins and the ladder nets they join
+proc ::ladder_layout::pin_nets {} {
+    set result [dict create b vss]
+    for {set index 1} {$index <= $::ladder::segments} {incr index} {
+        dict set result s${index}_a [::ladder::tap [expr {$index - 1}]]
+        dict set result s${index}_b [::ladder::tap $index]
+    }
+    return $result
+}
+
+proc ::ladder_layout::main {} {
+    variable dir
+    variable cells
+    variable cell_gap
+    variable bundle_margin
+    variable trunk_pitch
+    variable capacitor_clearance
+    variable directions
+    variable instances
+    variable vias
+
+    # CELLS
+    set units {}
+    for {set index 1} {$index <= $::ladder::segments} {incr index} {
+        lappend units s$index $::ladder::units
+    }
+    aegra::resarray -dev res_xhigh_po_0p69 -l $::ladder::unit_length -units $units \
+        -rows 2 -dummies 1 -name ladder_segments -dir $cells
+    aegra::capacitor -dev cap_mim_m3_1 -w $::ladder::cap_side -l $::ladder::cap_side \
+        -name ladder_cap -dir $cells
+    set nets [pin_nets]
+    set read [dict create ladder_segments [read_cell ladder_segments] ladder_cap [read_cell ladder_cap]]
+
+    ::aegra::array::fresh ladder
+    set old_units [lindex [units] 0]
+    set old_snap [snap]
+    units internal
+    snap internal
+    set instances [dict create]
+    set vias [dict create]
+
+    # TRUNKS AND SEGMENTS
+    set trunks [bundle $bundle_margin $::ladder::ports]
+    set right_edge [::aegra::leaf::snap_up \
+        [expr {2 * $bundle_margin + [llength $::ladder::ports] * $trunk_pitch}]]
+    lassign [place ladder_segments [dict get $read ladder_segments] $right_edge 0.0 0] x1 y1 x2 y2
+    dict for {pin net} $nets {
+        stub [pin ladder_segments $pin] [dict get $trunks $net] right/$net
+    }
+
+    # CAPACITORS
+    # Tap 1 lowest, over the left end of the segments
+    set x [expr {$x1 + $capacitor_clearance}]
+    set y [expr {$y1 + $cell_gap}]
+    for {set index 1} {$index < $::ladder::segments} {incr index} {
+        set key ladder_cap_$index
+        place ladder_cap [dict get $read ladder_cap] $x $y 0 $key
+        plates $key [dict get $trunks tap_$index] right/tap_$index [dict get $trunks vss] right/vss
+        set y [expr {[lindex [dict get $instances $key outline] 3] + $cell_gap}]
+    }
+
+    # LABELS
+    set columns [dict create]
+    dict for {net x} $trunks {
+        dict set columns right/$net $x
+    }
+    trunks $columns
+    labels $::ladder::ports $directions {} $trunks
+
+    snap $old_snap
+    units $old_units
+    ::aegra::save_cell ladder $dir
+}
+
 if {[file normalize [lindex $::argv end]] eq [file normalize [info script]]} {
-    if {[catch {::cmp_layout::main} message]} {
+    if {[catch {::cmp_layout::main; ::ladder_layout::main} message]} {
         puts stderr "layout: $message"
         exit 1
     }

@@ -15,28 +15,6 @@ namespace eval ::layout {
     variable capacitor_clearance 3.0
 }
 
-# CAPACITOR PLATES
-# The bottom plate is reached by a via3 in the corner of its metal 3, outside
-# the MIM layer, under a metal-4 line kept low so that it clears the top
-# plate by the widespacing of met4.5b.
-proc ::layout::plates {name top_trunk top_net bottom_trunk bottom_net} {
-    variable instances
-    variable via3
-    set inset 0.05
-    set cover 0.01
-    set overlap 0.5
-    lassign [dict get $instances $name outline] x1 y1 x2 y2
-    lassign [pin $name top] layer - top_low - top_high
-    link [expr {$x2 - $overlap}] $top_low $top_high $top_trunk $top_net
-
-    set x [expr {$x2 - $inset - $via3 / 2.0}]
-    set y [expr {$y1 + $inset + $via3 / 2.0}]
-    square $x $y $via3 via3
-    set half [expr {$via3 / 2.0 + $cover}]
-    link [expr {$x - $half}] [expr {$y - $half}] [expr {$y + $half}] $bottom_trunk $bottom_net
-    return [list [expr {($top_low + $top_high) / 2.0}] $y]
-}
-
 # RING TIE
 # Trunk down onto the ring's metal 1
 proc ::layout::ring_tie {plan trunk net} {

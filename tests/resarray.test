@@ -40,10 +40,44 @@ test resarray-side-by-side {without interleaving the resistors stand in order} -
     ::aegra::place::side_by_side {2 3} 1
 } -result {{T D A A B B B D T}}
 
+# MIRRORED ROWS
+test resarray-mirrored-two {each resistor's units together, the upper row reversed} -body {
+    ::aegra::place::mirrored {4 2} 2 1 {R1 R2}
+} -result {{T D A A B D T} {T D B A A D T}}
+
+test resarray-mirrored-four-rows {rows pair from the outside in} -body {
+    ::aegra::place::mirrored {4 4} 4 0
+} -result {{T A B T} {T A B T} {T B A T} {T B A T}}
+
+test resarray-mirrored-centred {the ladder's eight segments of eight all sit on the centre} -body {
+    set rows [::aegra::place::mirrored [lrepeat 8 8] 2 1]
+    set centre [expr {([llength [lindex $rows 0]] - 1) / 2.0}]
+    set off {}
+    foreach letter [::aegra::place::letters 8] {
+        lassign [::aegra::place::centroid $rows $letter] x y
+        if {abs($x - $centre) > 1e-9 || abs($y - 0.5) > 1e-9} {
+            lappend off $letter
+        }
+    }
+    set off
+} -result {}
+
+test resarray-mirrored-odd-rows {three rows cannot pair} -body {
+    ::aegra::place::mirrored {3 3} 3 1
+} -returnCodes error -result {3 rows cannot be mirrored in pairs}
+
+test resarray-mirrored-uneven {a count that the rows do not share evenly is refused by name} -body {
+    ::aegra::place::mirrored {4 3 6 5} 2 1 {R1 R2 R3 R4}
+} -returnCodes error -result {groups R2 and R4 have counts that 2 rows do not share evenly}
+
 # CHAIN
 test resarray-chain-nets {segments join left to right, from NAME_a to NAME_b} -body {
     ::aegra::resarray::chain [::aegra::place::ratio {2 3} 1] {R1 2 R2 3}
-} -result {{T D B1 A1 B2 A2 B3 D T} {B1 {R2_a {} R2_1} A1 {R1_a {} R1_1} B2 {R2_1 {} R2_2} A2 {R1_1 {} R1_b} B3 {R2_2 {} R2_b}}}
+} -result {{{T D B1 A1 B2 A2 B3 D T}} {B1 {R2_a {} R2_1} A1 {R1_a {} R1_1} B2 {R2_1 {} R2_2} A2 {R1_1 {} R1_b} B3 {R2_2 {} R2_b}}}
+
+test resarray-chain-rows {a chain runs on from the lower row into the upper one} -body {
+    ::aegra::resarray::chain [::aegra::place::mirrored {4 2} 2 0] {R1 4 R2 2}
+} -result {{{T A1 A2 B1 T} {T B2 A3 A4 T}} {A1 {R1_a {} R1_1} A2 {R1_1 {} R1_2} B1 {R2_a {} R2_1} B2 {R2_1 {} R2_b} A3 {R1_2 {} R1_3} A4 {R1_3 {} R1_b}}}
 
 test resarray-chain-single {a one-segment resistor runs from NAME_a to NAME_b} -body {
     lindex [::aegra::resarray::chain {{T A T}} {R 1}] 1
@@ -93,9 +127,17 @@ test resarray-refuse-body {the kit's shortest segment leaves a body that Magic's
     refused -dev res_xhigh_po_0p69 -l 0.5 -units {R1 2 R2 2}
 } -result {1 {aegra::resarray: -l 0.5 um of res_xhigh_po_0p69 draws a 0.34 um body, shorter than the 0.35 um minimum width that Magic checks along it} 0}
 
+test resarray-refuse-rows-uneven {an odd count in two rows names -units, the rows and the resistor} -constraints magic -body {
+    refused -dev res_xhigh_po_0p69 -l 2 -units {s1 3 s2 4} -rows 2
+} -result {1 {aegra::resarray: -units {s1 3 s2 4} does not tile in 2 rows: group s1 has a count that 2 rows do not share evenly} 0}
+
+test resarray-refuse-rows-zero {no rows} -constraints magic -body {
+    refused -dev res_xhigh_po_0p69 -l 2 -units {s1 2 s2 2} -rows 0
+} -result {1 {aegra::resarray: -rows 0 must be an integer of at least 1} 0}
+
 test resarray-refuse-option {an unknown option} -constraints magic -body {
-    lindex [refused -dev res_xhigh_po_0p69 -units {R1 2 R2 2} -rows 2] 1
-} -result {aegra::resarray: unknown option -rows (options: -dev -l -units -interdigitate -dummies -name -dir)}
+    lindex [refused -dev res_xhigh_po_0p69 -units {R1 2 R2 2} -columns 2] 1
+} -result {aegra::resarray: unknown option -columns (options: -dev -l -units -interdigitate -rows -dummies -name -dir)}
 
 # BUILT ARRAYS
 proc built {args} {
@@ -127,6 +169,17 @@ XR7 b b b sky130_fd_pr__res_xhigh_po_0p69 l=2
 .ends two_three
 }
 
+test resarray-subcircuit-rows {two rows: the call names them, and the segments follow row by row} -constraints magic -body {
+    lindex [built -dev res_xhigh_po_0p69 -l 2 -units {R1 2 R2 2} -rows 2 -dummies 0 -name two_rows] 1
+} -result {* aegra::resarray -dev res_xhigh_po_0p69 -l 2 -units {R1 2 R2 2} -rows 2 -dummies 0 -name two_rows
+.subckt two_rows R1_a R1_b R2_a R2_b b
+XR1 R1_a R1_1 b sky130_fd_pr__res_xhigh_po_0p69 l=2
+XR2 R2_a R2_1 b sky130_fd_pr__res_xhigh_po_0p69 l=2
+XR3 R2_1 R2_b b sky130_fd_pr__res_xhigh_po_0p69 l=2
+XR4 R1_1 R1_b b sky130_fd_pr__res_xhigh_po_0p69 l=2
+.ends two_rows
+}
+
 test resarray-default-name {without -name the cell is numbered and named in the result} -constraints magic -body {
     set first [lindex [built -dev res_xhigh_po_0p69 -l 2 -units {R1 1 R2 2}] 0 0]
     set second [lindex [built -dev res_xhigh_po_0p69 -l 2 -units {R1 1 R2 2}] 0 0]
@@ -142,6 +195,16 @@ test resarray-centroid {an interleaved array passes the centroid check by resist
     list [dict get $result verdict] [dict keys [dict get $result centroids]] \
         [lmap point [dict values [dict get $result centroids]] {lindex $point 2}]
 } -result {pass {R1_a R2_a} {7 4}}
+
+test resarray-rows-centroid {three resistors in two mirrored rows pass the centroid check} -constraints magic -body {
+    set dir [file join [temporaryDirectory] resarray_rows]
+    file delete -force $dir
+    aegra::resarray -dev res_xhigh_po_0p69 -l 2 -units {R1 2 R2 4 R3 2} -rows 2 -name three_rows -dir $dir
+    set result [aegra::centroid three_rows -dir $dir]
+    file delete -force $dir
+    list [dict get $result verdict] [dict keys [dict get $result centroids]] \
+        [lmap point [dict values [dict get $result centroids]] {lindex $point 2}]
+} -result {pass {R1_a R2_a R3_a} {2 4 2}}
 
 # Before packing, every link had its own full-width track and this cell was
 # 116.36 um high.

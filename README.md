@@ -2,7 +2,7 @@
 
 Aegra is a Tcl package for Magic 8.3 on sky130A. It tiles a small set of hand-drawn leaf cells (unit transistor, dummy, tap, unit poly-resistor segment, MIM capacitor unit, and the corner and edge pieces of a ring) into matched layout primitives and writes, for each primitive, a `.mag` layout and the SPICE subcircuit that the call describes. The package will carry two blocks built with it: a CMOS-only voltage reference (the weighted gate-source voltage difference of an NMOS and a PMOS) and a 3-bit flash ADC that uses it.
 
-The package is complete: the current mirror (`aegra::mirror`), the differential pair (`aegra::pair`), the resistor array (`aegra::resarray`), the general device array (`aegra::devices`), the MIM capacitor array (`aegra::capacitor`), the guard ring (`aegra::guardring`) and the layout checks (`aegra::centroid`, `aegra::check`). Its ten example cells pass DRC, LVS and extraction in `signoff`. The reference is sized (`doc/vref_sizing.md`), drawn as a schematic and laid out with Aegra (`make layout`), has an xschem symbol whose testbench runs the `op` bench (`doc/vref.md`, Views), and `signoff run signoff/vref.toml` passes DRC, LVS, extraction and its LEF, with every binding row met on the extracted netlist at the five corners (`doc/vref.md`). In the kit's binned model set, on the extracted netlist, it meets its rows at tt, ss and ff, and misses the TC row at sf and fs (`doc/vref.md`, Model sets). Of the converter, the comparator `cmp` is drawn as a schematic and laid out with Aegra, and passes DRC, LVS, extraction and its headroom row at the five corners (`doc/adc.md`); the rest of the converter is not built. `signoff/pending` lists every item that is still open.
+The package is complete: the current mirror (`aegra::mirror`), the differential pair (`aegra::pair`), the resistor array (`aegra::resarray`), the general device array (`aegra::devices`), the MIM capacitor array (`aegra::capacitor`), the guard ring (`aegra::guardring`) and the layout checks (`aegra::centroid`, `aegra::check`). Its ten example cells pass DRC, LVS and extraction in `signoff`. The reference is sized (`doc/vref_sizing.md`), drawn as a schematic and laid out with Aegra (`make layout`), has an xschem symbol whose testbench runs the `op` bench (`doc/vref.md`, Views), and `signoff run signoff/vref.toml` passes DRC, LVS, extraction and its LEF, with every binding row met on the extracted netlist at the five corners (`doc/vref.md`). In the kit's binned model set, on the extracted netlist, it meets its rows at tt, ss and ff, and misses the TC row at sf and fs (`doc/vref.md`, Model sets). Of the converter, the comparator `cmp` and the resistor ladder `ladder` are drawn as schematics and laid out with Aegra. Both pass DRC, LVS and extraction, the comparator meets its headroom row and the ladder its settling row at the five corners (`doc/adc.md`). The encoder and the converter's top cell are not built. `signoff/pending` lists every item that is still open.
 
 ## Tools
 
@@ -23,17 +23,17 @@ The package is complete: the current mirror (`aegra::mirror`), the differential 
 ## Commands
 
 ```
-make          # builds every layout and netlist from source into build/ (the reference's and the comparator's netlists and the reference's testbench with xschem)
+make          # builds every layout and netlist from source into build/ (the reference's, the comparator's and the ladder's netlists and the reference's testbench with xschem)
 make test     # runs the tcltest suite inside Magic; the last line is "N passed, N failed"
 make test TESTS="route.test devices.test"   # some test files only; every run has its own folder under build/tests
-make checks   # runs the centroid, ring-closure and well-tie checks on every built primitive, the reference's cells and ring and the comparator's cells, and aegra::check on the comparator's matched cells
+make checks   # runs the centroid, ring-closure and well-tie checks on every built primitive, the reference's cells and ring and the converter's cells, and aegra::check on the converter's matched cells
 make layout   # the reference's layout into build/vref/vref.mag, its LEF into build/vref/vref.lef, its Aegra cells into build/vref/cells
 make views    # rebuilds the reference's LEF and testbench netlist and copies them to designs/vref/views/ for committing
 make datasheet  # writes doc/vref_datasheet.md and its plot from the tables in designs/vref/measured
 make tables   # copies the last sign-off and make models tables of the reference into designs/vref/measured
 make tables-check  # compares this clone's sign-off and make models tables with the committed ones, within 1%
 make sizing   # measures the coefficients and the bias law, sizes the reference and confirms it (a few minutes)
-make schematic  # writes designs/vref/vref.sch from the sizing result and designs/adc/cmp.sch from its group table
+make schematic  # writes designs/vref/vref.sch from the sizing result, designs/adc/cmp.sch from its group table and designs/adc/ladder.sch from its sizes
 make studies  # loop gain and start-up ratio of the reference at every corner (about 3 minutes)
 make models   # the reference's op, tc and start-up rows in the kit's binned models, one run a corner (NETLIST=..., JOBS=...)
 make sweep    # the start-up bench with cr1 resized, in both model sets (NETLIST=..., JOBS=...)
@@ -111,7 +111,8 @@ The `pair` bench reads the input offset of `pair_n` and `cmp_in` at 10 uA tail. 
 | `-l` | segment length in um as the netlist states it (default 10); at least 0.51, on the 0.01 um grid |
 | `-units` | resistor names and segment counts (`{R1 7 R2 4}`) |
 | `-interdigitate` | interleave the segments about the row centre; without it the resistors stand side by side |
-| `-dummies` | dummy segments at each end of the row (default 1), both heads tied to the body |
+| `-rows` | rows of segments (default 1), mirrored in pairs |
+| `-dummies` | dummy segments at each end of every row (default 1), both heads tied to the body |
 | `-name`, `-dir` | cell name (default `resarray_1`, `resarray_2`, ...) and output folder |
 
 | Pin | Function |
@@ -119,7 +120,7 @@ The `pair` bench reads the input offset of `pair_n` and `cmp_in` at 10 uA tail. 
 | `NAME_a`, `NAME_b` | both ends of each resistor, in the order of `-units` |
 | `b` | body, through the tap columns and the tap strip |
 
-Each resistor's segments are joined in series from left to right, every segment running from its bottom head to its top head, so every segment carries its current the same way. Interleaved, the segments spread as evenly as the counts allow and symmetric about the centre, so at most one resistor may have an odd count. `{R1 7 R2 4}` gives `D D A B A B A A A B A B A D D`. Magic reports a segment's length as its drawn body plus 0.16 um, so the body is drawn 0.16 um shorter than `-l`. The kit's shortest segment (0.5 um) leaves a body narrower than the 0.35 um width that Magic checks along it, so the shortest is 0.51 um.
+Each resistor's segments are joined in series from left to right, every segment running from its bottom head to its top head, so every segment carries its current the same way. Interleaved, the segments spread as evenly as the counts allow and symmetric about the centre, so at most one resistor may have an odd count. `{R1 7 R2 4}` gives `D D A B A B A A A B A B A D D`. In two or more rows, row R-1-i is row i reversed, so every resistor's centroid falls on the array centre in both axes and each count must split evenly over the rows. There each resistor's segments stand together unless `-interdigitate` spreads them as `aegra::devices` does, and a resistor's chain runs on from one row into the next through a metal-1 spine on the left. Eight single segments cannot share one centre in one row. In the converter's ladder, `{s1 8 ... s8 8} -rows 2`, four segments of `s1` stand at the left end of the lower row and four at the right end of the upper row, and those of `s8` the other way round. Magic reports a segment's length as its drawn body plus 0.16 um, so the body is drawn 0.16 um shorter than `-l`. The kit's shortest segment (0.5 um) leaves a body narrower than the 0.35 um width that Magic checks along it, so the shortest is 0.51 um.
 
 The `resarray` bench drives 1 uA through each resistor of `rdiv`, `resarray_1` and `divider` (the reference's `{R1 59 R2 40}` at 60 um) and prints the ratio error against the segment counts.
 

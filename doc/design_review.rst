@@ -136,7 +136,7 @@ A later review read the architecture and the specification alone and gave four m
      - Tap capacitors that meet the kickback row make the 20 us first valid code impossible. At tt VREF is 0.371 V, so 0.25 LSB is 11.6 mV and 80 fC needs 6.9 pF per tap. With 1.25 MOhm segments the slowest ladder mode has ``tau = R C / (4 sin^2(pi/16)) = 57 us``. For an instant VREF step from zero, the middle tap is at 0.069 VREF after 20 us and needs 131 us to come within half an LSB. At sf (0.265 V) the figures are 9.7 pF, 79 us and 183 us. Every wake starts from zero because ``vref`` is grounded while disabled.
      - serious
      - Tap capacitors are sized against kickback and settling from zero together. Each must be at least 4 q/LSB at the lowest-VREF corner, and the time for every tap to come within half an LSB (about ``15 R_seg C_tap``) plus the start-up of the reference at the same corner must fit in the specification's 20 us. A 10 MOhm ladder on ``vref`` cannot do both, so the converter gets preamplifiers ahead of the latches or a buffer from ``vref`` into a ladder of at most about 0.8 MOhm. Either is a change of architecture and goes through the same review before step 7.
-     - Not simulated; the part is not built yet. Step 7: ``kick`` and ``wake`` on the chosen front end, with the step response of the ladder from zero compared once with this calculation.
+     - The preamplifier front end is built (case 20), and its kick after extraction is at most 0.13 LSB with 110 fF on the tap. The ladder is built with 110 fF MIM taps, and every tap comes within half an LSB of its value by 5.69 us after the enable edge at worst (sf, 125 C), behind the reference's extracted netlist (row ``ladder_settle``, Flash converter notes, Ladder). Its step response is compared with the calculation in case 22. The kickback and first-valid rows come with the converter's ramp deck.
      - ``review:adc_front_end``
    * - 14
      - A settling figure taken at the first entry into the 1% band misses an overshoot. A VREF that enters the band at 3 us, overshoots by 5% and returns at 25 us would print 3 us and pass the specification's 20 us. The first architecture defined the ``startup`` figure only by entry into the band.
@@ -222,8 +222,8 @@ The converter's architecture went to one more reader, who worked from the requir
      - The ladder's settling rule ``15 R_seg C_tap`` leaves out the segments' own body capacitance, about 74 fF a 1.25 MOhm segment, and understates the settling of small taps by up to 1.7 times.
      - minor
      - The hand figure is ``15 R_seg (C_tap + C_body)``, compared once with the ladder's step response from zero.
-     - The hand figure, 5.19 us with 110 fF taps and the comparator's gate, and the 3.43 us that it leaves after the reference's worst start-up are in the Flash converter notes, Tap capacitance. The ladder's step run comes with the ladder.
-     - ``review:ladder_settling``
+     - Built. The ladder bench steps the extracted ladder from zero with an ideal source: every tap is within half an LSB after 3.27 to 3.37 us over the five corners and three temperatures, against 2.59 us for ``15 R_seg (C_tap + C_body)`` with 110.1 fF and the continuous models' 27.8 fF of body, 1.26 to 1.30 times. On the schematic it takes 2.61 to 2.70 us. Counting each tap's 40 to 52 fF of wiring in C_tap brings the extracted figure within 6% of the hand figure (Flash converter notes, Ladder, Settling).
+     - none; ``review:ladder_settling`` was dropped with the ladder
    * - 23
      - A flip-flop synchroniser and an AND gate on ``clk`` still make a runt of about 0.4 ns when the synchronised enable falls during a high phase, and the comparators make a partial decision into their SR latches.
      - serious

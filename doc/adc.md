@@ -222,4 +222,120 @@ We choose C_tap = 110 fF, the low end of the architecture's range, since the kic
 | Binned models | 10.02 | 9.98 | 4.79 |
 | Continuous models | 9.37 | 10.63 | 5.44 |
 
-The start-up times are those of the reference's datasheet with `ibias` in place (vref datasheet, Results after extraction, tables of commit c95e458). The 3.43 us left in the worst case must hold the enable's two synchroniser stages, the clock gate and the first conversion, about four periods or 0.4 us at 10 MHz. With 220 fF the ladder would take 7.26 us and leave 1.36 us, and 440 fF would miss the 20 us by 2.8 us. The ladder's step response from zero is still to be compared with these figures once the ladder is drawn.
+The start-up times are those of the reference's datasheet with `ibias` in place (vref datasheet, Results after extraction, tables of commit c95e458). The 3.43 us left in the worst case must hold the enable's two synchroniser stages, the clock gate and the first conversion, about four periods or 0.4 us at 10 MHz. With 220 fF the ladder would take 7.26 us and leave 1.36 us, and 440 fF would miss the 20 us by 2.8 us. The drawn ladder's step response is compared with these figures in Ladder, Settling.
+
+## Ladder
+
+The cell `ladder` gives the seven thresholds of the converter. Eight equal segments of `res_xhigh_po_0p69` run from `vref` to `vss`, so tap k sits at k/8 of VREF, and each tap carries a MIM capacitor to `vss` that holds it against the comparators' kick.
+
+| Port | Direction | Function |
+|---|---|---|
+| `vref` | input | top of the ladder, from the reference |
+| `vss` | supply | bottom of the ladder, and the capacitors' bottom plates |
+| `tap_1` to `tap_7` | output | k/8 of VREF, to comparator k |
+
+The subcircuit line is `.subckt ladder vref vss tap_1 tap_2 tap_3 tap_4 tap_5 tap_6 tap_7`. `designs/adc/ladder.tcl` holds the sizes and writes `designs/adc/ladder.sch` from them, and `make` netlists it with xschem into `build/adc/ladder.spice`.
+
+| Part | Device | Size | Count | Value at tt, 27 C |
+|---|---|---|---|---|
+| Segment | `res_xhigh_po_0p69` units in series | l = 49.6 um each | 8 a segment, 64 in all | 1.2516 MOhm a segment, 10.01 MOhm in all |
+| Tap capacitor | `cap_mim_m3_1` | 7.27 x 7.27 um | 7 | 110.1 fF |
+
+The segment value is read from the ladder bench's operating point at tt (`r_seg_mohm`), and the capacitance from an ac run of one capacitor in the continuous models (exploratory, not kept). The architecture asks for at least 10 MOhm, so that the ladder moves VREF by less than 1% (see Load on the reference). In the binned models the same units give 1.1534 MOhm a segment at 27 C, 9.23 MOhm in all.
+
+The kit's continuous model puts half of each unit's body capacitance on each of its ends, (l + 2.08 um) times the body's 0.634 um times 0.106 fF/um2, 3.47 fF a unit and 27.8 fF a segment. The binned model adds a sidewall term, about 69 fF a segment in all (Tap capacitance above). Both are spread along the segment, not lumped at the taps.
+
+### Layout
+
+`designs/adc/layout.tcl` draws the ladder after the comparator, into `build/adc/ladder.mag`.
+
+| Cell | Call | Size (um) |
+|---|---|---|
+| `ladder_segments` | `aegra::resarray -dev res_xhigh_po_0p69 -l 49.6 -units {s1 8 ... s8 8} -rows 2 -dummies 1` | 51.1 x 128.3 |
+| `ladder_cap` | `aegra::capacitor -dev cap_mim_m3_1 -w 7.27 -l 7.27`, placed seven times | 8.75 x 8.75 |
+
+Eight single segments cannot share one centre in one row, so each segment is eight units in two mirrored rows. The four lower units of `s1` stand at the left end of the lower row and its four upper units at the right end of the upper row, and `s8` the other way round, so every segment's centroid lies on the array's centre while its own links stay one unit long. `make checks` finds all eight centroids at (27.535, 35.395) um. The segment `sk` joins tap k-1 at its `sk_a` pin and tap k at its `sk_b` pin.
+
+The nine nets have metal-3 trunks left of the segments, and every pin of the array reaches its trunk on metal 2. The capacitors lie over the left end of the segments, 3 um clear of the trunks (capm.11), tap 1 lowest, each joined to its tap's trunk and to the `vss` trunk on metal 4, as the reference's capacitors are. The ports are labelled on metal 3 at the top of their trunks. The cell is 60.9 x 128.3 um, 7,817 um2.
+
+### Sign-off
+
+`signoff run signoff/adc.toml`, on the tree of commit 7b1bbfd, passes `drc` for `ladder`, `lvs` with 71 devices and 9 ports (the 64 units and 7 capacitors; the 4 dummy units are dropped), and `pex` with 644.5 fF of wiring, extracted with `parasitics = "c"` as for every cell without a transistor.
+
+| Wiring capacitance, by nets | fF |
+|---|---|
+| taps and `vref` to `vss` | 106.4 |
+| between taps | 83.5 |
+| links inside the segments to `vss` | 185.9 |
+| between links | 208.6 |
+| between links and taps | 60.1 |
+
+Each tap net carries 40 to 52 fF of it in all. The sums are of the extracted netlist's capacitors, grouped by net (exploratory script, not kept).
+
+The planted fault `ladder_short` (`tests/faults/ladder_short.patch`) joins the trunks of tap 3 and tap 4 with a metal-3 bar in the layout only. `signoff` catches it in `lvs`: "the ports tap_3 and tap_4 are shorted".
+
+### Settling
+
+The `ladder` bench (`designs/adc/benches/ladder.sp`) starts from the reference's zero-current state with `en` rising at 1 us, as the reference's start-up bench does, with the extracted ladder on the reference's extracted netlist. It prints `settle_us`, the time from the edge until every tap stays within half an LSB (VREF/16) of its value at the continuous operating point, by the last-sample-out rule of design review case 14. In the same transient a second copy of the ladder takes an ideal 0.4 V step at the same edge, and its figure is `step_us`. `vref_us` is the reference's own 1% settling under the ladder. The run steps at 0.1 us for 24 us after the edge, so a ladder that has not settled reads 24 us.
+
+`signoff` runs the bench through `designs/adc/benches/behind.tcl`, which adds the reference's netlist from `build/extracted/vref.spice`, written by `signoff extract signoff/vref.toml vref`, and refuses one that is missing or older than the reference's layout. The reference is not a cell of `signoff/adc.toml`, because `signoff` would then put its extracted netlist into every bench of the converter. With it there, the `cmp_op` operating points fell back on gmin stepping over the reference's wiring resistors and took tens of seconds a run against 1.2 s (a run that was stopped, not kept).
+
+From `signoff run signoff/adc.toml` on the tree of commit 7b1bbfd, in us:
+
+| Corner | `settle_us` -40 / 27 / 125 C | `step_us` -40 / 27 / 125 C | `vref_us` -40 / 27 / 125 C | VREF at 27 C (V) |
+|---|---|---|---|---|
+| tt | 3.09 / 3.74 / 4.88 | 3.29 / 3.34 / 3.28 | 8.29 / 5.14 / 5.88 | 0.4002 |
+| ss | 3.08 / 3.75 / 4.77 | 3.28 / 3.35 / 3.27 | 7.48 / 5.25 / 5.97 | 0.4310 |
+| ff | 3.21 / 3.84 / 5.06 | 3.31 / 3.34 / 3.36 | 8.61 / 4.94 / 5.76 | 0.3697 |
+| sf | 3.75 / 4.57 / 5.69 | 3.35 / 3.27 / 3.29 | 9.35 / 5.37 / 6.19 | 0.2915 |
+| fs | 3.07 / 3.30 / 4.27 | 3.27 / 3.30 / 3.37 | 4.57 / 4.90 / 5.57 | 0.5089 |
+
+The project row `ladder_settle` asks for every tap within half an LSB by 15 us after the enable edge, which leaves 5 us of the 20 us first-valid budget for the synchroniser, the clock gate and the first conversion. It is met at every corner and temperature, at worst 5.69 us at sf, 125 C. Half an LSB is a wider band than the reference's 1%, so the taps settle before VREF does when cold. Taken apart, the worst step (3.37 us) after the worst start-up of the reference's datasheet (9.37 us) gives 12.74 us and leaves 7.26 us. With the passives at their extremes (11.38 us) it leaves 5.25 us, before the higher resistance of that corner is counted.
+
+#### Hand figure
+
+| At tt, 27 C | C a tap (fF) | 15 R_seg C (us) | Simulated `step_us` (us) | Simulated over hand |
+|---|---|---|---|---|
+| Schematic: C_tap + C_body | 137.9 | 2.59 | 2.61 to 2.70 | 1.01 to 1.04 |
+| Extracted, same hand figure | 137.9 | 2.59 | 3.27 to 3.37 | 1.26 to 1.30 |
+| Extracted, with each tap's 47 fF of wiring in C_tap | 184.9 | 3.47 | 3.27 to 3.37 | 0.94 to 0.97 |
+
+R_seg is 1.2516 MOhm, C_tap 110.1 fF and C_body 27.8 fF. The schematic row is from `signoff sim signoff/adc.toml ladder --corner tt --schematic` at commit ed4c318, at tt and three temperatures, and the extracted rows span the fifteen points of the table above. On the schematic the rule holds within 4%, about the 0.1 us step of the run. An RC model of the same network, with the body capacitance lumped at the taps or spread over the units, gives 2.62 and 2.61 us (exploratory calculation, not kept), so spreading the body capacitance hardly matters. The layout adds 40 to 52 fF to each tap and more to the links inside the segments, and the extracted ladder is 1.26 to 1.30 times the plain hand figure, just inside the 30% that the comparison allows. Counting each tap's wiring as part of C_tap brings it within 6%.
+
+In the binned models the extracted ladder takes 3.84 us for the same step at tt, 27 C, against 3.26 us in the continuous models at a 0.02 us step (exploratory runs, not kept). The binned segment is 8% lower, 1.1534 MOhm, but its body carries the sidewall capacitance as well, and 15 R_seg (C_tap + 69 fF + 47 fF) gives 3.92 us. With the binned start-up of the reference (10.02 us) the taps are settled by 13.86 us, leaving 6.1 us.
+
+### Tap ratios
+
+The `ratio` bench (`designs/adc/benches/ratio.sp`) holds the ladder's top at 0.4 V and prints the worst tap error against k/8 of it, in LSB (`ratio_lsb`). After extraction it is 0.00021 LSB at tt, ss and ff alike (the project row `ladder_ratio`, `signoff run signoff/adc.toml` on the tree of commit 7b1bbfd), at tap 4. The corners do not move the resistors, and what is left comes from the model's dependence on the voltage to the substrate, which differs along the ladder. Over 40 fixed-seed mismatch samples at tt (`signoff sim signoff/adc.toml ratio --corner tt --samples 40`) the worst tap error is 0.0021 to 0.0080 LSB, with a sigma of 0.0017 LSB. The reference's divider, the primitives' `resarray` bench, reads 0.10 to 0.12% of ratio error over tt, ss and ff, most of it from the 11 V that 1 uA puts across its 59 segments. The ladder's 0.00021 LSB is 0.005% of its middle tap, twenty times less, and far below what the comparators' offset (2.79 mV sigma, 0.08 LSB at sf) makes of a threshold.
+
+### Load on the reference
+
+The ladder hangs directly on `vref`, so its current drops VREF across the reference's output resistance, and a ladder resistance that moves with temperature moves VREF with it. We measure both effects on the extracted netlists of the reference and the ladder. `tclsh designs/adc/load.tcl` runs the reference's `op` bench (VREF at 27 C) and its `tc` bench (the box TC over its 13 temperatures) with and without the ladder on `vref`, at the five process corners, in the continuous set that `signoff` holds and in the binned set, which keeps the temperature coefficient of `res_xhigh_po`. Each corner and set is one ngspice process. The ladder hangs from `vref` through a resistor that each section sets to 1 mOhm or 1 TOhm, so that both cases share one load of the models, and a zero-volt source in series reads the ladder's current.
+
+All figures below are from that script at commit 9d62cf1, run after `make`, `signoff extract signoff/vref.toml vref` and `signoff extract signoff/adc.toml ladder` (374 s on three workers).
+
+| Corner | Set | VREF bare (V) | VREF loaded (V) | Shift (%) | TC bare (ppm/C) | TC loaded (ppm/C) | TC shift (ppm/C) |
+|---|---|---|---|---|---|---|---|
+| tt | continuous | 0.40455 | 0.40015 | -1.087 | 36.93 | 35.43 | -1.50 |
+| tt | binned | 0.40133 | 0.39635 | -1.241 | 67.16 | 89.07 | +21.91 |
+| ss | continuous | 0.43559 | 0.43097 | -1.060 | 33.67 | 27.32 | -6.35 |
+| ss | binned | 0.42473 | 0.41958 | -1.212 | 107.16 | 122.13 | +14.96 |
+| ff | continuous | 0.37385 | 0.36971 | -1.107 | 52.96 | 51.20 | -1.77 |
+| ff | binned | 0.37784 | 0.37306 | -1.265 | 33.25 | 23.70 | -9.55 |
+| sf | continuous | 0.29475 | 0.29153 | -1.093 | 47.27 | 45.34 | -1.93 |
+| sf | binned | 0.28096 | 0.27760 | -1.196 | 544.88 | 557.87 | +12.99 |
+| fs | continuous | 0.51444 | 0.50889 | -1.080 | 25.03 | 23.49 | -1.55 |
+| fs | binned | 0.52215 | 0.51555 | -1.265 | 189.39 | 167.99 | -21.40 |
+
+The ladder's resistance is V(vref) over its current in the loaded `op` runs. The reference's output resistance is the drop in VREF over the same current at 27 C.
+
+| Set | Ladder at tt, -40 / 27 / 125 C (MOhm) | Ladder, other corners | Reference output at 27 C (kOhm) |
+|---|---|---|---|
+| continuous | 10.0124 / 10.0127 / 10.0106 | within 0.0003 MOhm of tt | 107.3 (ss) to 112.1 (ff) |
+| binned | 10.2446 / 9.2270 / 8.1400 | within 0.0001 MOhm of tt | 111.7 (sf) to 118.2 (ff, fs) |
+
+The unloaded VREF and TC equal the sign-off tables of commit c95e458, and the unloaded binned TC the `make models` table of that commit, to the printed digits, so the open switch leaves the reference as it was signed off.
+
+- **Shift.** VREF falls by 1.06 to 1.11% in the continuous set and by 1.20 to 1.27% in the binned set, beyond the 0.75 to 0.9% we expected from the design review's output resistance of about 90 kOhm. The reference's output resistance is 107 to 112 kOhm in the continuous set, and an exploratory run of the same deck on the schematic netlist at tt read -1.084% (not kept), so the extra resistance is the reference's own and not its wiring. In the binned set the ladder is also 7.8% lower at 27 C and the output resistance 1 to 8% higher.
+- **TC shift.** In the continuous set the ladder moves by under 0.03% over temperature, and the TC moves by -1.5 to -6.4 ppm/C, downwards at every corner. In the binned set the ladder falls from 10.24 MOhm at -40 C to 8.14 MOhm at 125 C, and the TC moves by -21.4 to +21.9 ppm/C, about four times the 5 ppm/C we expected, with a sign that depends on the shape of each corner's unloaded curve. The binned TC shifts, and the binned ladder's figures at -40 and 125 C, rest on that set's coefficient of `res_xhigh_po`, which the continuous set drops.
+- **Rows.** With the ladder the continuous TC is at most 51.2 ppm/C (ff), inside the 150 ppm/C row. In the binned set tt and ss rise to 89.1 and 122.1 ppm/C and stay inside it, and sf and fs miss it with or without the ladder, so the ladder turns no met corner into a miss.

@@ -72,7 +72,8 @@ test route-unused-net {a net without stubs gets no track} -body {
 # The divider of the reference: 99 segments, 97 links, four pins and the body.
 test route-divider-heights {the 59 and 40 segment divider packs into six heights} -body {
     set grid [::aegra::place::ratio {59 40} 2 {R1 R2}]
-    lassign [::aegra::resarray::chain $grid {R1 59 R2 40}] row links
+    lassign [::aegra::resarray::chain $grid {R1 59 R2 40}] rows links
+    set row [lindex $rows 0]
     set nets [dict create T {"" b ""} D {b "" b} {*}$links]
     set frame [::aegra::leaf::frame res_xhigh_po_0p69 0.69 60]
     set stubs {}

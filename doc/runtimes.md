@@ -78,6 +78,10 @@ The comparator's `offset` and `decide` benches run through `designs/adc/benches/
 
 Both rows together ask for about 170 CPU seconds on the schematic. With the reference in the same transient, one `offset` sample took 19 s at the default tolerance and 52 s at `reltol=1e-5` (exploratory runs, not kept), so the two-run form saves about half an hour of CPU in every CI run. The 300-sample run of the converter's notes took 6 min 28 s on 3 cores. The times after extraction are not measured yet.
 
+## Ladder
+
+The `ladder` bench runs the reference's extracted netlist from its zero-current state with two copies of the extracted ladder, 24 us after the enable edge at a 0.1 us step. Pinned to one core, `signoff sim signoff/adc.toml ladder --corner tt` at commit 7b1bbfd took 54.7 s of CPU for its three temperatures, 18 s a run, so the `ladder_settle` row's 15 runs ask for about 270 CPU seconds. The `ratio` bench is one operating point of the ladder alone, under half a second a run, and the `ladder_short` fault takes 5 to 10 s. The whole `adc` spec group took 376 s under `taskset -c 0-3` in `signoff run signoff/adc.toml` on the tree of commit 7b1bbfd, with other work on the machine.
+
 ## Earlier measurements
 
 Times were measured on the development machine (8 cores) with `/usr/bin/time -f %e` around each command, from a clean `build/`, before the change above. Their rows for `make models` and for the whole CI are replaced by the tables above.

@@ -36,8 +36,9 @@ schematic:
 	tclsh designs/vref/schematic.tcl
 	tclsh designs/adc/schematic.tcl
 	tclsh designs/adc/ladder.tcl
+	tclsh designs/adc/encoder.tcl
 
-netlists: build/vref/vref.spice build/vref/op_tb.spice build/adc/cmp.spice build/adc/ladder.spice
+netlists: build/vref/vref.spice build/vref/op_tb.spice build/adc/cmp.spice build/adc/ladder.spice build/adc/encoder.spice build/adc/encoder.v
 
 # Each .sch is written by a committed script and read here as source.
 # xschem exits 0 with a missing symbol and leaves a comment in its place, so
@@ -62,6 +63,15 @@ build/adc/cmp.spice: designs/adc/cmp.sch designs/adc/cmp.sym
 
 build/adc/ladder.spice: designs/adc/ladder.sch designs/adc/ladder.sym
 	$(call netlist,ladder,adc,vref vss tap_1 tap_2 tap_3 tap_4 tap_5 tap_6 tap_7)
+
+build/adc/encoder.spice: designs/adc/encoder.sch designs/adc/encoder.sym
+	$(call netlist,encoder,adc,vdd vss clk en q_1 q_2 q_3 q_4 q_5 q_6 q_7 gclk en_sync d_0 d_1 d_2)
+
+# ENCODER VERILOG
+# The structural netlist of the encoder's instance table, for the logic test
+# on the kit's cell models.
+build/adc/encoder.v: designs/adc/encoder.tcl designs/sheet.tcl
+	tclsh designs/adc/encoder.tcl -verilog $@
 
 # REFERENCE TESTBENCH
 # op_tb.sch holds the op bench's sources around vref.sym. Its own rc file puts
@@ -163,7 +173,7 @@ tables-check:
 # as in make test TESTS="mirror.test pair.test".
 TESTS ?=
 
-test: build/vref/vref.spice build/vref/op_tb.spice build/adc/cmp.spice build/adc/ladder.spice
+test: build/vref/vref.spice build/vref/op_tb.spice build/adc/cmp.spice build/adc/ladder.spice build/adc/encoder.spice build/adc/encoder.v
 	env TESTS='$(TESTS)' $(MAGIC) tests/all.tcl </dev/null
 
 clean:

@@ -2,7 +2,7 @@
 
 Aegra is a Tcl package for Magic 8.3 on sky130A. It tiles a small set of hand-drawn leaf cells (unit transistor, dummy, tap, unit poly-resistor segment, MIM capacitor unit, and the corner and edge pieces of a ring) into matched layout primitives and writes, for each primitive, a `.mag` layout and the SPICE subcircuit that the call describes. The package will carry two blocks built with it: a CMOS-only voltage reference (the weighted gate-source voltage difference of an NMOS and a PMOS) and a 3-bit flash ADC that uses it.
 
-The package is complete: the current mirror (`aegra::mirror`), the differential pair (`aegra::pair`), the resistor array (`aegra::resarray`), the general device array (`aegra::devices`), the MIM capacitor array (`aegra::capacitor`), the guard ring (`aegra::guardring`) and the layout checks (`aegra::centroid`, `aegra::check`). Its ten example cells pass DRC, LVS and extraction in `signoff`. The reference is sized (`doc/vref_sizing.md`), drawn as a schematic and laid out with Aegra (`make layout`), has an xschem symbol whose testbench runs the `op` bench (`doc/vref.md`, Views), and `signoff run signoff/vref.toml` passes DRC, LVS, extraction and its LEF, with every binding row met on the extracted netlist at the five corners (`doc/vref.md`). In the kit's binned model set, on the extracted netlist, it meets its rows at tt, ss and ff, and misses the TC row at sf and fs (`doc/vref.md`, Model sets). Of the converter, the comparator `cmp` and the resistor ladder `ladder` are drawn as schematics and laid out with Aegra. Both pass DRC, LVS and extraction, the comparator meets its headroom row and the ladder its settling row at the five corners (`doc/adc.md`). The encoder and the converter's top cell are not built. `signoff/pending` lists every item that is still open.
+The package is complete: the current mirror (`aegra::mirror`), the differential pair (`aegra::pair`), the resistor array (`aegra::resarray`), the general device array (`aegra::devices`), the MIM capacitor array (`aegra::capacitor`), the guard ring (`aegra::guardring`) and the layout checks (`aegra::centroid`, `aegra::check`). Its ten example cells pass DRC, LVS and extraction in `signoff`. The reference is sized (`doc/vref_sizing.md`), drawn as a schematic and laid out with Aegra (`make layout`), has an xschem symbol whose testbench runs the `op` bench (`doc/vref.md`, Views), and `signoff run signoff/vref.toml` passes DRC, LVS, extraction and its LEF, with every binding row met on the extracted netlist at the five corners (`doc/vref.md`). In the kit's binned model set, on the extracted netlist, it meets its rows at tt, ss and ff, and misses the TC row at sf and fs (`doc/vref.md`, Model sets). Of the converter, the comparator `cmp` and the resistor ladder `ladder` are drawn as schematics and laid out with Aegra. Both pass DRC, LVS and extraction, the comparator meets its headroom row and the ladder its settling row at the five corners (`doc/adc.md`). The encoder is drawn as a schematic of `sky130_fd_sc_hd` cells, and its Verilog netlist gives the code of the table for all 128 comparator patterns on the kit's cell models (`tests/adc_encoder.test`). Its layout and the converter's top cell are not built. `signoff/pending` lists every item that is still open.
 
 ## Tools
 
@@ -13,7 +13,7 @@ The package is complete: the current mirror (`aegra::mirror`), the differential 
 | ngspice | benches |
 | KLayout with the kit's sky130 deck | second DRC pass |
 | xschem | schematics of the blocks |
-| Icarus Verilog (`iverilog`, `vvp`) | the testbench of the reference's behavioural model |
+| Icarus Verilog (`iverilog`, `vvp`) | the testbench of the reference's behavioural model, and the encoder's logic test on the kit's cell models |
 | tclsh 8.6 with tcltest and tcllib | the test suite, run inside Magic; tcllib's `json` |
 | Python 3.11 or later | its `tomllib` reads the limits file for `make models` |
 | `signoff` | the sign-off command, installed on the machine |
@@ -23,7 +23,7 @@ The package is complete: the current mirror (`aegra::mirror`), the differential 
 ## Commands
 
 ```
-make          # builds every layout and netlist from source into build/ (the reference's, the comparator's and the ladder's netlists and the reference's testbench with xschem)
+make          # builds every layout and netlist from source into build/ (the reference's, the comparator's, the ladder's and the encoder's netlists and the reference's testbench with xschem, and the encoder's Verilog netlist `build/adc/encoder.v`)
 make test     # runs the tcltest suite inside Magic; the last line is "N passed, N failed"
 make test TESTS="route.test devices.test"   # some test files only; every run has its own folder under build/tests
 make checks   # runs the centroid, ring-closure and well-tie checks on every built primitive, the reference's cells and ring and the converter's cells, and aegra::check on the converter's matched cells
@@ -33,7 +33,7 @@ make datasheet  # writes doc/vref_datasheet.md and its plot from the tables in d
 make tables   # copies the last sign-off and make models tables of the reference into designs/vref/measured
 make tables-check  # compares this clone's sign-off and make models tables with the committed ones, within 1%
 make sizing   # measures the coefficients and the bias law, sizes the reference and confirms it (a few minutes)
-make schematic  # writes designs/vref/vref.sch from the sizing result, designs/adc/cmp.sch from its group table and designs/adc/ladder.sch from its sizes
+make schematic  # writes designs/vref/vref.sch from the sizing result, designs/adc/cmp.sch from its group table, designs/adc/ladder.sch from its sizes and designs/adc/encoder.sch from its instance table
 make studies  # loop gain and start-up ratio of the reference at every corner (about 3 minutes)
 make models   # the reference's op, tc and start-up rows in the kit's binned models, one run a corner (NETLIST=..., JOBS=...)
 make sweep    # the start-up bench with cr1 resized, in both model sets (NETLIST=..., JOBS=...)

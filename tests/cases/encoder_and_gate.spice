@@ -1,0 +1,11 @@
+* Behavioural encoder whose gclk is clk AND en, 0.3 ns late, so a fall of
+* en within a high phase of clk cuts that pulse short
+.subckt encoder vdd vss clk en q_1 q_2 q_3 q_4 q_5 q_6 q_7 gclk en_sync d_0 d_1 d_2
+bgate raw vss v = v(vdd) * (v(clk) > 0.9) * (v(en) > 0.9)
+rdelay raw gclk 1k
+cdelay gclk vss 0.3p
+ren en_sync vss 1meg
+rd0 d_0 vss 1meg
+rd1 d_1 vss 1meg
+rd2 d_2 vss 1meg
+.ends encoder

@@ -87,6 +87,10 @@ test check-well-corner {wells touching only at a corner are two wells} -body {
         pmos {{10 10 20 20}} nsubdiff {{150 150 170 170}}]]
 } -result 1
 
+test check-well-standard-cell {a standard cell's pfet in an untied well fails} -body {
+    ::aegra::check::well_ties [layout nwell {{0 0 100 100}} scpmoshvt {{10 10 20 20}}]
+} -result {{n-well at (0.000, 0.000)-(0.500, 0.500) holds a pfet and touches no ntap}}
+
 test check-well-empty {a well with no pfet needs no tie} -body {
     ::aegra::check::well_ties [layout nwell {{0 0 100 100}}]
 } -result {}

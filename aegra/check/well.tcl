@@ -1,5 +1,6 @@
 # WELL TIE
-# Every n-well that holds a pfet gate must touch an ntap.
+# Every n-well that holds a pfet gate must touch an ntap. The kit's standard
+# cells draw their pfet gates as scpmoshvt, so every type that holds pmos counts.
 proc ::aegra::check::covers {shapes others} {
     foreach other $others {
         foreach shape $shapes {
@@ -13,7 +14,7 @@ proc ::aegra::check::covers {shapes others} {
 
 proc ::aegra::check::well_ties {layout} {
     lassign $layout unit layers
-    set gates [rects $layers [lsearch -all -inline -glob [dict keys $layers] pmos*]]
+    set gates [rects $layers [lsearch -all -inline -glob [dict keys $layers] *pmos*]]
     set taps [rects $layers {nsubdiff nsubdiffcont}]
     set problems {}
     foreach well [islands [rects $layers nwell]] {

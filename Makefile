@@ -4,7 +4,7 @@ PACKAGE = $(wildcard aegra/*.tcl aegra/leaf/*.tcl aegra/check/*.tcl)
 
 .PHONY: all prims checks sizing netlists schematic views studies models sweep crossings datasheet tables tables-check test clean
 
-all: prims netlists layout build/adc/cmp.mag build/adc/ladder.mag build/vref/datasheet/vref_datasheet.md
+all: prims netlists layout build/adc/cmp.mag build/adc/ladder.mag build/adc/encoder.mag build/vref/datasheet/vref_datasheet.md
 
 # PRIMITIVES
 prims: build/prims/.built
@@ -15,7 +15,7 @@ build/prims/.built: designs/prims/prims.tcl $(PACKAGE)
 	$(MAGIC) designs/prims/prims.tcl </dev/null >build/prims/magic.log 2>&1 || { cat build/prims/magic.log; exit 1; }
 	touch $@
 
-checks: build/prims/.built build/vref/vref.mag build/adc/cmp.mag build/adc/ladder.mag
+checks: build/prims/.built build/vref/vref.mag build/adc/cmp.mag build/adc/ladder.mag build/adc/encoder.mag
 	$(MAGIC) designs/prims/checks.tcl </dev/null >build/prims/checks.log 2>&1; status=$$?; grep -E '^(centroid|ring|well|check)' build/prims/checks.log; exit $$status
 
 # REFERENCE SIZING
@@ -93,9 +93,11 @@ build/vref/vref.mag: designs/vref/layout.tcl designs/trunks.tcl designs/vref/siz
 
 # CONVERTER LAYOUT
 # layout.tcl writes the Aegra cells into build/adc/cells, the comparator into
-# build/adc/cmp.mag with the sizes of the schematic's group table, and the
-# ladder into build/adc/ladder.mag with those of ladder.tcl.
-build/adc/cmp.mag build/adc/ladder.mag &: designs/adc/layout.tcl designs/trunks.tcl designs/adc/schematic.tcl designs/adc/ladder.tcl $(PACKAGE)
+# build/adc/cmp.mag with the sizes of the schematic's group table, the ladder
+# into build/adc/ladder.mag with those of ladder.tcl, and the encoder into
+# build/adc/encoder.mag from the instance table of encoder.tcl, its kit cells
+# read from the kit's own folders.
+build/adc/cmp.mag build/adc/ladder.mag build/adc/encoder.mag &: designs/adc/layout.tcl designs/trunks.tcl designs/adc/schematic.tcl designs/adc/ladder.tcl designs/adc/encoder.tcl $(PACKAGE)
 	mkdir -p build/adc
 	$(MAGIC) designs/adc/layout.tcl </dev/null >build/adc/layout.log 2>&1 || { cat build/adc/layout.log; exit 1; }
 

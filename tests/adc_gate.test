@@ -62,6 +62,53 @@ test gate-runt-garbled {an encoder without d_2 fails the run} -constraints ngspi
     run_bench runt_short runt encoder_short_ports.spice
 } -returnCodes error -match glob -result {sizing: *runt_short*}
 
+# CLOCK GATE OF THE TABLE
+# The runt bench on the encoder's schematic netlist at tt, once as built and
+# once from a copy of the sources whose clock gate is a plain AND gate,
+# netlisted by the Makefile's own rule.
+proc schematic_run {name netlist} {
+    global benches
+    set dir [file join [temporaryDirectory] gate_$name]
+    file delete -force $dir
+    file mkdir $dir
+    write_text [file join $dir .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
+    set cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set lines [split [read_text [file join $benches runt.sp]] \n]
+    set header [list [::sizing::library tt] ".temp 27" ".param vdd=1.8" \
+        ".include \"$cells\"" ".include \"$netlist\""]
+    try {
+        return [::sizing::run $dir $name [join [linsert $lines 1 {*}$header] \n]]
+    } finally {
+        file delete -force $dir
+    }
+}
+
+proc patched_netlist {name} {
+    global root cases
+    set dir [file join [temporaryDirectory] gate_copy_$name]
+    file delete -force $dir
+    file mkdir $dir
+    file copy [file join $root Makefile] [file join $root designs] $dir
+    exec patch -s -p1 -d $dir < [file join $cases encoder_$name.patch]
+    exec tclsh [file join $dir designs adc encoder.tcl] 2>@1
+    exec make -s -C $dir build/adc/encoder.spice 2>@1
+    return $dir
+}
+
+test gate-runt-table {the table's clock gate keeps every pulse above 45 ns} -constraints ngspice -body {
+    set log [schematic_run table [file join $root build adc encoder.spice]]
+    expr {[figure $log runt_ns] >= 45}
+} -result 1
+
+test gate-runt-and2 {an AND gate in the table's place of the clock gate makes a runt} -constraints ngspice -body {
+    set dir [patched_netlist and2]
+    set log [schematic_run and2 [file join $dir build adc encoder.spice]]
+    set runt [figure $log runt_ns]
+    list [expr {$runt < 45}] [expr {$runt > 15 && $runt < 25}]
+} -cleanup {
+    file delete -force $dir
+} -result {1 1}
+
 # CODES
 test gate-codes-count {a count of high comparators reads every code right} -constraints ngspice -body {
     set log [run_bench count codes encoder_count.spice]

@@ -228,6 +228,6 @@ The converter's architecture went to one more reader, who worked from the requir
      - A flip-flop synchroniser and an AND gate on ``clk`` still make a runt of about 0.4 ns when the synchronised enable falls during a high phase, and the comparators make a partial decision into their SR latches.
      - serious
      - The kit's latch-based clock gate takes the enable while ``clk`` is low, and ``d[2:0]`` is cleared asynchronously while disabled. Each comparator also holds its latch in reset while its ``en`` is low.
-     - Not built yet. The ``ramp`` deck with ``en`` falling during a high phase of ``clk`` comes with the converter.
-     - ``review:enable_runt``
+     - Built in the encoder. The ``runt`` bench drops ``en`` within one high phase of ``clk`` and raises it within another on the extracted encoder, and every pulse of ``gclk`` lasts 49.69 to 49.84 ns of the 50 ns high phase at the five corners (row ``enable_runt``, at least 45 ns). With a plain AND gate in place of the clock gate the same bench reads a pulse of 20 ns (``tests/adc_gate.test``). The converter's ``ramp`` deck repeats the case with the comparators.
+     - none; ``review:enable_runt`` was dropped with the encoder
 

@@ -2,7 +2,7 @@
 
 Aegra is a Tcl package for Magic 8.3 on sky130A. It tiles a small set of hand-drawn leaf cells (unit transistor, dummy, tap, unit poly-resistor segment, MIM capacitor unit, and the corner and edge pieces of a ring) into matched layout primitives and writes, for each primitive, a `.mag` layout and the SPICE subcircuit that the call describes. The package will carry two blocks built with it: a CMOS-only voltage reference (the weighted gate-source voltage difference of an NMOS and a PMOS) and a 3-bit flash ADC that uses it.
 
-The package is complete: the current mirror (`aegra::mirror`), the differential pair (`aegra::pair`), the resistor array (`aegra::resarray`), the general device array (`aegra::devices`), the MIM capacitor array (`aegra::capacitor`), the guard ring (`aegra::guardring`) and the layout checks (`aegra::centroid`, `aegra::check`). Its ten example cells pass DRC, LVS and extraction in `signoff`. The reference is sized (`doc/vref_sizing.md`), drawn as a schematic and laid out with Aegra (`make layout`), has an xschem symbol whose testbench runs the `op` bench (`doc/vref.md`, Views), and `signoff run signoff/vref.toml` passes DRC, LVS, extraction and its LEF, with every binding row met on the extracted netlist at the five corners (`doc/vref.md`). In the kit's binned model set, on the extracted netlist, it meets its rows at tt, ss and ff, and misses the TC row at sf and fs (`doc/vref.md`, Model sets). Of the converter, the comparator `cmp` and the resistor ladder `ladder` are drawn as schematics and laid out with Aegra. Both pass DRC, LVS and extraction, the comparator meets its headroom row and the ladder its settling row at the five corners (`doc/adc.md`). The encoder is drawn as a schematic of `sky130_fd_sc_hd` cells, and its Verilog netlist gives the code of the table for all 128 comparator patterns on the kit's cell models (`tests/adc_encoder.test`). Its layout and the converter's top cell are not built. `signoff/pending` lists every item that is still open.
+The package is complete: the current mirror (`aegra::mirror`), the differential pair (`aegra::pair`), the resistor array (`aegra::resarray`), the general device array (`aegra::devices`), the MIM capacitor array (`aegra::capacitor`), the guard ring (`aegra::guardring`) and the layout checks (`aegra::centroid`, `aegra::check`). Its ten example cells pass DRC, LVS and extraction in `signoff`. The reference is sized (`doc/vref_sizing.md`), drawn as a schematic and laid out with Aegra (`make layout`), has an xschem symbol whose testbench runs the `op` bench (`doc/vref.md`, Views), and `signoff run signoff/vref.toml` passes DRC, LVS, extraction and its LEF, with every binding row met on the extracted netlist at the five corners (`doc/vref.md`). In the kit's binned model set, on the extracted netlist, it meets its rows at tt, ss and ff, and misses the TC row at sf and fs (`doc/vref.md`, Model sets). Of the converter, the comparator `cmp` and the resistor ladder `ladder` are drawn as schematics and laid out with Aegra. Both pass DRC, LVS and extraction, the comparator meets its headroom row and the ladder its settling row at the five corners (`doc/adc.md`). The encoder is drawn as a schematic of `sky130_fd_sc_hd` cells and placed and routed from the same table as instances of the kit's cells. Its Verilog netlist gives the code of the table for all 128 comparator patterns on the kit's cell models (`tests/adc_encoder.test`), and it passes DRC, LVS, extraction and its clock-gate and code rows. The converter's top cell is not built. `signoff/pending` lists every item that is still open.
 
 ## Tools
 

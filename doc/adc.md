@@ -339,3 +339,83 @@ The unloaded VREF and TC equal the sign-off tables of commit c95e458, and the un
 - **Shift.** VREF falls by 1.06 to 1.11% in the continuous set and by 1.20 to 1.27% in the binned set, beyond the 0.75 to 0.9% we expected from the design review's output resistance of about 90 kOhm. The reference's output resistance is 107 to 112 kOhm in the continuous set, and an exploratory run of the same deck on the schematic netlist at tt read -1.084% (not kept), so the extra resistance is the reference's own and not its wiring. In the binned set the ladder is also 7.8% lower at 27 C and the output resistance 1 to 8% higher.
 - **TC shift.** In the continuous set the ladder moves by under 0.03% over temperature, and the TC moves by -1.5 to -6.4 ppm/C, downwards at every corner. In the binned set the ladder falls from 10.24 MOhm at -40 C to 8.14 MOhm at 125 C, and the TC moves by -21.4 to +21.9 ppm/C, about four times the 5 ppm/C we expected, with a sign that depends on the shape of each corner's unloaded curve. The binned TC shifts, and the binned ladder's figures at -40 and 125 C, rest on that set's coefficient of `res_xhigh_po`, which the continuous set drops.
 - **Rows.** With the ladder the continuous TC is at most 51.2 ppm/C (ff), inside the 150 ppm/C row. In the binned set tt and ss rise to 89.1 and 122.1 ppm/C and stay inside it, and sf and fs miss it with or without the ladder, so the ladder turns no met corner into a miss.
+
+## Encoder
+
+The cell `encoder` turns the seven comparator outputs into the 3-bit code, registers it, and synchronises the enable. It is built from `sky130_fd_sc_hd` cells only, placed as instances of the kit's own layouts.
+
+| Port | Direction | Function |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.8 V and ground, the cells' VPWR and VPB, VGND and VNB |
+| `clk` | input | the converter's clock |
+| `en` | input | the converter's enable |
+| `q_1` to `q_7` | input | comparator k high when `vin` is above tap k |
+| `gclk` | output | `clk` gated by the synchronised enable, to the comparators |
+| `en_sync` | output | the synchronised enable, to the comparators |
+| `d_0` to `d_2` | output | the code, updated at the falling edge of `gclk` |
+
+The subcircuit line is `.subckt encoder vdd vss clk en q_1 q_2 q_3 q_4 q_5 q_6 q_7 gclk en_sync d_0 d_1 d_2`. The instance table in `designs/adc/encoder.tcl` is the one source: the script writes `designs/adc/encoder.sch` from it, `make` netlists that with xschem into `build/adc/encoder.spice` and writes the Verilog netlist `build/adc/encoder.v` for the logic test, and the layout places the same instances.
+
+| Instance | Cell | Function |
+|---|---|---|
+| `sync_1`, `sync_2` | `dfrtp_1` | two flip-flops on `clk` from `en`, both cleared while `en` is low |
+| `gate` | `dlclkp_1` | the clock gate, which takes `en_sync` only while `clk` is low |
+| `count_1` to `count_4` | `fa_1` | the count of comparators that are high |
+| `out_0` to `out_2` | `dfrtn_1` | the code on the falling edge of `gclk`, cleared while `en_sync` is low |
+
+### Code and bubbles
+
+The code is the number of comparators that are high. `count_1` and `count_2` add `q_1` to `q_3` and `q_4` to `q_6`, `count_3` adds their sums and `q_7` into bit 0, and `count_4` adds the three carries into bits 1 and 2. For a clean thermometer pattern the count is the code. A single bubble, one comparator out of order, differs from a clean pattern in one comparator, so its count is within one LSB of that clean code, whichever way the comparator is wrong and wherever it sits. A bubble two or more taps away from the transition still moves the code by only one LSB, where a decoder of the 1-to-0 transition would see two transitions.
+
+| Pattern `q_7` to `q_1` | Code | Nearest clean codes |
+|---|---|---|
+| `0000101` | 2 | 1, 3 |
+| `0000100` | 1 | 0 |
+| `0010111` | 4 | 3, 5 |
+| `0111011` | 5 | 6 |
+| `1000111` | 4 | 3 |
+| `1111110` | 6 | 7 |
+
+There are 36 single-bubble patterns, each a pattern one comparator from a clean code and not clean itself. `tests/adc_encoder.test` holds the code of every one of the 128 patterns as a table of its own and runs the Verilog netlist on the kit's cell models in Icarus Verilog (`FUNCTIONAL`, unit delays, with power pins): all 128 codes are those of the table, so the 8 clean codes are exact and all 36 single bubbles are within one LSB of each nearest clean code, and no pattern is a miss. The same test holds `d_0` to `d_2` at zero over seven clocks with `en` low, and checks that `en_sync` rises at the second rising edge of `clk` after `en` and that `gclk` has no edge before it. Planted copies of the netlist (`q_7` left out of the count, a one-stage synchroniser, a gate on `en` rather than `en_sync`, an unknown cell) each fail it.
+
+### Enable
+
+`en` clears both synchroniser stages at once when it falls, and sets `en_sync` at the second rising edge of `clk` after it rises. `en_sync` holds every comparator's latch in reset and clears the output register while it is low, so no code from an earlier window is read as new. The clock gate is the kit's latch-based `dlclkp_1`: its latch is open only while `clk` is low, so `en_sync` changing while `clk` is high changes `gclk` only at the next rising edge, and every pulse of `gclk` is a whole high phase of `clk` (design review, case 23).
+
+The `runt` bench (`designs/adc/benches/runt.sp`) runs the encoder on a 10 MHz clock with 50 fF on `gclk`. `en` rises at 10 ns, falls at 470 ns within the high phase from 450 ns, and rises again at 570 ns within the high phase from 550 ns, which the synchroniser passes on at 750 ns, again with `clk` high. The bench prints the number of whole pulses of `gclk` and the shortest of them at half the supply (`runt_ns`), or 0 ns when there is none.
+
+From `signoff run signoff/adc.toml` at commit 2bc6887, on the extracted encoder:
+
+| Corner | Whole pulses of `gclk` | `runt_ns` |
+|---|---|---|
+| tt | 4 | 49.78 |
+| ss | 4 | 49.71 |
+| ff | 4 | 49.76 |
+| sf | 4 | 49.69 |
+| fs | 4 | 49.84 |
+
+The four pulses are those from 250, 350, 450 and 850 ns. The pulse from 450 ns is whole although `en` falls 20 ns into it, and no pulse starts at 750 ns, where `en_sync` rises with `clk` high.
+
+Every pulse through the clock gate is 0.2 ns shorter than the 50 ns high phase of `clk`, because the gate's output follows the rise of `clk` later than its fall. The high phase is half the period, so read literally the rule of no pulse under half the period is missed by those 0.2 ns on every pulse, runt or not. The project row `enable_runt` therefore asks for at least 45 ns, 90% of the high phase, which no pulse cut by the enable can reach.
+
+With a plain `and2_1` in place of the clock gate (`tests/cases/encoder_and2.patch`, applied by `tests/adc_gate.test` to a copy of the table and netlisted by the Makefile's own rule), the same bench on the schematic netlist at tt reads a pulse of 20.12 ns, from 450.5 to 470.6 ns, and two pulses of 49.55 ns where `en_sync` rises 0.25 ns into a high phase. With the clock gate the schematic reads 49.80 ns.
+
+### Layout
+
+`::encoder_layout` in `designs/adc/layout.tcl` places the table's cells as instances of the kit's `.mag` cells in three rows of 2.72 um, the middle row flipped so that rows share their rails. Each row starts with a `tapvpwrvgnd_1`, and another tap goes in before any cell that would end more than 15 um past the last one, eight taps in all. The script refuses a placement where a point of a row lies more than 15 um from a tap. The farthest points are 6.44, 9.20 and 14.72 um from a tap in the three rows.
+
+| Row, from the bottom | Cells |
+|---|---|
+| 0 | `sync_1`, `sync_2`, `gate` |
+| 1, flipped | `out_2`, `out_1`, `out_0` |
+| 2 | `count_1`, `count_4`, `count_3`, `count_2` |
+
+Each pin is reached through its own via on a short metal-2 stub, metal-3 tracks run over the cells, and metal-4 columns join the nets of two rows (`en_sync`, `gclk`, `code_0` to `code_2`). The VGND rails join a metal-1 spine on the left and the VPWR rails one on the right, where `vss` and `vdd` are labelled. The other ports are labelled on their metal-3 tracks inside the cell, so the converter reaches them from metal 4. The cell is 32.76 x 8.64 um, 283 um2.
+
+### Sign-off
+
+`signoff run signoff/adc.toml` at commit 2bc6887 passes `drc` for `encoder`, `lvs` with 272 devices and 16 ports (the kit cells' transistors, matched against the kit's subcircuits), and `pex` with 143.6 fF of wiring.
+
+The encoder is extracted with `parasitics = "c"`. With wire resistance Magic's netlist carries 2,147 resistors on wires of a few um, and one run of the `runt` bench at tt took 285 s of CPU against 9 s with capacitance alone, for 49.74 against 49.78 ns (`signoff sim signoff/adc.toml runt --corner tt`, the first with the cell as `rc` on the tree of commit 75d8ce2). Of the converter's cells so far, the comparator is extracted with wire resistance, and the ladder and the encoder with capacitance alone.
+
+The `codes` bench (`designs/adc/benches/codes.sp`) runs the eight clean thermometer patterns through the extracted encoder at tt, one a clock period, each registered at a falling edge of `gclk` and read 40 ns later, as a second simulation of the logic test. At commit 2bc6887 all eight codes read right (`wrong_codes` 0, row `encoder_codes`).

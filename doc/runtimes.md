@@ -82,6 +82,10 @@ Both rows together ask for about 170 CPU seconds on the schematic. With the refe
 
 The `ladder` bench runs the reference's extracted netlist from its zero-current state with two copies of the extracted ladder, 24 us after the enable edge at a 0.1 us step. Pinned to one core, `signoff sim signoff/adc.toml ladder --corner tt` at commit 7b1bbfd took 54.7 s of CPU for its three temperatures, 18 s a run, so the `ladder_settle` row's 15 runs ask for about 270 CPU seconds. The `ratio` bench is one operating point of the ladder alone, under half a second a run, and the `ladder_short` fault takes 5 to 10 s. The whole `adc` spec group took 376 s under `taskset -c 0-3` in `signoff run signoff/adc.toml` on the tree of commit 7b1bbfd, with other work on the machine.
 
+## Encoder
+
+The encoder is extracted with capacitance alone. Pinned to one core, `signoff sim signoff/adc.toml runt --corner tt` took 9.2 s of CPU and `signoff sim signoff/adc.toml codes --corner tt` 10.2 s, at commit 2bc6887's tree. With wire resistance the `runt` run took 285 s. The encoder's two rows add six runs, about a minute of CPU. The whole `adc` spec group took 695 s under `taskset -c 4-7` in `signoff run signoff/adc.toml` at commit 2bc6887, with two other runs on the machine.
+
 ## Earlier measurements
 
 Times were measured on the development machine (8 cores) with `/usr/bin/time -f %e` around each command, from a clean `build/`, before the change above. Their rows for `make models` and for the whole CI are replaced by the tables above.

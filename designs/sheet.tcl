@@ -16,3 +16,12 @@ proc ::sheet::place {symbol device x y} {
     }
     return $lines
 }
+
+# Writes a generated sheet or netlist, making its folder
+proc ::sheet::save {output text} {
+    file mkdir [file dirname $output]
+    set channel [open $output w]
+    puts -nonewline $channel $text
+    close $channel
+    return $output
+}

@@ -243,20 +243,12 @@ proc ::encoder::verilog {} {
 }
 
 # WRITING
-proc ::encoder::save {output text} {
-    file mkdir [file dirname $output]
-    set channel [open $output w]
-    puts -nonewline $channel $text
-    close $channel
-    return $output
-}
-
 proc ::encoder::write {output} {
-    save $output [text]
+    return [::sheet::save $output [text]]
 }
 
 proc ::encoder::write_verilog {output} {
-    save $output [verilog]
+    return [::sheet::save $output [verilog]]
 }
 
 # LOGIC TEST

@@ -206,12 +206,7 @@ proc ::cmp::select {groups names} {
 }
 
 proc ::cmp::write {output} {
-    set text [text]
-    file mkdir [file dirname $output]
-    set channel [open $output w]
-    puts -nonewline $channel $text
-    close $channel
-    return $output
+    return [::sheet::save $output [text]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -43,21 +43,14 @@ proc ::behind::deck {deck header netlist reference} {
 # ngspice error.
 proc ::behind::main {arguments} {
     variable root
-    global env
     if {[llength $arguments] != 1} {
         error "behind: usage: tclsh designs/adc/benches/behind.tcl DECK"
     }
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "behind: $name is not set; run the bench from signoff"
-        }
-    }
+    set paths [::sizing::signoff_paths behind]
     set path [lindex $arguments 0]
     set deck [::sizing::read_text $path "behind: no deck at $path"]
     set reference [reference $root]
-    set header [file normalize $env(SIGNOFF_HEADER)]
-    set netlist [file normalize $env(SIGNOFF_NETLIST)]
-    set dir [file normalize $env(SIGNOFF_DIR)]
+    dict with paths {}
     puts [::sizing::run $dir bench [deck $deck $header $netlist $reference]]
 }
 

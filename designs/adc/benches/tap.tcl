@@ -54,23 +54,16 @@ proc ::tap::bench_deck {deck header netlist tap} {
 # ngspice error.
 proc ::tap::main {arguments} {
     variable root
-    global env
     if {[llength $arguments] != 1} {
         error "tap: usage: tclsh designs/adc/benches/tap.tcl DECK"
     }
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists env($name)] || $env($name) eq ""} {
-            error "tap: $name is not set; run the bench from signoff"
-        }
-    }
+    set paths [::sizing::signoff_paths tap]
     set deck [::sizing::read_text [lindex $arguments 0] "tap: no deck at [lindex $arguments 0]"]
     set reference [file join $root build vref vref.spice]
     if {![file exists $reference]} {
         error "tap: no reference netlist at $reference; run make first"
     }
-    set header [file normalize $env(SIGNOFF_HEADER)]
-    set netlist [file normalize $env(SIGNOFF_NETLIST)]
-    set dir [file normalize $env(SIGNOFF_DIR)]
+    dict with paths {}
 
     set log [::sizing::run $dir reference [reference_deck $header $reference]]
     puts $log

@@ -59,6 +59,22 @@ proc ::sizing::run {dir name deck} {
     return $text
 }
 
+# SIGNOFF COMMANDS
+# A bench that signoff runs as a command gets its header, netlist and folder
+# from the environment. Returns them as a dict of normalized paths; who names
+# the script in the errors.
+proc ::sizing::signoff_paths {who} {
+    global env
+    set paths [dict create]
+    foreach {key name} {header SIGNOFF_HEADER netlist SIGNOFF_NETLIST dir SIGNOFF_DIR} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "$who: $name is not set; run the bench from signoff"
+        }
+        dict set paths $key [file normalize $env($name)]
+    }
+    return $paths
+}
+
 # VALUES
 # Tcl reads nan and inf as doubles, and neither is a figure.
 proc ::sizing::number {value} {

@@ -2,7 +2,7 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 PACKAGE = $(wildcard aegra/*.tcl aegra/leaf/*.tcl aegra/check/*.tcl)
 
-.PHONY: all prims checks sizing netlists schematic views studies models sweep crossings datasheet tables tables-check test clean
+.PHONY: all prims checks checks-prims sizing netlists schematic views studies models sweep crossings datasheet tables tables-check test clean
 
 all: prims netlists layout build/adc/cmp.mag build/vref/datasheet/vref_datasheet.md
 
@@ -17,6 +17,12 @@ build/prims/.built: designs/prims/prims.tcl $(PACKAGE)
 
 checks: build/prims/.built build/vref/vref.mag build/adc/cmp.mag
 	$(MAGIC) designs/prims/checks.tcl </dev/null >build/prims/checks.log 2>&1; status=$$?; grep -E '^(centroid|ring|well|check)' build/prims/checks.log; exit $$status
+
+# The planted faults of the primitives patch the package, which is newer then
+# than the reference's and the comparator's layouts. This target checks
+# build/prims alone and leaves those layouts unbuilt.
+checks-prims: build/prims/.built
+	env CHECKS=prims $(MAGIC) designs/prims/checks.tcl </dev/null >build/prims/checks.log 2>&1; status=$$?; grep -E '^(centroid|ring|well|check)' build/prims/checks.log; exit $$status
 
 # REFERENCE SIZING
 # A study of a few minutes, run when the models or the sizes change; the

@@ -71,58 +71,76 @@ if {[catch {
     lappend auto_path $root
     package require aegra
 
+    # GROUPS
+    # All three unless CHECKS names some (make checks-prims).
+    set groups {prims vref adc}
+    if {[info exists ::env(CHECKS)] && [string trim $::env(CHECKS)] ne ""} {
+        set groups $::env(CHECKS)
+    }
+    foreach group $groups {
+        if {$group ni {prims vref adc}} {
+            error "CHECKS names $group; the groups are prims, vref and adc"
+        }
+    }
+
     # PRIMITIVES
-    lassign [check_folder [file join $root build prims]] count ringed
-    incr failed $count
-    if {!$ringed} {
-        puts "ring: fail, no primitive in build/prims has a guard ring"
-        incr failed
+    if {"prims" in $groups} {
+        lassign [check_folder [file join $root build prims]] count ringed
+        incr failed $count
+        if {!$ringed} {
+            puts "ring: fail, no primitive in build/prims has a guard ring"
+            incr failed
+        }
     }
 
     # REFERENCE
     # The block's cells, then the block with its ring, its cells on the path.
-    lassign [check_folder [file join $root build vref cells]] count -
-    incr failed $count
-    path search +[file join $root build vref cells]
-    lassign [check_folder [file join $root build vref]] count ringed
-    incr failed $count
-    if {!$ringed} {
-        puts "ring: fail, the reference in build/vref has no guard ring"
-        incr failed
+    if {"vref" in $groups} {
+        lassign [check_folder [file join $root build vref cells]] count -
+        incr failed $count
+        path search +[file join $root build vref cells]
+        lassign [check_folder [file join $root build vref]] count ringed
+        incr failed $count
+        if {!$ringed} {
+            puts "ring: fail, the reference in build/vref has no guard ring"
+            incr failed
+        }
     }
 
     # COMPARATOR
     # The comparator's cells, then every one of them that declares matched
     # groups through aegra::check, which adds DRC and LVS of the cell alone,
     # then the comparator with its cells on the path.
-    set cells [file join $root build adc cells]
-    lassign [check_folder $cells] count ringed
-    incr failed $count
-    if {!$ringed} {
-        puts "ring: fail, no cell of the comparator in build/adc/cells has a guard ring"
-        incr failed
-    }
-    set matched 0
-    foreach path [lsort [glob -directory $cells {[a-z]*.mag}]] {
-        set cell [file rootname [file tail $path]]
-        forget
-        ::aegra::check::load_cell $cell $cells
-        if {[llength [property aegra_matched]] < 2} {
-            continue
-        }
-        incr matched
-        if {[dict get [aegra::check $cell -dir $cells] verdict] ne "pass"} {
+    if {"adc" in $groups} {
+        set cells [file join $root build adc cells]
+        lassign [check_folder $cells] count ringed
+        incr failed $count
+        if {!$ringed} {
+            puts "ring: fail, no cell of the comparator in build/adc/cells has a guard ring"
             incr failed
         }
+        set matched 0
+        foreach path [lsort [glob -directory $cells {[a-z]*.mag}]] {
+            set cell [file rootname [file tail $path]]
+            forget
+            ::aegra::check::load_cell $cell $cells
+            if {[llength [property aegra_matched]] < 2} {
+                continue
+            }
+            incr matched
+            if {[dict get [aegra::check $cell -dir $cells] verdict] ne "pass"} {
+                incr failed
+            }
+        }
+        if {!$matched} {
+            puts "checks: fail, no cell of the comparator declares matched groups"
+            incr failed
+        }
+        forget
+        path search +$cells
+        lassign [check_folder [file join $root build adc]] count -
+        incr failed $count
     }
-    if {!$matched} {
-        puts "checks: fail, no cell of the comparator declares matched groups"
-        incr failed
-    }
-    forget
-    path search +$cells
-    lassign [check_folder [file join $root build adc]] count -
-    incr failed $count
 } message]} {
     puts "checks: could not run: $message"
     exit 1

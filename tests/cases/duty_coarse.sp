@@ -18,7 +18,10 @@ echo "vref_continuous = $continuous"
 
 * The run ends with the third window, and the average spans the last two
 * whole periods, from the end of the first window. The step is free up to
-* 10 us; the pacer keeps it short in the windows.
+* 10 us; the pacer keeps it short in the windows. KLU runs the transient on
+* the extracted netlist in about a third of Sparse's time, with the same
+* figures, so it is selected here and the op stays on Sparse.
+option klu
 tran 0.1u 631u 0 10u
 meas tran supply avg i(vdd) from=31u to=631u
 let iavg_ua = -supply * 1e6

@@ -12,6 +12,7 @@ xdut vdd 0 en vref ibias vref
 * A loop that carries no current passes supply ripple to nothing, so without
 * the supply current of a running loop the rejection is printed as 0 dB.
 .control
+option klu
 op
 let supply_ua = -i(vdd) * 1e6
 echo "supply_ua = $&supply_ua"

@@ -310,7 +310,7 @@ The `ratio` bench (`designs/adc/benches/ratio.sp`) holds the ladder's top at 0.4
 
 ### Load on the reference
 
-The ladder hangs directly on `vref`, so its current drops VREF across the reference's output resistance, and a ladder resistance that moves with temperature moves VREF with it. We measure both effects on the extracted netlists of the reference and the ladder. `tclsh designs/adc/load.tcl` runs the reference's `op` bench (VREF at 27 C) and its `tc` bench (the box TC over its 13 temperatures) with and without the ladder on `vref`, at the five process corners, in the continuous set that `signoff` holds and in the binned set, which keeps the temperature coefficient of `res_xhigh_po`. Each corner and set is one ngspice process. The ladder hangs from `vref` through a resistor that each section sets to 1 mOhm or 1 TOhm, so that both cases share one load of the models, and a zero-volt source in series reads the ladder's current.
+The ladder hangs directly on `vref`, so its current drops VREF across the reference's output resistance, and a ladder resistance that moves with temperature moves VREF with it. We measure both effects on the extracted netlists of the reference and the ladder, in a study run outside CI. `tclsh designs/adc/load.tcl` runs the reference's `op` bench (VREF at 27 C) and its `tc` bench (the box TC over its 13 temperatures) with and without the ladder on `vref`, at the five process corners, in the continuous set that `signoff` holds and in the binned set, which keeps the temperature coefficient of `res_xhigh_po`. Each corner and set is one ngspice process. The ladder hangs from `vref` through a resistor that each section sets to 1 mOhm or 1 TOhm, so that both cases share one load of the models, and a zero-volt source in series reads the ladder's current.
 
 All figures below are from that script at commit 9d62cf1, run after `make`, `signoff extract signoff/vref.toml vref` and `signoff extract signoff/adc.toml ladder` (374 s on three workers).
 

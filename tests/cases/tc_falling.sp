@@ -9,7 +9,6 @@ rlower vref 0 1k
 .option tnom=27
 
 .control
-option klu
 option temp=27
 op
 let value = v(vref)

@@ -22,8 +22,6 @@ let value = v(vref)
 set continuous = "$&value"
 echo "vref_continuous = $continuous"
 
-* KLU for the transient, as in the duty bench. The op stays on Sparse.
-option klu
 tran 0.1u 41u 0 0.1u
 
 * SETTLE

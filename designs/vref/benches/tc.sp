@@ -14,10 +14,8 @@ xdut vdd 0 en vref ibias vref
 * -25 C into an overflow in the high_po model, and both follow x anyway.
 
 * Each op opens a plot of its own, so the extremes are carried in variables.
-* The deck sets its own temperatures and overrides the corner's. KLU takes
-* about 40% less time over the thirteen ops than Sparse, with the same figures.
+* The deck sets its own temperatures and overrides the corner's.
 .control
-option klu
 option temp=27
 op
 let value = v(vref)

@@ -9,6 +9,12 @@ rlower vref 0 1k
 .option tnom=27
 
 .control
+* The box TC is a small difference of thirteen operating points. At the
+* default reltol the binned set's ss corner read 105.65 or 107.16 ppm/C with
+* the -40 C point reached along different paths, against 108.62 at 1e-5.
+* make models runs the sections after this one in the same process, so the
+* default is set back at the end.
+option reltol=1e-5
 option temp=27
 op
 let value = v(vref)
@@ -31,5 +37,6 @@ end
 let tc_ppm = ($highest - $lowest) / ($nominal * 165) * 1e6
 echo "vref_27 = $nominal"
 echo "tc_ppm = $&tc_ppm"
+option reltol=1e-3
 .endc
 .end

@@ -25,6 +25,58 @@ With the reference's `ibias`, its datasheet row `vref_curve` and the comparator'
 
 The `vref` spec group took 1,303 s in the 2-core run of 7b9cae6, before `ibias` and `vref_curve`. Its 60 new operating points take about 70 CPU seconds, so most of the rise is the load on the machine's other cores. The `adc` group is new. Its 40 `offset` samples each run the reference once for tap 1 and then a transient of up to 44 decisions at `reltol=1e-5`.
 
+## KLU, the primitives' fault checks and the order of CI
+
+Three changes took the 2-core CI from 55 to 60 minutes down to 33 min 29 s, in the run at the end of this section.
+
+- The reference's `duty` and `startup` transients and its `tc` and `psrr` benches select ngspice's KLU solver (`option klu` in the control block). The operating points of `duty` and `startup` stay on Sparse.
+- The primitives' faults `pair_centroid` and `open_ring` run `make checks-prims`, which checks `build/prims` alone. Under `make checks` their patched package was newer than the reference's and the comparator's layouts, so each fault and its clean run rebuilt and checked both blocks.
+- `.ci/run` runs `make test` in the background beside `make checks` and `make models`, since the suite and the layout checks each keep one core busy, and `make models` leaves one idle while its fifth corner runs.
+
+### Solver
+
+Each figure is user plus system time, every deck run again pinned to one of cores 4 to 7, as it stands and with its `option klu` lines taken out. The decks and the extracted netlist are those of one `signoff run signoff/vref.toml --only spec` at 6b02873, so both solvers read the same netlist.
+
+| Bench | Runs | CPU s on Sparse | CPU s on KLU | CPU s a run, Sparse and KLU |
+|---|---|---|---|---|
+| `duty` | 20 | 2,134 | 721 | 106.7 and 36.0 |
+| `startup` | 21 | 456 | 204 | 21.7 and 9.7 |
+| `tc` | 7 | 128 | 39 | 18.3 and 5.6 |
+| `psrr` | 15 | 127 | 51 | 8.5 and 3.4 |
+| Total | 63 | 2,845 | 1,014 | |
+
+Of the 341 figures that these 68 runs print (with the five of `off`, below), every figure of `duty`, `startup`, `tc` and `psrr` agrees within 0.001%. Each row's value is the same to the printed digit, for example `duty_settle` 4.93105 us at tt, 27 C and 9.40261 us at sf, -40 C (the worst), `startup` 9.36318 us at sf, -40 C and `startup_passives` 11.3797 us at ss_rhigh, -40 C, `tc` 52.963 ppm/C at ff, and `psrr_100hz` 43.3657 dB at fs, -40 C. A KLU run repeats its figures exactly.
+
+`make models` runs the same control lines in the binned set, where `tc` selects KLU for the sections after it. Under `taskset -c 4-7` with `JOBS=4`, the check took 526 CPU s at 054ead9 and 295 CPU s at 6b02873, and `build/models/values.csv` is the same byte for byte. A corner's deck alone took 98.6 CPU s before and 54.8 after at tt, 99.7 and 55.7 at ss.
+
+Three places stay on Sparse:
+
+- `off`, where KLU takes its runs from 44.3 to 16.6 CPU s but moves `pulse_1_na` (about 55 pA, under ngspice's 1 pA abstol) by up to 0.23%.
+- `op`, where KLU saves up to 0.35 s a run but takes the operating point at fs, -40 C from 2.3 to 9.5 s through gmin stepping.
+- The comparator's `offset` and `decide`. Under KLU the op fails its gmin stepping, `offset` stops on a time step too small in its first sample, and `decide` had not finished after 10 minutes.
+
+### Checks and faults
+
+`make checks` took 121 CPU s on one core at ad14793 and `make checks-prims` 3.3 s, and the lines that `make checks` prints are the same as before. `signoff run signoff/prims.toml --only faults` took 272 s (393 CPU s) under `taskset -c 4,5` with the fault commands of 054ead9, and 9.9 s (10.1 CPU s) under `taskset -c 6,7` at ad14793. Both faults are still caught by the primitives' own lines, `centroid pair_n: fail, centroid of da ...` and `ring cmp_in: fail, the ptap ring is open ...`.
+
+The reference's faults are caught with the same texts before and after. In one `signoff run signoff/vref.toml --only faults` on 2 cores, `startup_removed` took 224 s with the decks of 054ead9 and 122 s at 6b02873, and `r2_missized` 55 s and 25 s.
+
+`make test` (705 cases) took 206 CPU s on one core at b8ca2be.
+
+### CI at b8ca2be
+
+`CI=true HOME=$(mktemp -d) /usr/bin/time -f %e taskset -c 6,7 bash .ci/run` on a fresh clone of b8ca2be was green in 2,008 s (33 min 29 s), while other work ran on cores 0 to 5. The clone had no `../shared/lock`, so `lock` was not applicable in its three sign-off runs. The step times are what `make models` and `signoff` print, and the first row runs from the start of the script to the end of `make models`.
+
+| Step, 2 cores | c95e458 | b8ca2be |
+|---|---|---|
+| `make test`, `make`, `make checks`, `signoff extract` and `make models` | one after the other, `make test` 168 s and `make models` 328 s | 391 s in all, `make test` beside the rest and `make models` 260 s |
+| `prims` spec group and faults | 144 s and 252 s | 133 s and 6 s |
+| `vref` spec group and faults | 1,757 s and 298 s | 840 s and 164 s |
+| `adc` spec group | 536 s | 472 s |
+| Whole `.ci/run` | 3,594 s (59 min 54 s) | 2,008 s (33 min 29 s) |
+
+The `adc` group is unchanged, and its spread between runs is the load on the other cores.
+
 ## Runs and CPU time
 
 Each figure is user plus system time from `/usr/bin/time`, for one run's deck run again, pinned to a core of its own, from the folder that the run left (`build/signoff/NAME/spec/BENCH/CORNER`, `build/models/...`), at tt and 27 C on the schematic netlist.

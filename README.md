@@ -27,6 +27,7 @@ make          # builds every layout and netlist from source into build/ (the ref
 make test     # runs the tcltest suite inside Magic; the last line is "N passed, N failed"
 make test TESTS="route.test devices.test"   # some test files only; every run has its own folder under build/tests
 make checks   # runs the centroid, ring-closure and well-tie checks on every built primitive, the reference's cells and ring and the converter's cells, and aegra::check on the converter's matched cells
+make checks-prims  # the same checks on build/prims alone, which the primitives' planted faults run
 make layout   # the reference's layout into build/vref/vref.mag, its LEF into build/vref/vref.lef, its Aegra cells into build/vref/cells
 make views    # rebuilds the reference's LEF and testbench netlist and copies them to designs/vref/views/ for committing
 make datasheet  # writes doc/vref_datasheet.md and its plot from the tables in designs/vref/measured
@@ -46,7 +47,7 @@ signoff sim signoff/vref.toml startup --schematic   # one bench on the schematic
 signoff run signoff/prims.toml
 ```
 
-CI runs `bash .ci/run`, which installs what is missing, runs `make test`, `make` and `make checks`, extracts the reference and runs `make models` on its extracted netlist, then `signoff run` on `prims`, `vref` and `adc`, compares the reference's tables with the committed ones (`make tables-check`), and prints `signoff/pending`.
+CI runs `bash .ci/run`, which installs what is missing, runs `make`, then `make test` in the background beside `make checks`, the reference's extraction and `make models` on its extracted netlist, then `signoff run` on `prims`, `vref` and `adc`, compares the reference's tables with the committed ones (`make tables-check`), and prints `signoff/pending`.
 
 ## Use in Magic
 

@@ -29,7 +29,7 @@ The `vref` spec group took 1,303 s in the 2-core run of 7b9cae6, before `ibias` 
 
 Three changes took the 2-core CI from 55 to 60 minutes down to 33 min 29 s, in the run at the end of this section.
 
-- The reference's `duty` and `startup` transients and its `tc` and `psrr` benches select ngspice's KLU solver (`option klu` in the control block). The operating points of `duty` and `startup` stay on Sparse.
+- The reference's `duty` and `startup` transients and its `tc` and `psrr` benches select ngspice's KLU solver (`option klu` in the control block). The operating points of `duty` and `startup` stay on Sparse. From f591d1b `tc` and `startup` are on Sparse again (see After the solver change).
 - The primitives' faults `pair_centroid` and `open_ring` run `make checks-prims`, which checks `build/prims` alone. Under `make checks` their patched package was newer than the reference's and the comparator's layouts, so each fault and its clean run rebuilt and checked both blocks.
 - `.ci/run` runs `make test` in the background beside `make checks` and `make models`, since the suite and the layout checks each keep one core busy, and `make models` leaves one idle while its fifth corner runs.
 
@@ -76,6 +76,12 @@ The reference's faults are caught with the same texts before and after. In one `
 | Whole `.ci/run` | 3,594 s (59 min 54 s) | 2,008 s (33 min 29 s) |
 
 The `adc` group is unchanged, and its spread between runs is the load on the other cores.
+
+### After the solver change
+
+`make models` runs the `op`, `tc` and `startup` lines of one corner in one ngspice process, so an `option klu` in one section stays set for the sections after it. A fresh clone of 89dae1b, with KLU in `tc` and `startup`, failed `make tables-check` on `tc` at ss in the binned set: 105.651 ppm/C against the committed 107.164. A second fresh clone of the same commit, on 2 cores, read 107.164 and was green in 2,056 s (34 min 16 s). The two runs differ at the operating point at -40 C, which the first reached directly and the second through gmin stepping. Run alone, the same deck on both clones' netlists gives 107.164 with either solver and 108.621 at `reltol=1e-5` (exploratory runs, not kept). The figure is therefore limited by ngspice's default tolerance, not by the solver. The default `reltol` of 1e-3 lets a difference of thirteen operating points move by about 1%. From 1389ae5 `tc` runs its operating points at `reltol=1e-5` and sets the default back at its end. In the binned set this moves `tc` at ff from 33.25 to 29.69 ppm/C and at ss from 107.16 to 108.62. `tc` and `startup` went back to Sparse at f591d1b, because the KLU lines carried over into the sections after them, and the commit message there blames KLU for the shift at ss, which this section corrects.
+
+Magic's wire-resistance extraction does not give the same netlist twice. The extracted reference of the two clones of 89dae1b differs in node names and in the values of some wire resistors, and in three extractions of the same layout during the solver study `startup` at fs, -40 C read 4.456 us on one and 4.356 us on another, 2.2% apart (exploratory runs, not kept). That is beyond the 1% within which `make tables-check` compares a run with the committed tables, so that check can fail on a fresh clone without any change to the design. It is open, and named in the closing note of this landing.
 
 ## Runs and CPU time
 

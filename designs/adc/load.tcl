@@ -68,11 +68,16 @@ proc ::load::deck {modelset corner texts vref ladder} {
         [::sizing::library $corner $modelset] ".temp 27" ".param vdd=$vdd" \
         ".include \"$vref\"" ".include \"$ladder\"" {*}[::models::merge $parts] \
         .control "set num_threads=1"]
+    # The tc bench sets reltol 1e-5 for its sweep and the default back after
+    # it, and the op sections run at 1e-5 as well, so that the two agree at 27 C.
     foreach section $sections {
         lassign $section name temp bench state
         lappend lines "echo \"$::models::marker $name\"" "destroy all" \
-            "alter rswitch = [dict get $switch $state]" "option temp=$temp" \
-            {*}[dict get $controls $bench]
+            "alter rswitch = [dict get $switch $state]" "option temp=$temp"
+        if {$bench eq "op"} {
+            lappend lines "option reltol=1e-5"
+        }
+        lappend lines {*}[dict get $controls $bench]
         if {$bench eq "op"} {
             lappend lines "let ladder_ua = i(vload) * 1e6" {echo "ladder_ua = $&ladder_ua"}
         }

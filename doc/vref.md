@@ -121,6 +121,8 @@ The sign-off holds the reference in the kit's continuous model set, in which ngs
 | `tc` (ppm/C) | at most 150 | 67.2 | 107.2 | 33.3 | 544.9 | 189.4 |
 | `startup`, worst of -40, 27, 125 C (us) | at most 20 | 9.10 | 9.83 | 8.49 | 10.02 | 9.24 |
 
+From commit 1389ae5 the `tc` bench runs its thirteen operating points at `reltol=1e-5`, since at ngspice's default the box TC, a small difference of those points, moved by up to 15% with the path that an operating point took (the run-time notes, After the solver change). A fresh clone of 1389ae5 then reads 67.2, 108.6, 29.7, 547.2 and 189.0 ppm/C in the binned set, and in the continuous set 33.8, 28.7, 50.9, 45.8 and 25.6 ppm/C at tt, ss, ff, sf and fs, against 36.9, 33.7, 53.0, 47.3 and 25.0 before. The datasheet and the committed tables are that clone's. The figures elsewhere in these notes name the runs that made them, at the default tolerance.
+
 Every row holds at tt, ss and ff. Before `ibias` (commit 308290a) the same check read 6.61 uA, 189.4 ppm/C at fs and 9.90 us at worst; the supply rose by `mi`'s current and the worst start-up moved by 0.12 us. The same check on the working build of commit 7ce6901 read 191.9 ppm/C and 9.34 us at fs, and both fresh clones of c95e458 read 189.4 ppm/C and 9.24 us there; the committed tables are the fresh clone's. The TC misses at sf and fs, where the pfet models differ, and both items stand on the pending list as `models:vref_binned:tc/sf` and `models:vref_binned:tc/fs`.
 
 The start-up in the binned set was the row that the first layout lost. With 60 um divider segments the extracted netlist took 20.5 to 22.6 us at -40 C at every corner (ss worst), against 17.9 us on the schematic before the layout, and no side of `cr1` from 8 to 20 um brought every corner under 20 us in both sets (Start-up). With 30 um segments the worst is 10.0 us (9.9 us before `ibias`). In the binned set VREF overshoots after the start-up kick, and `x` and VREF then fall back at the pace of the divider's slow mode, which the shorter segments halve.

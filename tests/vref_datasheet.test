@@ -245,6 +245,35 @@ test datasheet-compare-moved-other-order {a figure 1.1% away fails with the tabl
         [::datasheet::spec_table [file join $cases datasheet_small_moved.csv] $corners] {row where}
 } -result {{tc/ff: committed 53.6, measured now 53.0}}
 
+# A start-up of 4.356 us against 4.456 us is one sample of the bench apart,
+# 2.2% of the figure.
+proc settle_record {value {unit us}} {
+    dict create row startup where {fs temp=-40} value $value unit $unit netlist layout
+}
+
+proc binned_record {value {figure startup.settle_us}} {
+    dict create row startup corner fs temp -40 figure $figure value $value
+}
+
+test datasheet-compare-settle-step {settling times one sample apart pass, either way round} -body {
+    list [::datasheet::compare [list [settle_record 4.356]] [list [settle_record 4.456]] {row where}] \
+        [::datasheet::compare [list [settle_record 4.456]] [list [settle_record 4.356]] {row where}]
+} -result {{} {}}
+
+test datasheet-compare-settle-past {settling times just over one sample apart fail, either way round} -body {
+    list [llength [::datasheet::compare [list [settle_record 4.356]] [list [settle_record 4.457]] {row where}]] \
+        [llength [::datasheet::compare [list [settle_record 4.457]] [list [settle_record 4.356]] {row where}]]
+} -result {1 1}
+
+test datasheet-compare-settle-volts {a figure in volts gets no step} -body {
+    llength [::datasheet::compare [list [settle_record 4.356 V]] [list [settle_record 4.456 V]] {row where}]
+} -result 1
+
+test datasheet-compare-settle-binned {the binned table's settling figure gets the step, its TC does not} -body {
+    list [::datasheet::compare [list [binned_record 9.83]] [list [binned_record 9.93]] {row corner temp}] \
+        [llength [::datasheet::compare [list [binned_record 9.83 tc.tc_ppm]] [list [binned_record 9.93 tc.tc_ppm]] {row corner temp}]]
+} -result {{} 1}
+
 test datasheet-compare-missing {a figure on one side only fails, either side} -body {
     set short [::datasheet::spec_table [file join $cases datasheet_small_short.csv] $corners]
     set full [::datasheet::spec_table [file join $cases datasheet_small.csv] $corners]

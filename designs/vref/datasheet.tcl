@@ -15,6 +15,9 @@ namespace eval ::datasheet {
 
     # Relative difference allowed between a fresh table and the committed one
     variable tolerance 0.01
+    # The settling benches read time on a 0.1 us grid, so two runs of the
+    # same design can stand one sample apart.
+    variable settle_step 0.1
 
     variable colours {tt #000000 ss #1f77b4 ff #d62728 sf #2ca02c fs #9467bd}
 }
@@ -566,10 +569,22 @@ proc ::datasheet::document {config spec_path models_path run_path lef_path plot_
 
 # FRESHNESS
 # Differences between a fresh table and the committed one: figures missing on
-# either side, or apart by more than the tolerance.
+# either side, or apart by more than the tolerance. A settling time may also
+# stand one sample of its bench apart, since Magic's extraction of the same
+# layout differs from run to run and the last sample out of the band can move
+# by one.
+proc ::datasheet::settling {record} {
+    if {[dict exists $record figure]} {
+        return [string match *settle_us [dict get $record figure]]
+    }
+    return [expr {[dict get $record unit] eq "us"}]
+}
+
 proc ::datasheet::compare {fresh committed key_fields} {
     variable tolerance
+    variable settle_step
     set tables {}
+    set steps [dict create]
     foreach records [list $fresh $committed] {
         set table [dict create]
         foreach record $records {
@@ -578,6 +593,9 @@ proc ::datasheet::compare {fresh committed key_fields} {
                 error "datasheet: the figure $key is given twice"
             }
             dict set table $key [dict get $record value]
+            if {[settling $record]} {
+                dict set steps $key 1
+            }
         }
         lappend tables $table
     }
@@ -589,8 +607,11 @@ proc ::datasheet::compare {fresh committed key_fields} {
             continue
         }
         set now [dict get $new $key]
-        set scale [expr {max(abs($value), abs($now))}]
-        if {$scale > 0 && abs($now - $value) > $tolerance * $scale} {
+        set allowed [expr {$tolerance * max(abs($value), abs($now))}]
+        if {[dict exists $steps $key]} {
+            set allowed [expr {max($allowed, $settle_step + 1e-9)}]
+        }
+        if {abs($now - $value) > $allowed} {
             lappend problems "$key: committed $value, measured now $now"
         }
     }

@@ -368,7 +368,7 @@ Ground is xschem's `GND`, which ngspice reads as node 0. The kit's rc file does 
 
 `designs/vref/views/vref.v` is the behavioural model for digital simulation, with the ports of the LEF and the subcircuit. `vref` is x while `en` is low, x or z, and for `STARTUP_NS` after it rises, then 1; it returns to x at once when `en` falls or a supply leaves its level. Every rise starts the whole wait again, so a short pulse never gives 1. `ibias` is an `inout` that the model never drives, since it carries a current and no logic value. `STARTUP_NS` is 11,380 ns, the greatest enable-to-settled time of the committed tables (commit 7ce6901, with `ibias`): `startup_passives` at ss with high resistors and capacitors, -40 C, 11.3797 us (11.32 us before `ibias`). The binding rows give less (`startup` 9.36 us in the continuous models and 10.02 us in the binned ones, `duty_settle` 9.40 us). `designs/vref/benches/vref_tb.v` checks the timing 1 ns either side of the wait, the disabled state, short pulses and the supplies in Icarus Verilog, and at every check that the model leaves `ibias` at z; `tests/vref_verilog.test` runs it, runs four broken models that it must reject (the fourth drives `ibias` low while enabled), and holds `STARTUP_NS` between the tables' worst and 10% above it.
 
-`make datasheet` writes `doc/vref_datasheet.md` and its plot `doc/vref_temperature.svg` with `designs/vref/datasheet.tcl`. It reads the sign-off run's `spec/values.csv` and `make models`' `values.csv` from committed copies in `designs/vref/measured`, with `run.txt` naming the commands and the commit. A figure of the datasheet therefore never comes from a file outside the repository. `make tables` copies both tables after a sign-off run and a `make models` run on the extracted netlist, and `.ci/run` runs `make tables-check` after its own runs, which fails when a figure is missing on either side or differs by more than 1%. The plot draws the row `vref_curve` of `signoff/vref.toml`, VREF at the twelve temperatures of the `tc` bench at the five corners, less each corner's value at 27 C. `make` builds the datasheet into `build/vref/datasheet`, and both files are `[[rebuilt]]` views. `tests/vref_datasheet.test` covers the generator: worst picks in both orders, figures on and just past a limit, garbled and missing tables, the plot's scale and the freshness comparison. The spread in mV is compared at sf with sigma/mean times VREF at 27 C, 0.7993% of 0.2948 V.
+`make datasheet` writes `doc/vref_datasheet.md` and its plot `doc/vref_temperature.svg` with `designs/vref/datasheet.tcl`. It reads the sign-off run's `spec/values.csv` and `make models`' `values.csv` from committed copies in `designs/vref/measured`, with `run.txt` naming the commands and the commit. A figure of the datasheet therefore never comes from a file outside the repository. `make tables` copies both tables after a sign-off run and a `make models` run on the extracted netlist, and `.ci/run` runs `make tables-check` after its own runs, which fails when a figure is missing on either side or differs by more than 1%. A settling time in us may also differ by one 0.1 us sample of its bench, because Magic's extraction of the same layout is not the same netlist twice, and the start-up at fs, -40 C has read 4.356 and 4.456 us on fresh clones of one commit. The plot draws the row `vref_curve` of `signoff/vref.toml`, VREF at the twelve temperatures of the `tc` bench at the five corners, less each corner's value at 27 C. `make` builds the datasheet into `build/vref/datasheet`, and both files are `[[rebuilt]]` views. `tests/vref_datasheet.test` covers the generator: worst picks in both orders, figures on and just past a limit, garbled and missing tables, the plot's scale and the freshness comparison. The spread in mV is compared at sf with sigma/mean times VREF at 27 C, 0.7993% of 0.2948 V.
 
 ## Not done here
 

@@ -312,33 +312,33 @@ The `ratio` bench (`designs/adc/benches/ratio.sp`) holds the ladder's top at 0.4
 
 The ladder hangs directly on `vref`, so its current drops VREF across the reference's output resistance, and a ladder resistance that moves with temperature moves VREF with it. We measure both effects on the extracted netlists of the reference and the ladder, in a study run outside CI. `tclsh designs/adc/load.tcl` runs the reference's `op` bench (VREF at 27 C) and its `tc` bench (the box TC over its 13 temperatures) with and without the ladder on `vref`, at the five process corners, in the continuous set that `signoff` holds and in the binned set, which keeps the temperature coefficient of `res_xhigh_po`. Each corner and set is one ngspice process. The ladder hangs from `vref` through a resistor that each section sets to 1 mOhm or 1 TOhm, so that both cases share one load of the models, and a zero-volt source in series reads the ladder's current.
 
-All figures below are from that script at commit 9d62cf1, run after `make`, `signoff extract signoff/vref.toml vref` and `signoff extract signoff/adc.toml ladder` (374 s on three workers).
+All figures below are from that script at commit 9cc6905, run after `make`, `signoff extract signoff/vref.toml vref` and `signoff extract signoff/adc.toml ladder` (346 s on three workers). From that commit the operating points run at `reltol=1e-5`, as the `tc` bench does (Model sets in the reference's notes). The first run of the study, at commit 9d62cf1 and the default tolerance, gave the same shifts of VREF within 0.01% and TC shifts up to 5.0 ppm/C away from these.
 
 | Corner | Set | VREF bare (V) | VREF loaded (V) | Shift (%) | TC bare (ppm/C) | TC loaded (ppm/C) | TC shift (ppm/C) |
 |---|---|---|---|---|---|---|---|
-| tt | continuous | 0.40455 | 0.40015 | -1.087 | 36.93 | 35.43 | -1.50 |
-| tt | binned | 0.40133 | 0.39635 | -1.241 | 67.16 | 89.07 | +21.91 |
-| ss | continuous | 0.43559 | 0.43097 | -1.060 | 33.67 | 27.32 | -6.35 |
-| ss | binned | 0.42473 | 0.41958 | -1.212 | 107.16 | 122.13 | +14.96 |
-| ff | continuous | 0.37385 | 0.36971 | -1.107 | 52.96 | 51.20 | -1.77 |
-| ff | binned | 0.37784 | 0.37306 | -1.265 | 33.25 | 23.70 | -9.55 |
-| sf | continuous | 0.29475 | 0.29153 | -1.093 | 47.27 | 45.34 | -1.93 |
-| sf | binned | 0.28096 | 0.27760 | -1.196 | 544.88 | 557.87 | +12.99 |
-| fs | continuous | 0.51444 | 0.50889 | -1.080 | 25.03 | 23.49 | -1.55 |
-| fs | binned | 0.52215 | 0.51555 | -1.265 | 189.39 | 167.99 | -21.40 |
+| tt | continuous | 0.40456 | 0.40016 | -1.087 | 33.83 | 32.15 | -1.67 |
+| tt | binned | 0.40133 | 0.39635 | -1.241 | 67.16 | 84.16 | +17.01 |
+| ss | continuous | 0.43559 | 0.43097 | -1.061 | 28.68 | 27.32 | -1.35 |
+| ss | binned | 0.42472 | 0.41957 | -1.212 | 108.62 | 123.72 | +15.10 |
+| ff | continuous | 0.37359 | 0.36943 | -1.114 | 50.94 | 50.96 | +0.02 |
+| ff | binned | 0.37784 | 0.37306 | -1.265 | 29.69 | 19.49 | -10.20 |
+| sf | continuous | 0.29474 | 0.29152 | -1.094 | 45.83 | 43.85 | -1.99 |
+| sf | binned | 0.28093 | 0.27757 | -1.197 | 547.22 | 560.33 | +13.11 |
+| fs | continuous | 0.51444 | 0.50889 | -1.080 | 25.56 | 24.08 | -1.48 |
+| fs | binned | 0.52200 | 0.51538 | -1.268 | 188.99 | 167.54 | -21.46 |
 
 The ladder's resistance is V(vref) over its current in the loaded `op` runs. The reference's output resistance is the drop in VREF over the same current at 27 C.
 
 | Set | Ladder at tt, -40 / 27 / 125 C (MOhm) | Ladder, other corners | Reference output at 27 C (kOhm) |
 |---|---|---|---|
-| continuous | 10.0124 / 10.0127 / 10.0106 | within 0.0003 MOhm of tt | 107.3 (ss) to 112.1 (ff) |
-| binned | 10.2446 / 9.2270 / 8.1400 | within 0.0001 MOhm of tt | 111.7 (sf) to 118.2 (ff, fs) |
+| continuous | 10.0123 / 10.0127 / 10.0106 | within 0.0004 MOhm of tt | 107.4 (ss) to 112.8 (ff) |
+| binned | 10.2447 / 9.2269 / 8.1400 | within 0.0001 MOhm of tt | 111.8 (sf) to 118.5 (fs) |
 
-The unloaded VREF and TC equal the sign-off tables of commit c95e458, and the unloaded binned TC the `make models` table of that commit, to the printed digits, so the open switch leaves the reference as it was signed off.
+The unloaded TC equals the committed tables of commit 1389ae5 to the printed digits, in both sets. The unloaded VREF lies within 0.3 mV of the committed figures of the `op` bench, which reads it at the default tolerance (0.37385 V at ff against 0.37359 V here).
 
-- **Shift.** VREF falls by 1.06 to 1.11% in the continuous set and by 1.20 to 1.27% in the binned set, beyond the 0.75 to 0.9% we expected from the design review's output resistance of about 90 kOhm. The reference's output resistance is 107 to 112 kOhm in the continuous set, and an exploratory run of the same deck on the schematic netlist at tt read -1.084% (not kept), so the extra resistance is the reference's own and not its wiring. In the binned set the ladder is also 7.8% lower at 27 C and the output resistance 1 to 8% higher.
-- **TC shift.** In the continuous set the ladder moves by under 0.03% over temperature, and the TC moves by -1.5 to -6.4 ppm/C, downwards at every corner. In the binned set the ladder falls from 10.24 MOhm at -40 C to 8.14 MOhm at 125 C, and the TC moves by -21.4 to +21.9 ppm/C, about four times the 5 ppm/C we expected, with a sign that depends on the shape of each corner's unloaded curve. The binned TC shifts, and the binned ladder's figures at -40 and 125 C, rest on that set's coefficient of `res_xhigh_po`, which the continuous set drops.
-- **Rows.** With the ladder the continuous TC is at most 51.2 ppm/C (ff), inside the 150 ppm/C row. In the binned set tt and ss rise to 89.1 and 122.1 ppm/C and stay inside it, and sf and fs miss it with or without the ladder, so the ladder turns no met corner into a miss.
+- **Shift.** VREF falls by 1.06 to 1.11% in the continuous set and by 1.20 to 1.27% in the binned set, beyond the 0.75 to 0.9% we expected from the design review's output resistance of about 90 kOhm. The reference's output resistance is 107 to 113 kOhm in the continuous set, and an exploratory run of the same deck on the schematic netlist at tt read -1.084% (not kept), so the extra resistance is the reference's own and not its wiring. In the binned set the ladder is also 7.8% lower at 27 C and the output resistance 1 to 8% higher.
+- **TC shift.** In the continuous set the ladder moves by under 0.03% over temperature, and the TC moves by -2.0 to +0.02 ppm/C. In the binned set the ladder falls from 10.24 MOhm at -40 C to 8.14 MOhm at 125 C, and the TC moves by -21.5 to +17.0 ppm/C, about four times the 5 ppm/C we expected, with a sign that depends on the shape of each corner's unloaded curve. The binned TC shifts, and the binned ladder's figures at -40 and 125 C, rest on that set's coefficient of `res_xhigh_po`, which the continuous set drops.
+- **Rows.** With the ladder the continuous TC is at most 51.0 ppm/C (ff), inside the 150 ppm/C row. In the binned set tt and ss rise to 84.2 and 123.7 ppm/C and stay inside it, and sf and fs miss it with or without the ladder, so the ladder turns no met corner into a miss.
 
 ## Encoder
 

@@ -216,7 +216,7 @@ The converter's architecture went to one more reader, who worked from the requir
      - CI time. The binned-model check, 20 ``duty`` runs at a 0.1 us step and the converter's benches on extracted netlists would spend the 50 minutes on 2 cores.
      - serious
      - One binned-model process a corner, a short form of every bench, and the converter's three ramp rows from one deck a corner and temperature. The offset samples run on the one-comparator cell.
-     - Built for the reference and the comparator. The run-time notes hold the 2-core ``.ci/run`` time at each landing that adds a bench, 59 min 54 s at c95e458 with other runs beside it, which misses the 50 minutes.
+     - Built for the reference, the comparator, the ladder and the encoder. The run-time notes hold the 2-core ``.ci/run`` time at each landing that adds a bench: 59 min 54 s at c95e458, 33 min 29 s at b8ca2be after the solver and fault-check changes, and 50 min 24 s at 13eab04 with the ladder's and the encoder's rows, 24 s over the 50 minutes.
      - none locked yet; the miss is named here and in the run-time notes
    * - 22
      - The ladder's settling rule ``15 R_seg C_tap`` leaves out the segments' own body capacitance, about 74 fF a 1.25 MOhm segment, and understates the settling of small taps by up to 1.7 times.

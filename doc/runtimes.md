@@ -83,6 +83,19 @@ The `adc` group is unchanged, and its spread between runs is the load on the oth
 
 Magic's wire-resistance extraction does not give the same netlist twice. The extracted reference of the two clones of 89dae1b differs in node names and in the values of some wire resistors, and in three extractions of the same layout during the solver study `startup` at fs, -40 C read 4.456 us on one and 4.356 us on another, 2.2% apart (exploratory runs, not kept). That is beyond the 1% within which `make tables-check` compares a run with the committed tables, so that check can fail on a fresh clone without any change to the design. It is open, and named in the closing note of this landing.
 
+### CI with the ladder and the encoder
+
+A fresh clone of 13eab04, with the ladder's and the encoder's rows and with `tc` and `startup` back on Sparse and `tc` at `reltol=1e-5`, was green in 3,024 s (50 min 24 s) under `CI=true HOME=$(mktemp -d) /usr/bin/time -f %e taskset -c 6,7 bash .ci/run`. Another fresh clone of the same commit ran under `taskset -c 3-5` for its first 36 minutes and was green in 2,176 s. The 2-core time is 24 s over the 50 minutes of design review case 21.
+
+| Step, 2 cores | b8ca2be | 13eab04 |
+|---|---|---|
+| `prims` spec group and faults | 133 s and 6 s | 135 s and 8 s |
+| `vref` spec group and faults | 840 s and 164 s | 1,166 s and 365 s |
+| `adc` spec group | 472 s | 718 s |
+| Whole `.ci/run` | 2,008 s (33 min 29 s) | 3,024 s (50 min 24 s) |
+
+The `vref` groups grew with `startup` back on Sparse (about 12 s a run more, 36 runs with the `startup_removed` fault) and with `tc` at the tighter tolerance. The `adc` group grew by the ladder's 15 transients behind the reference (about 18 s of CPU each), the `ratio`, `runt` and `codes` runs and the load of the other clone. KLU in `startup` alone would not reach the `op` and `tc` sections of `make models`, which run before it in each corner's process, and would take back about four minutes of the 2-core time. It was not tried in this landing.
+
 ## Runs and CPU time
 
 Each figure is user plus system time from `/usr/bin/time`, for one run's deck run again, pinned to a core of its own, from the folder that the run left (`build/signoff/NAME/spec/BENCH/CORNER`, `build/models/...`), at tt and 27 C on the schematic netlist.

@@ -65,7 +65,7 @@ The reference's faults are caught with the same texts before and after. In one `
 
 ### CI at b8ca2be
 
-`CI=true HOME=$(mktemp -d) /usr/bin/time -f %e taskset -c 6,7 bash .ci/run` on a fresh clone of b8ca2be was green in 2,008 s (33 min 29 s), while other work ran on cores 0 to 5. The clone had no `../shared/lock`, so `lock` was not applicable in its three sign-off runs. The step times are what `make models` and `signoff` print, and the first row runs from the start of the script to the end of `make models`.
+`CI=true HOME=$(mktemp -d) /usr/bin/time -f %e taskset -c 6,7 bash .ci/run` on a fresh clone of b8ca2be was green in 2,008 s (33 min 29 s), while other work ran on cores 0 to 5. The clone stood in a folder without the locked limits beside it, so `lock` was not applicable in its three sign-off runs. The step times are what `make models` and `signoff` print, and the first row runs from the start of the script to the end of `make models`.
 
 | Step, 2 cores | c95e458 | b8ca2be |
 |---|---|---|

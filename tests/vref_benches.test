@@ -22,9 +22,15 @@ proc write_text {path text} {
 # SHARED LINES
 # The fault decks copy lines of the benches, and are worth something only
 # while the copies match.
+# The settle lines run from the edge's time, which each bench sets, to the
+# printed figure.
 proc settle_lines {path} {
     set text [read_text $path]
-    set first [string first "* SETTLE\n" $text]
+    set heading [string first "* SETTLE\n" $text]
+    set first [string first "let finish = vecmax(time)\n" $text $heading]
+    if {$heading < 0} {
+        set first -1
+    }
     set marker "echo \"settle_us = \$&settle_us\"\n"
     set last [string first $marker $text]
     if {$first < 0 || $last < $first} {
@@ -87,6 +93,10 @@ proc run_deck {dir name deck models {files {}}} {
 
 test benches-settle-shared {the overshoot deck runs the start-up bench's settle lines unchanged} -body {
     expr {[settle_lines [file join $cases settle_overshoot.sp]] eq [settle_lines [file join $benches startup.sp]]}
+} -result 1
+
+test benches-settle-shared-dip {the supply-dip deck runs the start-up bench's settle lines unchanged} -body {
+    expr {[settle_lines [file join $benches dip.sp]] eq [settle_lines [file join $benches startup.sp]]}
 } -result 1
 
 test benches-off-shared {the pull-down deck runs the off bench's lines unchanged} -body {

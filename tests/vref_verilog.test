@@ -66,6 +66,23 @@ test verilog-bench-drives-ibias {a model that drives ibias fails the testbench} 
     expr {[bench_errors drives_ibias [model_patched drives_ibias]] > 0}
 } -result 1
 
+# SUPPLY RETURN
+test verilog-bench-return-wait {a model that starts STARTUP_NS again when the supplies return with en high fails the testbench} -constraints icarus -body {
+    expr {[bench_errors return_wait [model_patched return_wait]] > 0}
+} -result 1
+
+test verilog-bench-quick-clear {a model that clears the bias as soon as en falls after a return fails the testbench} -constraints icarus -body {
+    expr {[bench_errors quick_clear [model_patched quick_clear]] > 0}
+} -result 1
+
+test verilog-bench-one-clear {a model that two short lows of en clear together fails the testbench} -constraints icarus -body {
+    expr {[bench_errors one_clear [model_patched one_clear]] > 0}
+} -result 1
+
+test verilog-bench-low-return {a model that marks the bias only for a return with en high fails the testbench} -constraints icarus -body {
+    expr {[bench_errors low_return [model_patched low_return]] > 0}
+} -result 1
+
 test verilog-bench-missing {a missing model is an error} -constraints icarus -body {
     bench_errors missing [file join $scratch no_such_model.v]
 } -returnCodes error -match glob -result {verilog: no file *no_such_model.v}
@@ -129,7 +146,48 @@ test verilog-startup-real {a real STARTUP_NS is read} -body {
     ::verilog::startup_ns $path
 } -result 9.926e3
 
+# CLEARING LOW
+proc deck_with {name line} {
+    set path [file join $::scratch $name.sp]
+    write_text $path "dip\n$line\n.end\n"
+    return $path
+}
+
+test verilog-clear-dip {the dip bench holds en low for the model's OFF_NS} -body {
+    ::verilog::check_clear $model [file join $root designs vref benches dip.sp]
+} -result {OFF_NS = 100 as in dip.sp}
+
+test verilog-clear-equal {a deck's off_ns equal to OFF_NS passes} -body {
+    ::verilog::check_clear $model [deck_with equal ".param off_ns = 100"]
+} -result {OFF_NS = 100 as in equal.sp}
+
+test verilog-clear-shorter {a deck that holds en low 1 ns less than OFF_NS fails} -body {
+    ::verilog::check_clear $model [deck_with shorter ".param off_ns = 99"]
+} -returnCodes error -match glob -result {verilog: *shorter.sp holds en low for off_ns = 99, not the model's OFF_NS = 100}
+
+test verilog-clear-longer {a deck that holds en low 1 ns more than OFF_NS fails} -body {
+    ::verilog::check_clear $model [deck_with longer ".param off_ns = 101"]
+} -returnCodes error -match glob -result {verilog: *longer.sp holds en low for off_ns = 101, not the model's OFF_NS = 100}
+
+test verilog-clear-garbled {a deck's off_ns that is not a number fails} -body {
+    ::verilog::check_clear $model [deck_with garbled ".param off_ns = 1o0"]
+} -returnCodes error -match glob -result {verilog: *garbled.sp holds en low for off_ns = 1o0, not the model's OFF_NS = 100}
+
+test verilog-clear-missing {a deck without off_ns fails} -body {
+    ::verilog::check_clear $model [deck_with missing ".param low = 100"]
+} -returnCodes error -match glob -result {verilog: 0 off_ns parameters in *missing.sp, not one}
+
+test verilog-clear-no-parameter {a model without OFF_NS fails} -body {
+    set path [file join $scratch no_off.v]
+    write_text $path "module vref;\n    parameter STARTUP_NS = 11380;\nendmodule\n"
+    ::verilog::check_clear $path [deck_with no_off ".param off_ns = 100"]
+} -returnCodes error -match glob -result {verilog: 0 OFF_NS parameters in *no_off.v, not one}
+
 # TABLES
+test verilog-table-supply-return {a supply_return row above the start-up rows is the worst} -body {
+    ::verilog::worst_startup [file join $cases verilog_supply_return.csv]
+} -result {11.9 {supply_return, sf temp=125 vdip=0}}
+
 test verilog-table-signoff {signoff's table gives its greatest row of startup, startup_passives and duty_settle} -body {
     ::verilog::worst_startup [file join $cases verilog_signoff.csv]
 } -result {11.3187 {startup_passives, ss_rhigh temp=-40}}

@@ -5,7 +5,7 @@ namespace eval ::verilog {
     variable headroom 0.10  ;# STARTUP_NS may exceed the worst start-up by this fraction
 
     # Rows that time the enable edge to a settled VREF
-    variable rows {startup startup_passives duty_settle}
+    variable rows {startup startup_passives duty_settle supply_return}
 }
 
 proc ::verilog::read_text {path} {
@@ -19,18 +19,38 @@ proc ::verilog::read_text {path} {
 }
 
 # MODEL
-proc ::verilog::startup_ns {path} {
+proc ::verilog::parameter_value {path name} {
     set text [read_text $path]
-    set pattern {\mparameter\s+(?:(?:integer|real)\s+)?STARTUP_NS\s*=\s*([^;,\s]+)\s*;}
+    set pattern "\\mparameter\\s+(?:(?:integer|real)\\s+)?$name\\s*=\\s*(\[^;,\\s\]+)\\s*;"
     set found [regexp -all -inline $pattern $text]
     if {[llength $found] != 2} {
-        error "verilog: [expr {[llength $found] / 2}] STARTUP_NS parameters in $path, not one"
+        error "verilog: [expr {[llength $found] / 2}] $name parameters in $path, not one"
     }
     set value [lindex $found 1]
     if {![string is double -strict $value] || $value <= 0} {
-        error "verilog: STARTUP_NS in $path is not a positive number: $value"
+        error "verilog: $name in $path is not a positive number: $value"
     }
     return $value
+}
+
+proc ::verilog::startup_ns {path} {
+    return [parameter_value $path STARTUP_NS]
+}
+
+# CLEARING LOW
+# The dip bench holds en low for the model's OFF_NS, given in the deck as
+# ".param off_ns = N".
+proc ::verilog::check_clear {model deck} {
+    set off [parameter_value $model OFF_NS]
+    set found [regexp -all -inline -line {^\.param\s+off_ns\s*=\s*(\S+)\s*$} [read_text $deck]]
+    if {[llength $found] != 2} {
+        error "verilog: [expr {[llength $found] / 2}] off_ns parameters in $deck, not one"
+    }
+    set low [lindex $found 1]
+    if {![string is double -strict $low] || $low != $off} {
+        error "verilog: $deck holds en low for off_ns = $low, not the model's OFF_NS = $off"
+    }
+    return "OFF_NS = $off as in [file tail $deck]"
 }
 
 # TABLES
@@ -150,8 +170,8 @@ proc ::verilog::errors {output} {
 }
 
 # MAIN
-# tclsh designs/vref/verilog.tcl [TABLE ...] runs the testbench on the model
-# and checks STARTUP_NS against each table.
+# tclsh designs/vref/verilog.tcl [TABLE ...] runs the testbench on the model,
+# checks OFF_NS against the dip bench and STARTUP_NS against each table.
 proc ::verilog::main {tables} {
     variable root
     set model [file join $root designs vref views vref.v]
@@ -159,6 +179,7 @@ proc ::verilog::main {tables} {
     set output [simulate [file join $root build vref verilog] $bench $model]
     set count [errors $output]
     puts [string trim $output]
+    puts [check_clear $model [file join $root designs vref benches dip.sp]]
     if {[llength $tables]} {
         puts [check_startup $model $tables]
     }

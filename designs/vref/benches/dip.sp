@@ -1,13 +1,20 @@
-vref through a supply dip with en held high, the supply back at 12 us
-* The supply falls to vdip in 1 us from 5 us, stays there for 5 us and
-* returns in 1 us.
-vdd vdd 0 pwl(0 {vdd} 5u {vdd} 6u {vdip} 11u {vdip} 12u {vdd})
+vref through a supply dip with en held high, cleared by en low after the return
+* The supply falls to vdip in 1 us from 1 us, stays there for 5 us and is
+* back at 8 us.
+vdd vdd 0 pwl(0 {vdd} 1u {vdd} 2u {vdip} 7u {vdip} 8u {vdd})
 xdut vdd 0 en vref bp vref
 
 * ENABLE
-* A kit buffer on the same supply, its input tied to vdd, so that en dips
-* with the supply and stays high through the dip.
-xen vdd 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
+* A kit buffer on the same supply, its input tied to vdd through the dip, so
+* that en dips with the supply and stays high. 1 us after the supply's
+* return en falls for off_ns, the behavioural model's OFF_NS, and rises at
+* 9.001 us + off_ns, the edge of the figure.
+.param off_ns = 100
+.param rise = {9.001e-6 + off_ns * 1e-9}
+.csparam rise = {rise}
+vclear clear 0 pwl(0 1 9u 1 9.001u 0 {rise} 0 {rise + 1e-9} 1)
+bclear a 0 v = v(vdd) * v(clear)
+xen a 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
 
 * CONVERTER'S BIAS
 * The converter's diode, seven units of its comparators' 1/4 pfet
@@ -32,13 +39,13 @@ echo "vref_continuous = $continuous"
 * KLU runs the transient on the extracted netlist in about 40% of Sparse's
 * time, with the same figure.
 option klu
-tran 0.1u 72u 0 0.1u
+tran 0.1u 29.2u 0 0.1u
 
 * SETTLE
-* From the supply back at 12 us, with the start-up bench's lines after the
-* edge: the first sample after the last one outside 1% of VREF before the
-* dip, or the window's end when the last sample is outside.
-let edge = 12u
+* From the rise of en, with the start-up bench's lines after the edge: the
+* first sample after the last one outside 1% of VREF before the dip, or the
+* window's end when the last sample is outside.
+let edge = rise
 let finish = vecmax(time)
 let outside = abs(v(vref) - $continuous) gt 0.01 * abs($continuous)
 let late = time ge edge

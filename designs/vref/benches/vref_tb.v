@@ -20,7 +20,7 @@ module vref_tb;
     vref dut (.vdd(vdd), .vss(vss), .en(en), .vref(vref_out), .ibias(ibias_out));
     vref tied (.vdd(vdd_tied), .vss(vss_tied), .en(vdd_tied), .vref(vref_tied), .ibias(vdd_tied));
 
-    // STARTUP_NS is read from the model, never copied here.
+    // STARTUP_NS and OFF_NS are read from the model, never copied here.
     localparam real MARGIN = 1.0;  // ns either side of the start-up
     localparam real SOON = 0.001;  // one step of the precision
 
@@ -83,16 +83,52 @@ module vref_tb;
         vdd_level = 1'b0;
         #SOON check(1'bx, "vdd low");
         vdd_level = 1'b1;
-        #(dut.STARTUP_NS - MARGIN) check(1'bx, "just before the start-up after vdd returns");
-        #(2 * MARGIN) check(1'b1, "just after the start-up after vdd returns");
+        #(2 * dut.STARTUP_NS) check(1'bx, "long after vdd returns with en high");
+
+        // CLEARING AFTER A RETURN
+        // Only a low period of OFF_NS with the supplies up clears the bias;
+        // two shorter ones, however long together, do not.
+        en = 1'b0;
+        #(dut.OFF_NS - MARGIN) en = 1'b1;
+        #(dut.STARTUP_NS + MARGIN) check(1'bx, "after a low just short of OFF_NS");
+        en = 1'b0;
+        #(dut.OFF_NS * 0.6) en = 1'b1;
+        #(dut.OFF_NS * 0.1) en = 1'b0;
+        #(dut.OFF_NS * 0.6) en = 1'b1;
+        #(dut.STARTUP_NS + MARGIN) check(1'bx, "after two lows each short of OFF_NS");
+        en = 1'b0;
+        #(dut.OFF_NS + MARGIN) en = 1'b1;
+        #(dut.STARTUP_NS - MARGIN) check(1'bx, "just before the start-up after a low of OFF_NS");
+        #(2 * MARGIN) check(1'b1, "just after the start-up after a low of OFF_NS");
+
         vss_level = 1'b1;
         #SOON check(1'bx, "vss high");
         vss_level = 1'b0;
-        #(dut.STARTUP_NS + MARGIN) check(1'b1, "settled after vss returns");
+        #(2 * dut.STARTUP_NS) check(1'bx, "long after vss returns with en high");
+        en = 1'b0;
+        #(dut.OFF_NS + MARGIN) en = 1'b1;
+        #(dut.STARTUP_NS + MARGIN) check(1'b1, "settled after vss returns and en is cleared");
+
         vdd_level = 1'bz;
         #SOON check(1'bx, "vdd floating");
         vdd_level = 1'b1;
-        #(dut.STARTUP_NS + MARGIN) check(1'b1, "settled after vdd returns");
+        #(2 * dut.STARTUP_NS) check(1'bx, "long after vdd returns from floating with en high");
+        en = 1'b0;
+        #(dut.OFF_NS + MARGIN) en = 1'b1;
+        #(dut.STARTUP_NS + MARGIN) check(1'b1, "settled after vdd returns from floating and en is cleared");
+
+        // RETURN WITH EN LOW
+        // The low counts from the return, not from the fall of en in the dip.
+        vdd_level = 1'b0;
+        #SOON en = 1'b0;
+        #(2 * dut.OFF_NS) vdd_level = 1'b1;
+        #(dut.OFF_NS - MARGIN) en = 1'b1;
+        #(dut.STARTUP_NS + MARGIN) check(1'bx, "en up just short of OFF_NS after the return");
+        vdd_level = 1'b0;
+        #SOON en = 1'b0;
+        #(2 * dut.OFF_NS) vdd_level = 1'b1;
+        #(dut.OFF_NS + MARGIN) en = 1'b1;
+        #(dut.STARTUP_NS + MARGIN) check(1'b1, "en up OFF_NS after the return");
         en = 1'b0;
 
         // RESULT

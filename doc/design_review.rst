@@ -231,3 +231,22 @@ The converter's architecture went to one more reader, who worked from the requir
      - Built in the encoder. The ``runt`` bench drops ``en`` within one high phase of ``clk`` and raises it within another on the extracted encoder, and every pulse of ``gclk`` lasts 49.69 to 49.84 ns of the 50 ns high phase at the five corners (row ``enable_runt``, at least 45 ns). With a plain AND gate in place of the clock gate the same bench reads a pulse of 20 ns (``tests/adc_gate.test``). The converter's ``ramp`` deck repeats the case with the comparators.
      - none; ``review:enable_runt`` was dropped with the encoder
 
+Findings after the reviews
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 22 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - Pending row
+   * - 24
+     - After a supply dip with ``en`` high, VREF took up to 49 us; the model gave it after 11.38 us.
+     - serious
+     - The model holds x until ``en`` is low 100 ns.
+     - Row ``supply_return``.
+     - none

@@ -131,6 +131,21 @@ test datasheet-table-place {a garbled temperature is refused} -body {
     ::datasheet::spec_table [file join $cases datasheet_place.csv] $corners
 } -returnCodes error -match glob -result {datasheet: *datasheet_place.csv has a garbled place "ss temp=warm"}
 
+test datasheet-table-settings {a place with a setting beside the temperature keeps it} -body {
+    lmap record [::datasheet::spec_table [file join $cases datasheet_settings.csv] $corners] {
+        list [dict get $record corner] [dict get $record temp] [dict get $record settings] [::datasheet::place $record]
+    }
+} -result {{sf 125 vdip=0 {125 C, vdip=0}} {sf 125 vdip=0.8 {125 C, vdip=0.8}} {tt 27 vdip=0.8 {27 C, vdip=0.8}}}
+
+test datasheet-table-setting-garbled {a setting that is not a number is refused} -body {
+    ::datasheet::spec_table [file join $cases datasheet_setting_garbled.csv] $corners
+} -returnCodes error -match glob -result {datasheet: *datasheet_setting_garbled.csv has a garbled place "sf temp=125 vdip=low"}
+
+test datasheet-table-settings-worst {the worst of a row with settings names its place} -body {
+    set records [::datasheet::spec_table [file join $cases datasheet_settings.csv] $corners]
+    ::datasheet::result_lines [list {name supply_return max 11.38 unit us}] $records {tt sf}
+} -result {{`supply_return` {at most 11.38 us} {6.505 (27 C, vdip=0.8)} {7.841 (125 C, vdip=0)} {7.841 us} {sf 125 C, vdip=0} met}}
+
 test datasheet-table-corner {an unknown corner is refused} -body {
     ::datasheet::spec_table [file join $cases datasheet_corner.csv] $corners
 } -returnCodes error -match glob -result {datasheet: *datasheet_corner.csv has a garbled place "nokit temp=27"}

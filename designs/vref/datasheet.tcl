@@ -53,22 +53,37 @@ proc ::datasheet::read_csv {path header what} {
     return $records
 }
 
-# signoff's spec/values.csv. The place reads "tt temp=-40", "sf, sigma/mean of
-# 40 samples", "tc" or, for the area, a phrase without a corner.
+# signoff's spec/values.csv. The place reads "tt temp=-40", "tt temp=-40
+# vdip=0.8", "sf, sigma/mean of 40 samples", "tc" or, for the area, a phrase
+# without a corner. Settings other than temp are kept in order as settings.
 proc ::datasheet::spec_table {path corners} {
     set records {}
     foreach record [read_csv $path {row where value unit netlist} "sign-off values"] {
         set where [dict get $record where]
         set corner ""
         set temp ""
-        if {[regexp {^(\S+) temp=(-?[0-9.]+)$} $where -> corner temp]} {
+        set settings {}
+        if {[regexp {^(\S+)((?: [a-z_][a-z0-9_]*=-?[0-9.]+)+)$} $where -> corner pairs]} {
+            foreach pair [string trim $pairs] {
+                lassign [split $pair =] key value
+                if {![string is double -strict $value]} {
+                    set corner ""
+                    break
+                }
+                if {$key eq "temp"} {
+                    set temp $value
+                } else {
+                    lappend settings $pair
+                }
+            }
         } elseif {[regexp {^([^ ,]+)(,.*)?$} $where -> corner]} {
         }
-        if {($corner ne "" && $corner ni $corners) || ($corner eq "" && [string match *temp=* $where])} {
+        if {($corner ne "" && $corner ni $corners) || ($corner eq "" && [string match *=* $where])} {
             error "datasheet: $path has a garbled place \"$where\""
         }
         dict set record corner $corner
         dict set record temp $temp
+        dict set record settings $settings
         lappend records $record
     }
     return $records
@@ -241,10 +256,12 @@ proc ::datasheet::limit {row} {
 }
 
 proc ::datasheet::place {record} {
+    set parts {}
     if {[dict get $record temp] ne ""} {
-        return "[dict get $record temp] C"
+        lappend parts "[dict get $record temp] C"
     }
-    return ""
+    lappend parts {*}[::models::dict_get $record settings {}]
+    return [join $parts {, }]
 }
 
 proc ::datasheet::cell {record} {

@@ -40,7 +40,7 @@ make models   # the reference's op, tc and start-up rows in the kit's binned mod
 make sweep    # the start-up bench with cr1 resized, in both model sets (NETLIST=..., JOBS=...)
 make crossings  # op, start-up, rejection and TC at the corner crossings, both model sets (NETLIST=..., JOBS=...)
 tclsh designs/adc/load.tcl  # the ladder's load on the reference's VREF and TC, both model sets, after signoff extract of vref and ladder (about 6 minutes)
-tclsh designs/vref/verilog.tcl [TABLE ...]   # the reference's Verilog model in its testbench, and STARTUP_NS against each start-up table
+tclsh designs/vref/verilog.tcl [TABLE ...]   # the reference's Verilog model in its testbench, OFF_NS against the dip bench, and STARTUP_NS against each start-up table
 signoff extract signoff/vref.toml vref   # the extracted netlist into build/extracted/vref.spice
 tclsh designs/vref/sizing/sets.tcl   # gate-source voltages in both model sets, and the attempts at sf and fs (11 minutes)
 signoff sim signoff/vref.toml startup --schematic   # one bench on the schematic netlist

@@ -194,6 +194,32 @@ No side serves both sets: the continuous set wants 9 to 16 um and the binned set
 
 The least ratio is 12.1 at ff, -40 C, and `ms3` then carries at most 14 pA. `ms2` draws 71 to 98 nA of the supply. The table is from `make studies` at commit 308290a, on the schematic; at commit 7ce6901, with `ibias` tied to `vdd`, it prints the same figures. `tests/vref_kick.test` compares the capability, the `ms1` units times the current of one `m2` unit, with the `ms1` units read directly while `su` is held at 0.25 V at tt, 27 C: 1386.7 against 1388.2 nA.
 
+### After a supply return
+
+With `en` held high through a supply dip, `en_b` stays low and `nbias_down` never grounds `nbias`, which the gates of the bias mirrors hold near 0.5 V. When the supply returns, `pbias` is near `vdd` and the loop carries almost no current, but `ms1` still sees `nbias` and holds `su` low against the `ms2` stack, so `ms3` does not kick. The loop comes back only as `nbias` leaks away through `mc2` and `m2`. From the supply back at 1.8 V after a 5 us dip, with `en` held high by a kit buffer on the same supply and `ibias` into the converter's diode, `dip` as it stood at commit a6b3664 read, at 27 C:
+
+| Corner | Dip to 0 V (us) | Dip to 0.8 V (us) |
+|---|---|---|
+| tt | 15.01 | 40.95 |
+| ss | 16.60 | 43.15 |
+| ff | 13.70 | 38.65 |
+| sf | 17.36 | 49.45 |
+| fs | 13.22 | 33.05 |
+
+Every case comes back to the operating point. The time depends on the dip's level and length: at tt, 27 C it peaks at 44 us near 0.78 V for a 5 us dip, and at 0.78 V it reads 7.35, 25.45, 43.85, 13.45 and 7.06 us for dips of 0.1, 2, 5, 10 and 100 us (exploratory runs, not kept). No bound over all dips was found, so the behavioural model gives no time for this case (Views). A low of `en` clears it: `nbias_down` grounds `nbias`, and the next rise starts close to the zero-current state of `startup`. In exploratory runs 1 us after a 0.78 or 0.8 V dip, a low of 2 ns left the reference as slow as with `en` held high, 5 ns gave 10.69 us at sf, 27 C and 10 ns 7.40 us.
+
+Row `supply_return` holds the model's wait: `dip` now drops `en` for 100 ns (the model's `OFF_NS`) 1 us after the supply's return and times the rise of `en` to VREF within 1% of its value before the dip, against `STARTUP_NS`, 11.38 us. From the sign-off run of the committed tables (commit b5c8c68):
+
+| Corner | 0 V, -40 / 27 / 125 C (us) | 0.8 V, -40 / 27 / 125 C (us) |
+|---|---|---|
+| tt | 6.02 / 6.50 / 7.27 | 6.12 / 6.50 / 6.67 |
+| ss | 6.43 / 7.00 / 7.68 | 6.42 / 6.85 / 6.96 |
+| ff | 5.83 / 6.25 / 6.88 | 5.80 / 6.20 / 6.40 |
+| sf | 6.43 / 7.12 / 7.84 | 6.42 / 6.78 / 7.17 |
+| fs | 5.80 / 6.22 / 6.86 | 6.00 / 6.27 / 6.33 |
+
+The worst is 7.84 us at sf, 125 C after a dip to 0 V.
+
 ### Planted faults
 
 Each fault is a patch in `tests/faults/` and a `[[fault]]` of `signoff/vref.toml`, which applies it to a copy, rebuilds, and runs only the check that it names, or the project's own command. A fault that changes the circuit changes the schematic and the layout together, so LVS passes under it.
@@ -251,8 +277,9 @@ The least margin is 110.6 degrees, at sf, 27 C (`make studies` at commit 308290a
 | `startup` | `designs/vref/benches/startup.sp` | `settle_us` | `.ic` at the zero-current state without `uic`, `en` rising at 1 us, 41 us at steps of at most 0.1 us |
 | `off` | `designs/vref/benches/off.sp` | `idd_off_na` | disabled op, and the average supply over 1.9 us at the end of the 8 to 10 us after each of three short pulses and one of 30 us; the largest |
 | `duty` | `designs/vref/benches/duty.sp` | `settle_us`, `iavg_ua` | 30 us on in a 300 us period, three windows from the zero-current state; worst window, and the average supply over two periods; steps of at most 0.1 us in the windows only |
+| `dip` | `designs/vref/benches/dip.sp` | `settle_us` | from the running point, a 5 us dip of the supply to `vdip` with `en` held high by a kit buffer on that supply, then `en` low for 100 ns 1 us after the return; from the rise of `en`, with the settle lines of `startup` |
 
-Every bench ties `ibias` to `vdd` through `vibias`, a 0 V source from `vdd` to `ibias`, so that the supply current of every row counts `mi`'s current and `op` can read it; the three benches that `make models` runs on one circuit need the same lines. The studies (`stability.tcl`, `kick.tcl`) tie it to `vdd` directly.
+Every bench but `dip` ties `ibias` to `vdd` through `vibias`, a 0 V source from `vdd` to `ibias`, so that the supply current of every row counts `mi`'s current and `op` can read it; the three benches that `make models` runs on one circuit need the same lines. `dip` feeds `ibias` into the converter's diode of seven 1/4 `pfet_01v8` units. The studies (`stability.tcl`, `kick.tcl`) tie it to `vdd` directly.
 
 The hand checks of each bench's arithmetic are in `tests/vref_benches.test`: the box TC of a resistor divider with a known tc1 (493.2 and 508.7 ppm/C, falling and rising), the rejection of a filtered divider (6.02 dB at 100 Hz, 75.96 dB at 10 MHz), the settle cases above and the duty average (1.80 uA into 1 MOhm).
 
@@ -310,6 +337,8 @@ Every figure below is from `signoff run signoff/vref.toml` at commit 7ce6901, wi
 | `spread` | sigma/mean at most 1% | 0.68% | 0.65% | sf, 40 samples | 0.80% |
 | `duty_settle` | at most 20 us | 9.6 us | 9.4 us | sf, -40 C | 9.4 us |
 
+The project's row `supply_return` (Start-up, After a supply return) came later and is not in this run: at commit b5c8c68 it reads at most 7.84 us after extraction, at sf, 125 C after a dip to 0 V, against 11.38 us. It was not run on the schematic.
+
 | Corner | VREF -40 / 27 / 125 C (V) | Supply -40 / 27 / 125 C (uA) | Box TC (ppm/C) | Spread, sigma/mean (%) |
 |---|---|---|---|---|
 | tt | 0.4041 / 0.4046 / 0.4026 | 5.48 / 6.46 / 7.82 | 36.9 | 0.49 |
@@ -366,7 +395,7 @@ Ground is xschem's `GND`, which ngspice reads as node 0. The kit's rc file does 
 
 `tests/vref_views.test` compares the symbol's pins and directions with the `.subckt` and `*.PININFO` lines of `build/vref/vref.spice`. It then runs the `op` bench on that netlist at tt, 27 C and 1.8 V in the continuous models, once as it stands and once with its `vdd`, `ven`, `vibias` and `xdut` lines replaced by those of the testbench netlist. Both must print the same `vref` and `idd_ua` to the last digit (0.404663 V and 6.47561 uA; before `ibias` the supply read 5.72651 uA, and the difference is the 0.749103 uA that `ibias_ua` prints). A testbench with `en` and `vss` swapped at the instance reads 1.8 V and 5.5 fA and fails, as does one netlisted without the symbol, which has no `xdut` line.
 
-`designs/vref/views/vref.v` is the behavioural model for digital simulation, with the ports of the LEF and the subcircuit. `vref` is x while `en` is low, x or z, and for `STARTUP_NS` after it rises, then 1; it returns to x at once when `en` falls or a supply leaves its level. Every rise starts the whole wait again, so a short pulse never gives 1. `ibias` is an `inout` that the model never drives, since it carries a current and no logic value. `STARTUP_NS` is 11,380 ns, the greatest enable-to-settled time of the committed tables (commit 7ce6901, with `ibias`): `startup_passives` at ss with high resistors and capacitors, -40 C, 11.3797 us (11.32 us before `ibias`). The binding rows give less (`startup` 9.36 us in the continuous models and 10.02 us in the binned ones, `duty_settle` 9.40 us). `designs/vref/benches/vref_tb.v` checks the timing 1 ns either side of the wait, the disabled state, short pulses and the supplies in Icarus Verilog, and at every check that the model leaves `ibias` at z; `tests/vref_verilog.test` runs it, runs four broken models that it must reject (the fourth drives `ibias` low while enabled), and holds `STARTUP_NS` between the tables' worst and 10% above it.
+`designs/vref/views/vref.v` is the behavioural model for digital simulation, with the ports of the LEF and the subcircuit. `vref` is x while `en` is low, x or z, and for `STARTUP_NS` after it rises, then 1; it returns to x at once when `en` falls or a supply leaves its level. Every rise starts the whole wait again, so a short pulse never gives 1. After any return of the supplies past time 0, `vref` stays x, with `en` high or not, until `en` has been low for `OFF_NS` (100 ns) with the supplies up; the next rise of `en` then waits `STARTUP_NS`. The extracted reference with `en` held high through a dip comes back later than `STARTUP_NS`, by an amount that depends on the dip (Start-up, After a supply return), so the model gives no time for it. A system that rides through a supply dip must drop `en` for at least 100 ns after it; the reference then settles within `STARTUP_NS` of the rise (row `supply_return`). `ibias` is an `inout` that the model never drives, since it carries a current and no logic value. `STARTUP_NS` is 11,380 ns, the greatest enable-to-settled time of the committed tables (commit 7ce6901, with `ibias`): `startup_passives` at ss with high resistors and capacitors, -40 C, 11.3797 us (11.32 us before `ibias`). The binding rows give less (`startup` 9.36 us in the continuous models and 10.02 us in the binned ones, `duty_settle` 9.40 us, `supply_return` 7.84 us). `designs/vref/benches/vref_tb.v` checks in Icarus Verilog the timing 1 ns either side of each wait, the disabled state, short pulses, the supplies, and after a return with `en` high a low 1 ns short of `OFF_NS`, two lows each short of it, a low 1 ns past it and a return with `en` low; at every check it also holds `ibias` at z. `tests/vref_verilog.test` runs it, runs eight broken models that it must reject (among them one that starts `STARTUP_NS` again when the supplies return, and one that clears at once when `en` falls), holds `STARTUP_NS` between the tables' worst and 10% above it, and holds the `dip` bench's low of `en` equal to `OFF_NS`.
 
 `make datasheet` writes `doc/vref_datasheet.md` and its plot `doc/vref_temperature.svg` with `designs/vref/datasheet.tcl`. It reads the sign-off run's `spec/values.csv` and `make models`' `values.csv` from committed copies in `designs/vref/measured`, with `run.txt` naming the commands and the commit. A figure of the datasheet therefore never comes from a file outside the repository. `make tables` copies both tables after a sign-off run and a `make models` run on the extracted netlist, and `.ci/run` runs `make tables-check` after its own runs, which fails when a figure is missing on either side or differs by more than 1%. A settling time in us may also differ by one 0.1 us sample of its bench, because Magic's extraction of the same layout is not the same netlist twice, and the start-up at fs, -40 C has read 4.356 and 4.456 us on fresh clones of one commit. The plot draws the row `vref_curve` of `signoff/vref.toml`, VREF at the twelve temperatures of the `tc` bench at the five corners, less each corner's value at 27 C. `make` builds the datasheet into `build/vref/datasheet`, and both files are `[[rebuilt]]` views. `tests/vref_datasheet.test` covers the generator: worst picks in both orders, figures on and just past a limit, garbled and missing tables, the plot's scale and the freshness comparison. The spread in mV is compared at sf with sigma/mean times VREF at 27 C, 0.7993% of 0.2948 V.
 

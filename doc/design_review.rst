@@ -250,3 +250,9 @@ Findings after the reviews
      - The model holds x until ``en`` is low 100 ns.
      - Row ``supply_return``.
      - none
+   * - 25
+     - Three sentences of the converter's notes gave schematic or planned figures as the drawn cells': ladder load, decision time and preamplifier settling.
+     - minor
+     - Each names its netlist and gives the extracted figure.
+     - Flash converter notes.
+     - none

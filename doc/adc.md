@@ -187,7 +187,7 @@ After extraction the rows `cmp_decide`, `cmp_kick` and `cmp_kick_charge` carry t
 
 The wiring makes every decision three to four times slower, 8.85 ns at worst (`sf`, -40 C), which still leaves the 50 ns high phase of a 10 MHz clock more than five times the time it needs. The kick grows about five times, to 4.5 to 5.8 mV, while the swing of `pb` grows only from 61 to 67 mV at tt, 27 C. Most of the added charge therefore reaches `vtap` through the wiring itself, where its metal-2 stubs and its trunk pass the trunks of nets that swing the whole supply, rather than through the input pair. At `sf` it is 0.13 LSB, still inside the 0.25 LSB of the kickback row. Keeping `vin` and `vtap` away from `clk`, `la`, `lb` and `q`, or shielding them with supply trunks, would take most of it back, and is left for the converter's layout.
 
-The decision is slowest at `sf`, -40 C (2.35 ns), and takes 1.94 ns at `ss`, -40 C. The inverters in front of the SR latch add 0.06 to 0.10 ns to every decision against the NAND latch of commit 6d11da9. We choose a converter clock of 10 MHz, a 100 ns period with 50 ns high, so that the slowest decision takes under 5% of the high phase. The decision is not what limits the clock. The preamplifier's time constant is about 33 ns at tt and 27 C, so it follows a change of `vin` to within 5% from one edge to the next. The tap recovers from a kick with 1.25 MOhm times its 201 fF (251 ns), but the rising and falling edges throw charges of opposite sign, whose sum is below 0.01 fC 150 ns after the rising edge, so kicks do not build up from one period to the next. The time constant and the charge sum are from exploratory runs at tt, 27 C, not kept.
+On the schematic the decision is slowest at `sf`, -40 C (2.35 ns), and takes 1.94 ns at `ss`, -40 C; after extraction it takes 8.85 and 7.10 ns there (the table above), and longer with less overdrive. The inverters in front of the SR latch add 0.06 to 0.10 ns to every decision on the schematic against the NAND latch of commit 6d11da9. We choose a converter clock of 10 MHz, a 100 ns period with 50 ns high; the slowest extracted decision above takes 18% of the high phase. The decision is not what limits the clock; the preamplifier is. On the schematic its time constant is about 33 ns at tt and 27 C, so it follows a change of `vin` to within 5% from one edge to the next. After extraction the wiring on `pa` and `pb` doubles the time constant to about 66 ns, and 100 ns after a 20 mV step of `vin`, `pa - pb` still lacks 22% of its final change (4.9% on the schematic), so the extracted preamplifier does not settle to 5% within one period. The tap recovers from a kick with 1.25 MOhm times its 201 fF (251 ns), but the rising and falling edges throw charges of opposite sign, whose sum is below 0.01 fC 150 ns after the rising edge, so kicks do not build up from one period to the next. The time constants, the step's remainders and the charge sum are from exploratory runs at tt, 27 C, not kept; the step was run on the schematic and on the extracted `cmp` (commit b5c8c68) with `vtap` held at 50 mV by an ideal source and `clk` held low.
 
 The largest kick is 2.05 mV at `fs`, 125 C (0.032 LSB). At `sf`, where the LSB is smallest, it stays under 1.00 mV (0.028 LSB), far inside the 0.25 LSB of the kickback row. A step of `vin` disturbs the tap more than a decision does. Through the input pair's gate-source capacitance and the tail, a one-LSB step with a 1 ns edge moves the tap by 4.5 to 9.9 mV (0.12 to 0.16 LSB), and that disturbance decays with the same 251 ns. The converter's ramp deck should therefore step `vin` at least 1 us before a rising edge of `clk`, or its `kickback_lsb` will read the input's own coupling.
 
@@ -241,7 +241,7 @@ The subcircuit line is `.subckt ladder vref vss tap_1 tap_2 tap_3 tap_4 tap_5 ta
 | Segment | `res_xhigh_po_0p69` units in series | l = 49.6 um each | 8 a segment, 64 in all | 1.2516 MOhm a segment, 10.01 MOhm in all |
 | Tap capacitor | `cap_mim_m3_1` | 7.27 x 7.27 um | 7 | 110.1 fF |
 
-The segment value is read from the ladder bench's operating point at tt (`r_seg_mohm`), and the capacitance from an ac run of one capacitor in the continuous models (exploratory, not kept). The architecture asks for at least 10 MOhm, so that the ladder moves VREF by less than 1% (see Load on the reference). In the binned models the same units give 1.1534 MOhm a segment at 27 C, 9.23 MOhm in all.
+The segment value is read from the ladder bench's operating point at tt (`r_seg_mohm`), and the capacitance from an ac run of one capacitor in the continuous models (exploratory, not kept). The architecture asks for at least 10 MOhm. The drawn ladder moves VREF by 1.06 to 1.11% over the five corners in the continuous set, and by 1.20 to 1.27% in the binned set (see Load on the reference). In the binned models the same units give 1.1534 MOhm a segment at 27 C, 9.23 MOhm in all.
 
 The kit's continuous model puts half of each unit's body capacitance on each of its ends, (l + 2.08 um) times the body's 0.634 um times 0.106 fF/um2, 3.47 fF a unit and 27.8 fF a segment. The binned model adds a sidewall term, about 69 fF a segment in all (Tap capacitance above). Both are spread along the segment, not lumped at the taps.
 

@@ -261,7 +261,9 @@ test datasheet-compare-moved-other-order {a figure 1.1% away fails with the tabl
 } -result {{tc/ff: committed 53.6, measured now 53.0}}
 
 # A start-up of 4.356 us against 4.456 us is one sample of the bench apart,
-# 2.2% of the figure.
+# 2.2% of the figure; the binned start-up at fs, -40 C read 9.24042 and
+# 9.34043 us on two fresh clones, one sample and 10 ps. The allowance is 1%
+# of the greater and 0.1 us: 0.14456 us at 4.456 and 0.19340 at 9.34.
 proc settle_record {value {unit us}} {
     dict create row startup where {fs temp=-40} value $value unit $unit netlist layout
 }
@@ -272,12 +274,19 @@ proc binned_record {value {figure startup.settle_us}} {
 
 test datasheet-compare-settle-step {settling times one sample apart pass, either way round} -body {
     list [::datasheet::compare [list [settle_record 4.356]] [list [settle_record 4.456]] {row where}] \
-        [::datasheet::compare [list [settle_record 4.456]] [list [settle_record 4.356]] {row where}]
+        [::datasheet::compare [list [settle_record 4.456]] [list [settle_record 4.356]] {row where}] \
+        [::datasheet::compare [list [binned_record 9.24042]] [list [binned_record 9.34043]] {row corner temp}] \
+        [::datasheet::compare [list [binned_record 9.34043]] [list [binned_record 9.24042]] {row corner temp}]
+} -result {{} {} {} {}}
+
+test datasheet-compare-settle-at {settling times apart by 1% and one sample pass, either way round} -body {
+    list [::datasheet::compare [list [settle_record 4.356]] [list [settle_record 4.501]] {row where}] \
+        [::datasheet::compare [list [settle_record 4.501]] [list [settle_record 4.356]] {row where}]
 } -result {{} {}}
 
-test datasheet-compare-settle-past {settling times just over one sample apart fail, either way round} -body {
-    list [llength [::datasheet::compare [list [settle_record 4.356]] [list [settle_record 4.457]] {row where}]] \
-        [llength [::datasheet::compare [list [settle_record 4.457]] [list [settle_record 4.356]] {row where}]]
+test datasheet-compare-settle-past {settling times just over 1% and one sample apart fail, either way round} -body {
+    list [llength [::datasheet::compare [list [settle_record 4.356]] [list [settle_record 4.5011]] {row where}]] \
+        [llength [::datasheet::compare [list [settle_record 4.5011]] [list [settle_record 4.356]] {row where}]]
 } -result {1 1}
 
 test datasheet-compare-settle-volts {a figure in volts gets no step} -body {

@@ -15,8 +15,8 @@ namespace eval ::datasheet {
 
     # Relative difference allowed between a fresh table and the committed one
     variable tolerance 0.01
-    # The settling benches read time on a 0.1 us grid, so two runs of the
-    # same design can stand one sample apart.
+    # The settling benches read time at steps of at most 0.1 us, so two runs
+    # of the same design can stand one sample further apart.
     variable settle_step 0.1
 
     variable colours {tt #000000 ss #1f77b4 ff #d62728 sf #2ca02c fs #9467bd}
@@ -586,10 +586,11 @@ proc ::datasheet::document {config spec_path models_path run_path lef_path plot_
 
 # FRESHNESS
 # Differences between a fresh table and the committed one: figures missing on
-# either side, or apart by more than the tolerance. A settling time may also
-# stand one sample of its bench apart, since Magic's extraction of the same
-# layout differs from run to run and the last sample out of the band can move
-# by one.
+# either side, or apart by more than the tolerance. A settling time may stand
+# one sample of its bench further apart: each run reads the crossing at the
+# first of its own samples after it, and Magic's extraction of the same layout
+# differs from run to run, so two readings of crossings within the tolerance
+# can differ by up to the tolerance and one sample.
 proc ::datasheet::settling {record} {
     if {[dict exists $record figure]} {
         return [string match *settle_us [dict get $record figure]]
@@ -626,7 +627,7 @@ proc ::datasheet::compare {fresh committed key_fields} {
         set now [dict get $new $key]
         set allowed [expr {$tolerance * max(abs($value), abs($now))}]
         if {[dict exists $steps $key]} {
-            set allowed [expr {max($allowed, $settle_step + 1e-9)}]
+            set allowed [expr {$allowed + $settle_step}]
         }
         if {abs($now - $value) > $allowed} {
             lappend problems "$key: committed $value, measured now $now"

@@ -22,6 +22,10 @@ let value = v(vref)
 set continuous = "$&value"
 echo "vref_continuous = $continuous"
 
+* KLU runs the transient on the extracted netlist in less time than Sparse,
+* with the same figures. In make models it stays set for the sections that
+* follow in the corner's process, the resistor check at tt.
+option klu
 tran 0.1u 41u 0 0.1u
 
 * SETTLE

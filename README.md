@@ -32,7 +32,7 @@ make layout   # the reference's layout into build/vref/vref.mag, its LEF into bu
 make views    # rebuilds the reference's LEF and testbench netlist and copies them to designs/vref/views/ for committing
 make datasheet  # writes doc/vref_datasheet.md and its plot from the tables in designs/vref/measured
 make tables   # copies the last sign-off and make models tables of the reference into designs/vref/measured
-make tables-check  # compares this clone's sign-off and make models tables with the committed ones, within 1% (a settling time also within one 0.1 us sample)
+make tables-check  # compares this clone's sign-off and make models tables with the committed ones, within 1% (a settling time within 1% and one 0.1 us sample)
 make sizing   # measures the coefficients and the bias law, sizes the reference and confirms it (a few minutes)
 make schematic  # writes designs/vref/vref.sch from the sizing result, designs/adc/cmp.sch from its group table, designs/adc/ladder.sch from its sizes and designs/adc/encoder.sch from its instance table
 make studies  # loop gain and start-up ratio of the reference at every corner (about 3 minutes)

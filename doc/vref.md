@@ -397,7 +397,7 @@ Ground is xschem's `GND`, which ngspice reads as node 0. The kit's rc file does 
 
 `designs/vref/views/vref.v` is the behavioural model for digital simulation, with the ports of the LEF and the subcircuit. `vref` is x while `en` is low, x or z, and for `STARTUP_NS` after it rises, then 1; it returns to x at once when `en` falls or a supply leaves its level. Every rise starts the whole wait again, so a short pulse never gives 1. After any return of the supplies past time 0, `vref` stays x, with `en` high or not, until `en` has been low for `OFF_NS` (100 ns) with the supplies up; the next rise of `en` then waits `STARTUP_NS`. The extracted reference with `en` held high through a dip comes back later than `STARTUP_NS`, by an amount that depends on the dip (Start-up, After a supply return), so the model gives no time for it. A system that rides through a supply dip must drop `en` for at least 100 ns after it; the reference then settles within `STARTUP_NS` of the rise (row `supply_return`). `ibias` is an `inout` that the model never drives, since it carries a current and no logic value. `STARTUP_NS` is 11,380 ns, the greatest enable-to-settled time of the committed tables (commit 7ce6901, with `ibias`): `startup_passives` at ss with high resistors and capacitors, -40 C, 11.3797 us (11.32 us before `ibias`). The binding rows give less (`startup` 9.36 us in the continuous models and 10.02 us in the binned ones, `duty_settle` 9.40 us, `supply_return` 7.84 us). `designs/vref/benches/vref_tb.v` checks in Icarus Verilog the timing 1 ns either side of each wait, the disabled state, short pulses, the supplies, and after a return with `en` high a low 1 ns short of `OFF_NS`, two lows each short of it, a low 1 ns past it and a return with `en` low; at every check it also holds `ibias` at z. `tests/vref_verilog.test` runs it, runs eight broken models that it must reject (among them one that starts `STARTUP_NS` again when the supplies return, and one that clears at once when `en` falls), holds `STARTUP_NS` between the tables' worst and 10% above it, and holds the `dip` bench's low of `en` equal to `OFF_NS`.
 
-`make datasheet` writes `doc/vref_datasheet.md` and its plot `doc/vref_temperature.svg` with `designs/vref/datasheet.tcl`. It reads the sign-off run's `spec/values.csv` and `make models`' `values.csv` from committed copies in `designs/vref/measured`, with `run.txt` naming the commands and the commit. A figure of the datasheet therefore never comes from a file outside the repository. `make tables` copies both tables after a sign-off run and a `make models` run on the extracted netlist, and `.ci/run` runs `make tables-check` after its own runs, which fails when a figure is missing on either side or differs by more than 1%. A settling time in us may also differ by one 0.1 us sample of its bench, because Magic's extraction of the same layout is not the same netlist twice, and the start-up at fs, -40 C has read 4.356 and 4.456 us on fresh clones of one commit. The plot draws the row `vref_curve` of `signoff/vref.toml`, VREF at the twelve temperatures of the `tc` bench at the five corners, less each corner's value at 27 C. `make` builds the datasheet into `build/vref/datasheet`, and both files are `[[rebuilt]]` views. `tests/vref_datasheet.test` covers the generator: worst picks in both orders, figures on and just past a limit, garbled and missing tables, the plot's scale and the freshness comparison. The spread in mV is compared at sf with sigma/mean times VREF at 27 C, 0.7993% of 0.2948 V.
+`make datasheet` writes `doc/vref_datasheet.md` and its plot `doc/vref_temperature.svg` with `designs/vref/datasheet.tcl`. It reads the sign-off run's `spec/values.csv` and `make models`' `values.csv` from committed copies in `designs/vref/measured`, with `run.txt` naming the commands and the commit. A figure of the datasheet therefore never comes from a file outside the repository. `make tables` copies both tables after a sign-off run and a `make models` run on the extracted netlist, and `.ci/run` runs `make tables-check` after its own runs, which fails when a figure is missing on either side or differs by more than 1%. A settling time in us may differ by 1% and one 0.1 us sample of its bench more, because each run reads the crossing at the first of its own samples after it and Magic's extraction of the same layout is not the same netlist twice. The start-up at fs, -40 C has read 4.356 and 4.456 us on fresh clones of one commit, and in the binned set 9.34043 and 9.24042 us on fresh clones of b5c8c68 and 8ece296, which differ in neither the layout nor the benches. The plot draws the row `vref_curve` of `signoff/vref.toml`, VREF at the twelve temperatures of the `tc` bench at the five corners, less each corner's value at 27 C. `make` builds the datasheet into `build/vref/datasheet`, and both files are `[[rebuilt]]` views. `tests/vref_datasheet.test` covers the generator: worst picks in both orders, figures on and just past a limit, garbled and missing tables, the plot's scale and the freshness comparison. The spread in mV is compared at sf with sigma/mean times VREF at 27 C, 0.7993% of 0.2948 V.
 
 ## Not done here
 

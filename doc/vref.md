@@ -196,7 +196,7 @@ The least ratio is 12.1 at ff, -40 C, and `ms3` then carries at most 14 pA. `ms2
 
 ### After a supply return
 
-With `en` held high through a supply dip, `en_b` stays low and `nbias_down` never grounds `nbias`, which the gates of the bias mirrors hold near 0.5 V. When the supply returns, `pbias` is near `vdd` and the loop carries almost no current, but `ms1` still sees `nbias` and holds `su` low against the `ms2` stack, so `ms3` does not kick. The loop comes back only as `nbias` leaks away through `mc2` and `m2`. From the supply back at 1.8 V after a 5 us dip, with `en` held high by a kit buffer on the same supply and `ibias` into the converter's diode, `dip` as it stood at commit a6b3664 read, at 27 C:
+With `en` held high through a supply dip, `en_b` stays low and `nbias_down` never grounds `nbias`, which the gates of the bias mirrors hold up: at tt, 27 C, `nbias` is still 0.51 to 0.52 V at the end of a 5 us dip to any level from 0 to 0.9 V (exploratory runs, not kept). While `nbias` is up, `ms1` holds `su` low against the `ms2` stack and `ms3` does not kick, so the loop comes back only as `nbias` leaks away. From the supply back at 1.8 V after a 5 us dip, with `en` held high by a kit buffer on the same supply and `ibias` into the converter's diode, `dip` as it stood at commit a6b3664 read, at 27 C:
 
 | Corner | Dip to 0 V (us) | Dip to 0.8 V (us) |
 |---|---|---|
